@@ -9,6 +9,7 @@ from pathlib import Path
 from lepsizer import kit
 
 MODELS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cap_cmim": 2}
+UNNAMED = re.compile(r"^#?net\d+$")
 SIZE = re.compile(r"^([A-Za-z]\w*)=([-+0-9.eE]+[a-zA-Z]*)$")
 
 
@@ -35,6 +36,9 @@ def check(text, cell):
         position = words.index(model)
         if position - 1 != MODELS[model]:
             raise NetlistError(f"{words[0]} has {position - 1} nets, {model} needs {MODELS[model]}")
+        for net in words[1:position]:
+            if UNNAMED.match(net):
+                raise NetlistError(f"{words[0]} has an unconnected pin ({net})")
         for word in words[position + 1:]:
             if not SIZE.match(word):
                 raise NetlistError(f"unparsed parameter {word} of {words[0]}")
@@ -66,8 +70,9 @@ def build(schematic, output):
         if result.returncode != 0 or not netlist.is_file():
             raise NetlistError(f"xschem failed on {schematic}:\n{result.stderr[-2000:]}")
         text = netlist.read_text()
-        if "symbol not found" in result.stderr.lower() or "not found" in text:
-            raise NetlistError(f"xschem could not resolve a symbol of {schematic}:\n{result.stderr[-2000:]}")
+        missing = [line for line in text.splitlines() if "IS MISSING" in line]
+        if missing:
+            raise NetlistError(f"xschem could not find a symbol of {schematic}: {missing[0].strip('* ')}")
         check(text, cell)
         partial = output.with_suffix(".partial")
         partial.write_text(text)
