@@ -75,24 +75,24 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 -100 0 0 {name=M7
 l=4u
-w=4u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} -120 -100 0 0 {name=M5
-l=4u
 w=8u
 ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -100 0 0 {name=M5
+l=4u
+w=16u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -100 0 0 {name=M8
 l=4u
-w=20u
-ng=10
+w=40u
+ng=20
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -107,7 +107,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 140 -280 0 0 {name=R1
 w=0.5e-6
-l=16e-6
+l=13e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -116,8 +116,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 140 -150 0 0 {name=C1
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=35e-6
+l=35e-6
 m=1
 spiceprefix=X
 }
