@@ -13,8 +13,34 @@ UNNAMED = re.compile(r"^#?net\d+$")
 SIZE = re.compile(r"^([A-Za-z]\w*)=([-+0-9.eE]+[a-zA-Z]*)$")
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
 class NetlistError(RuntimeError):
     pass
+
+
+def value(text):
+    """A SPICE number such as 60u, 0.5e-6 or 1meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if match is None:
+        raise NetlistError(f"not a number: {text}")
+    suffix = match.group(2).lower()
+    scale = next((SUFFIXES[key] for key in sorted(SUFFIXES, key=len, reverse=True) if suffix.startswith(key)), None)
+    if suffix and scale is None:
+        raise NetlistError(f"unknown scale in {text}")
+    return float(match.group(1)) * (scale or 1.0)
+
+
+def devices(text):
+    """Instance name to its numeric parameters, from a checked netlist."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found[words[0]] = {key: value(number) for key, number in
+                               (word.split("=", 1) for word in words if "=" in word)}
+    return found
 
 
 def check(text, cell):

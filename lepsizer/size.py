@@ -204,3 +204,10 @@ def report(sizing):
     lines += [f"{name} = {value:.4g}" for name, value in sizing.predicted.items()]
     lines += [f"dc_gain_db {corner} = {value:.4g}" for corner, value in sizing.corners.items()]
     return "\n".join(lines)
+
+
+def worst_gain(sizing):
+    if not sizing.corners:
+        raise ValueError("no corner gains")
+    corner = min(sizing.corners, key=sizing.corners.get)
+    return corner, sizing.corners[corner]

@@ -93,3 +93,15 @@ def test_main_reports_missing_kit(tmp_path, monkeypatch, capsys):
 
 def test_xschem_is_on_path():
     assert shutil.which("xschem")
+
+
+@pytest.mark.parametrize("text, number", [
+    ("60u", 60e-6), ("0.5e-6", 0.5e-6), ("1meg", 1e6), ("2", 2.0), ("35e-6", 35e-6), ("1.5p", 1.5e-12)])
+def test_value(text, number):
+    assert netlist.value(text) == pytest.approx(number)
+
+
+@pytest.mark.parametrize("text", ["", "u60", "6x", "1..2", "?"])
+def test_value_garbled(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.value(text)

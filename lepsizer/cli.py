@@ -1,0 +1,91 @@
+"""lepsizer command line."""
+
+import argparse
+import json
+import statistics
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+from lepsizer import bench, gmid, kit, netlist, size, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def command_size(arguments):
+    sizing = size.size_opamp()
+    print(size.report(sizing))
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    record = {"opamp": {"devices": {name: asdict(device) for name, device in sizing.devices.items()},
+                        "miller_side": sizing.miller_side, "zero_length": sizing.zero_length,
+                        "predicted": sizing.predicted, "dc_gain_db": sizing.corners}}
+    output.write_text(json.dumps(record, indent=2) + "\n")
+    return 0
+
+
+def compare_opamp(schematic, root, samples=30, workers=3):
+    """Predicted op-amp figures against ngspice at tt, as (name, predicted, simulated) rows."""
+    sizing = size.size_opamp()
+    path = netlist.build(schematic, Path(root) / "opamp.spice")
+    benches = ROOT / "benches"
+    ac = bench.deck("compare_ac", benches / "opamp_ac.sp", path, measures=("dc_gain_db", "gbw_mhz", "phase_margin_deg"))
+    dc = bench.deck("compare_dc", benches / "opamp_dc.sp", path, measures=("idd_ua", "offset_mv"))
+    draws = [bench.deck(f"compare_offset_{seed}", benches / "opamp_dc.sp", path, measures=("offset_mv",), seed=seed)
+             for seed in range(1, samples + 1)]
+    results = spice.run_all([ac, dc] + draws, workers, root=root)
+    offsets = [result.measures["offset_mv"] for result in results[2:]]
+    predicted = sizing.predicted
+    return [
+        ("dc_gain_db", predicted["dc_gain_db"], results[0].measures["dc_gain_db"]),
+        ("gbw_mhz", predicted["gbw_mhz"], results[0].measures["gbw_mhz"]),
+        ("phase_margin_deg", predicted["phase_margin_deg"], results[0].measures["phase_margin_deg"]),
+        ("offset_sigma_mv", predicted["offset_sigma_mv"], statistics.stdev(offsets)),
+        ("supply_ua", predicted["supply_ua"], results[1].measures["idd_ua"]),
+    ]
+
+
+def command_compare(arguments):
+    rows = compare_opamp(ROOT / "xschem" / "opamp.sch", Path(arguments.runs), arguments.samples, arguments.workers)
+    print(f"{'figure':18s} {'predicted':>10s} {'ngspice':>10s}")
+    for name, predicted, simulated in rows:
+        print(f"{name:18s} {predicted:10.4g} {simulated:10.4g}")
+    return 0
+
+
+def command_netlist(arguments):
+    netlist.build(ROOT / "xschem" / f"{arguments.cell}.sch", ROOT / "build" / "netlist" / f"{arguments.cell}.spice")
+    return 0
+
+
+def command_layout(arguments):
+    from lepsizer import layout
+    return layout.main([arguments.cell, str(ROOT / "build" / "netlist" / f"{arguments.cell}.spice"),
+                        str(ROOT / "build" / "gds" / f"{arguments.cell}.gds")])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lepsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sizing = commands.add_parser("size", help="size the op-amp from the gm/ID tables")
+    sizing.add_argument("--output", default=str(ROOT / "build" / "sizing.json"))
+    sizing.set_defaults(function=command_size)
+    compare = commands.add_parser("compare", help="predicted op-amp figures against ngspice at tt")
+    compare.add_argument("--runs", default=str(ROOT / "build" / "runs" / "compare"))
+    compare.add_argument("--samples", type=int, default=30)
+    compare.add_argument("--workers", type=int, default=3)
+    compare.set_defaults(function=command_compare)
+    for name, function in (("netlist", command_netlist), ("layout", command_layout)):
+        command = commands.add_parser(name, help=f"build/{name}/CELL from its source")
+        command.add_argument("cell")
+        command.set_defaults(function=function)
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError) as error:
+        print(f"lepsizer: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

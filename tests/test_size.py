@@ -1,0 +1,108 @@
+import math
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from lepsizer import bench, netlist, size, spice
+from lepsizer.gmid import Table
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return size.size_opamp()
+
+
+@pytest.fixture(scope="module")
+def opamp_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "opamp.spice"
+    return netlist.build(ROOT / "xschem" / "opamp.sch", path)
+
+
+def test_schematic_holds_sized_values(sizing, opamp_netlist):
+    drawn = netlist.devices(Path(opamp_netlist).read_text())
+    for name, device in sizing.devices.items():
+        assert drawn[name]["w"] == pytest.approx(device.width, rel=1e-6), name
+        assert drawn[name]["l"] == pytest.approx(device.length, rel=1e-6), name
+        assert drawn[name]["ng"] == device.fingers, name
+    assert drawn["XC1"]["w"] == pytest.approx(sizing.miller_side, rel=1e-6)
+    assert drawn["XR1"]["l"] == pytest.approx(sizing.zero_length, rel=1e-6)
+
+
+def test_sizing_meets_design_targets(sizing):
+    targets = size.Targets()
+    assert min(sizing.corners.values()) >= targets.gain_db
+    assert sizing.predicted["gbw_mhz"] >= targets.gbw / 1e6
+    assert sizing.predicted["phase_margin_deg"] >= targets.phase_margin
+    assert 3 * sizing.predicted["offset_sigma_mv"] <= targets.offset_3sigma * 1e3
+
+
+def test_gm_id_inverse_lookup():
+    table = Table.load("sg13_hv_nmos")
+    for gm_id in (8.0, 15.0, 22.0):
+        id_w = table.id_w(2e-6, gm_id, 1.6)
+        assert size.gm_id_at(table, 2e-6, id_w, 1.6) == pytest.approx(gm_id, rel=1e-4)
+
+
+def test_gm_id_inverse_lookup_off_table():
+    table = Table.load("sg13_hv_nmos")
+    low, high = table.gm_id_range(2e-6, 1.6)
+    with pytest.raises(ValueError, match="off the"):
+        size.gm_id_at(table, 2e-6, table.id_w(2e-6, low, 1.6) * 1.01, 1.6)
+    with pytest.raises(ValueError, match="off the"):
+        size.gm_id_at(table, 2e-6, table.id_w(2e-6, high, 1.6) * 0.99, 1.6)
+
+
+@pytest.mark.parametrize("corners, expected", [
+    ({"tt": 80.0, "ss_cold": 75.0, "ff_hot": 79.0}, ("ss_cold", 75.0)),
+    ({"tt": 75.0, "ss_cold": 80.0, "ff_hot": 79.0}, ("tt", 75.0)),
+    ({"tt": 80.0, "ss_cold": 79.0, "ff_hot": 75.0}, ("ff_hot", 75.0)),
+])
+def test_worst_gain_picks_least(corners, expected):
+    sizing = size.Sizing(corners=corners)
+    assert size.worst_gain(sizing) == expected
+
+
+def test_worst_gain_without_corners_fails():
+    with pytest.raises(ValueError):
+        size.worst_gain(size.Sizing())
+
+
+def test_round_up():
+    assert size.round_up(54.3e-6, 10e-6) == pytest.approx(60e-6)
+    assert size.round_up(60e-6, 10e-6) == pytest.approx(60e-6)
+    assert size.round_up(60.01e-6, 10e-6) == pytest.approx(70e-6)
+
+
+# second simulation at tt
+
+def test_gain_and_gbw_agree_with_ngspice(sizing, opamp_netlist, tmp_path):
+    deck = bench.deck("opamp_ac", ROOT / "benches" / "opamp_ac.sp", opamp_netlist,
+                      measures=("dc_gain_db", "gbw_mhz", "phase_margin_deg"))
+    result = spice.run(deck, root=tmp_path)
+    gain = float(result.measures["dc_gain_db"])
+    gbw = float(result.measures["gbw_mhz"])
+    # a factor of 2 is 6 dB
+    assert gain == pytest.approx(sizing.predicted["dc_gain_db"], abs=2.0)
+    assert gbw == pytest.approx(sizing.predicted["gbw_mhz"], rel=0.15)
+    assert float(result.measures["phase_margin_deg"]) >= size.Targets().phase_margin
+
+
+def test_supply_current_agrees_with_ngspice(sizing, opamp_netlist, tmp_path):
+    deck = bench.deck("opamp_dc", ROOT / "benches" / "opamp_dc.sp", opamp_netlist, measures=("idd_ua",))
+    result = spice.run(deck, root=tmp_path)
+    # the bench's supply also carries the 5 uA IBIAS source, which the op-amp sinks
+    assert float(result.measures["idd_ua"]) == pytest.approx(sizing.predicted["supply_ua"], rel=0.05)
+
+
+def test_offset_sigma_agrees_with_ngspice(sizing, opamp_netlist, tmp_path):
+    decks = [bench.deck(f"offset_{seed}", ROOT / "benches" / "opamp_dc.sp", opamp_netlist,
+                        measures=("offset_mv",), seed=seed)
+             for seed in range(1, 41)]
+    offsets = [float(result.measures["offset_mv"]) for result in spice.run_all(decks, 3, root=tmp_path)]
+    assert len(set(offsets)) == len(offsets)
+    # 40 samples estimate sigma within about 11 % (1 sigma)
+    assert statistics.stdev(offsets) == pytest.approx(sizing.predicted["offset_sigma_mv"], rel=0.35)
