@@ -129,6 +129,7 @@ def size_opamp(targets=Targets(), nmos=None, pmos=None):
     first_node = stage2["cgg"]
     zero = (1 + (targets.load_capacitance + first_node) / miller) / stage2["gm"]
     zero_length = round_up(devices.rppd_length(zero, targets.zero_width), MICRO)
+    zero = devices.rppd_resistance(targets.zero_width, zero_length)
 
     # sinks in strong inversion, unit width per IBIAS
     sink_width = round_up(targets.bias / nmos.id_w(targets.sink_length, targets.sink_gm_id, 0.8),
