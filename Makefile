@@ -8,7 +8,7 @@ LAYOUTS := opamp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all preflight netlist layout signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -18,14 +18,17 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
+preflight: | $(VENV)/installed
+	$(PY) -m lepsizer.kit
+
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym lepsizer/netlist.py lepsizer/kit.py | $(VENV)/installed
+build/netlist/%.spice: xschem/%.sch xschem/%.sym lepsizer/netlist.py lepsizer/kit.py | preflight
 	$(PY) -m lepsizer.netlist $< $@
 
 layout: $(GDS)
 
-build/gds/%.gds: build/netlist/%.spice $(wildcard lepsizer/layout/*.py) | $(VENV)/installed
+build/gds/%.gds: build/netlist/%.spice $(wildcard lepsizer/layout/*.py) | preflight
 	$(PY) -m lepsizer.layout $* $< $@
 
 signoff: netlist layout

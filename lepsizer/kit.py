@@ -68,3 +68,31 @@ def environment(kit=KIT):
     env["PDK"] = kit
     env["PDK_ROOT"] = str(root(kit).parent)
     return env
+
+
+TOOLS = ("xschem", "ngspice", "klayout", "magic", "netgen", "signoff")
+
+
+def preflight(tools=TOOLS, kit=KIT):
+    """Every tool of the build and every kit folder it reads, or KitError naming the first missing."""
+    for name in tools:
+        tool(name)
+    models(kit)
+    spiceinit(kit)
+    xschemrc(kit)
+    klayout_python(kit)
+
+
+def main(argv=None):
+    import sys
+    tools = (sys.argv[1:] if argv is None else argv) or TOOLS
+    try:
+        preflight(tools)
+    except KitError as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

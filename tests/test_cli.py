@@ -1,0 +1,18 @@
+import json
+
+from lepsizer import cli
+
+
+def test_size_writes_sizing(tmp_path, capsys):
+    output = tmp_path / "sizing.json"
+    assert cli.main(["size", "--output", str(output)]) == 0
+    record = json.loads(output.read_text())["opamp"]
+    assert set(record["devices"]) == {f"XM{number}" for number in range(1, 9)}
+    assert min(record["dc_gain_db"].values()) >= 72
+    assert "phase_margin_deg = " in capsys.readouterr().out
+
+
+def test_netlist_without_kit_fails(monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    assert cli.main(["netlist", "opamp"]) == 1
+    assert "ihp-sg13g2 not found" in capsys.readouterr().err
