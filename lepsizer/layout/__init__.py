@@ -1,0 +1,24 @@
+"""Layout generators for the biquad's cells on SG13G2."""
+
+from .. import kit
+from .netlist import NetlistError
+from .tech import LayoutError
+
+CELLS = ("opamp",)
+
+
+def main(cell, netlist, gds):
+    """Write the layout of cell from its schematic netlist to gds: (top cell, width um, height um). No gds on any error."""
+    from . import draw, netlist as reader
+    if cell not in CELLS:
+        raise LayoutError(f"no generator for cell {cell} (cells: {', '.join(CELLS)})")
+    kit.tech()
+    circuit = reader.read(netlist, cell)
+    from . import opamp
+    layout, top = opamp.generate(circuit, cell)
+    draw.save(layout, top, gds)
+    box = top.dbbox()
+    return top.name, box.width(), box.height()
+
+
+__all__ = ["main", "LayoutError", "NetlistError", "CELLS"]
