@@ -12,7 +12,10 @@ ORIENTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270":
 
 
 def layout_of(design, top_name):
-    """klayout.db layout of a laygo2 design. Instances become the kit's PCells, rects boxes, pins labels."""
+    """klayout.db layout of a laygo2 design. Instances become the kit's PCells, rects boxes, pins labels.
+
+    laygo2 writes a PCell instance as a name only; the geometry comes from the
+    kit's PCell code, which runs in klayout.db."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -50,11 +53,6 @@ def box_of(shape):
 
 def index(layout, name, purpose="drawing"):
     return layout.layer(*tech.layer(name, purpose))
-
-
-def region(top, name, purpose="drawing"):
-    import klayout.db as db
-    return db.Region(top.begin_shapes_rec(index(top.layout(), name, purpose)))
 
 
 def plain_names(layout, top, prefix):

@@ -13,7 +13,6 @@ from collections import defaultdict
 import numpy as np
 
 from . import draw, tech
-from .netlist import NetlistError
 from .tech import LayoutError, down, nm, rule, up
 
 MOS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -198,8 +197,8 @@ class Generator:
         self.channel = tech.channel_grid()
         self.p2, self.p3 = tech.m2_pitch(), tech.m3_pitch()
         self.substrate, self.well = rails(circuit)
-        self.straps = defaultdict(list)  # net: [(track y, start x)]
-        self.busy = defaultdict(list)  # track: [(x0, x1, net)]
+        self.straps = defaultdict(list)  # track y and start x, by net
+        self.busy = defaultdict(list)  # taken spans, by track
         for device in circuit.devices:
             kind_of(device)
         missing = [port for port in circuit.ports if not any(port in device.nets for device in circuit.devices)]
@@ -337,7 +336,7 @@ class Generator:
             self.rect("Metal1", (left - 145, y - 105, right + 145, y + 105))
             self.strap(net, y, left, -1)
 
-        # dummies, tied to the ring
+        # dummies
         for side in (-1, 1):
             if side < 0:
                 x = row.x - DUMMY_GAP - row.dummy_width
@@ -441,6 +440,8 @@ class Generator:
             params["ps"] = tech.microns(nm(device.value("ps") * 1e6))
         if int(device.value("m", 1)) != 1:
             raise LayoutError(f"{device.name}: m={device.value('m')} resistors are not drawn; give one PCell's w and l")
+        if int(params["b"]) % 2 == 0 and int(params["b"]) and device.value("ps", 0.18e-6) >= 0.4e-6:
+            raise LayoutError(f"{device.name}: the rppd PCell draws a broken resistor for an even b with ps of 0.4 um or more")
         template = self.templates["rppd"]
         box = template.bbox({"cell": "rppd", "pcell": params})
         x = tech.snap(x0 + 2000 - box[0][0])
@@ -471,13 +472,13 @@ class Generator:
         top_net, bottom_net = device.nets
         plate = instance.pins["bottom"].xy.ravel()
         top = instance.pins["top"].xy.ravel()
-        # bottom plate: Metal5 tongue to a stack near the lower edge
+        # bottom plate tongue
         ty = self.free_track(up(plate[1] + 1500, self.p2), 1, self.channel_x, stack_x, bottom_net)
         self.via("Metal2", "Metal5", stack_x, ty, 2, 2)
         self.block(ty, stack_x)
         self.rect("Metal5", (stack_x - 300, ty - 300, plate[0] + 10, ty + 300))
         self.strap(bottom_net, ty, stack_x, 1)
-        # top plate: TopMetal1 tongue to a stack near the upper edge
+        # top plate tongue
         ty = self.free_track(down(top[3] - 2000, self.p2), -1, self.channel_x, stack_x, top_net)
         self.via("Metal2", "TopMetal1", stack_x, ty, 2, 2)
         self.block(ty, stack_x)
@@ -502,7 +503,11 @@ class Generator:
     # Wells and implants
 
     def wells(self, top, nmos_ring, pmos_ring, rows):
-        """One NWell, one ThickGateOx and one pSD per row where the PCells would leave slivers between each other."""
+        """One NWell, one ThickGateOx and one pSD per PMOS row, drawn by klayout.db.
+
+        Each PCell draws these layers around itself only, and the gaps between
+        neighbours would break spacing and notch rules. laygo2 has no boolean
+        operations to merge them."""
         import klayout.db as db
         layout = top.layout()
         grow = rule("NW.e1")  # NWell past a tie in ThickGateOx
@@ -527,7 +532,7 @@ class Generator:
     # Whole cell
 
     def build(self):
-        rows = rows_of(self.circuit)
+        self.rows = rows = rows_of(self.circuit)
         if not rows:
             raise LayoutError("the netlist holds no transistor")
         self.build_rows(rows)

@@ -255,7 +255,7 @@ def placement_grid():
 
 
 def m2_width():
-    return rule("M2.a")  # M2.a, equal to the Metal2 of a one-cut via stack
+    return rule("M2.a")  # as tall as the Metal2 of a one-cut via stack
 
 
 def m2_pitch():
