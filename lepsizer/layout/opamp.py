@@ -274,13 +274,13 @@ class Generator:
         return y
 
     def fit(self, row, floor):
-        """Activ bottom of a row so that its lowest feature clears floor; tracks follow from it."""
-        y = tech.snap(floor + 700)
+        """Activ bottom of a row so that its lowest feature clears floor, with a Metal2 track just inside the Activ."""
+        y = up(floor + 700 + 105, self.p2) - 105
         while True:
             self.tracks_of(row, y)
             if row.bottom >= floor:
                 return y
-            y += self.p2 // 2
+            y += self.p2
 
     def tracks_of(self, row, y):
         """Metal2 tracks of a row with its Activ bottom at y: gate tracks above and below, straps over the Activ."""
