@@ -71,7 +71,7 @@ Sign-off
    * - lvs
      - 10 devices and 6 ports match, port order as the configuration's
    * - pex
-     - 425.4 fF of wiring capacitance
+     - 405 fF of wiring capacitance
    * - size
      - 117.87 um x 57.34 um, 6758.7 um^2
 
