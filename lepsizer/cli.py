@@ -60,8 +60,13 @@ def command_netlist(arguments):
 
 def command_layout(arguments):
     from lepsizer import layout
-    return layout.main([arguments.cell, str(ROOT / "build" / "netlist" / f"{arguments.cell}.spice"),
-                        str(ROOT / "build" / "gds" / f"{arguments.cell}.gds")])
+    try:
+        layout.main(arguments.cell, ROOT / "build" / "netlist" / f"{arguments.cell}.spice",
+                    ROOT / "build" / "gds" / f"{arguments.cell}.gds")
+    except layout.LayoutError as error:
+        print(f"lepsizer: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):

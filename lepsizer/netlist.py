@@ -1,5 +1,6 @@
-"""Netlist an xschem schematic into the subcircuit that sign-off reads."""
+"""xschem netlisting into the subcircuit that sign-off reads, and the reader of such netlists."""
 
+import dataclasses
 import re
 import subprocess
 import sys
@@ -10,68 +11,144 @@ from lepsizer import kit
 
 MODELS = {"sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 UNNAMED = re.compile(r"^#?net\d+$")
-SIZE = re.compile(r"^([A-Za-z]\w*)=([-+0-9.eE]+[a-zA-Z]*)$")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class NetlistError(RuntimeError):
+class NetlistError(ValueError):
     pass
 
 
-def value(text):
-    """A SPICE number such as 60u, 0.5e-6 or 1meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
-    if match is None:
-        raise NetlistError(f"not a number: {text}")
-    suffix = match.group(2).lower()
-    scale = next((SUFFIXES[key] for key in sorted(SUFFIXES, key=len, reverse=True) if suffix.startswith(key)), None)
-    if suffix and scale is None:
-        raise NetlistError(f"unknown scale in {text}")
-    return float(match.group(1)) * (scale or 1.0)
+@dataclasses.dataclass
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    params: dict
+
+    def value(self, key, default=None):
+        if key in self.params:
+            return self.params[key]
+        if default is None:
+            raise NetlistError(f"{self.name} has no {key}=")
+        return default
 
 
-def devices(text):
-    """Instance name to its numeric parameters, from a checked netlist."""
-    found = {}
-    for line in text.splitlines():
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: tuple
+    devices: list
+
+    def device(self, name):
+        return next(one for one in self.devices if one.name == name)
+
+
+def number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"cannot read the number '{text}'")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIX.get(suffix, 1.0)
+
+
+def logical_lines(text):
+    """Lines with continuations joined, comments and blank lines dropped, each with its first line number."""
+    joined = []
+    for number_, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[;$]", " " + line, maxsplit=1)[0].strip()
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError(f"line {number_}: a continuation with nothing before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
+        elif line:
+            joined.append((number_, line))
+    return joined
+
+
+def parse(text, source="netlist"):
+    """{name: Subcircuit} of every .subckt in the text."""
+    found, current = {}, None
+    for line_number, line in logical_lines(text):
         words = line.split()
-        if words and words[0][0] in "xX":
-            found[words[0]] = {key: value(number) for key, number in
-                               (word.split("=", 1) for word in words if "=" in word)}
+        card = words[0].lower()
+        where = f"{source}:{line_number}"
+        if card == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt {words[1] if len(words) > 1 else ''} inside {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            ports = tuple(word for word in words[2:] if "=" not in word)
+            current = Subcircuit(words[1], ports, [])
+        elif card == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            found[current.name] = current
+            current = None
+        elif card == ".end":
+            break
+        elif card.startswith("x") and current is not None:
+            current.devices.append(_device(words, where))
+        else:
+            raise NetlistError(f"{where}: cannot read '{line[:60]}'")
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current.name} has no .ends")
     return found
 
 
+def _device(words, where):
+    positional = [word for word in words[1:] if "=" not in word]
+    pairs = [word for word in words[1:] if "=" in word]
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: {words[0]} has no nets or no model")
+    params = {}
+    for pair in pairs:
+        key, _, value = pair.partition("=")
+        if not key or not value:
+            raise NetlistError(f"{where}: cannot read '{pair}' of {words[0]}")
+        try:
+            params[key.lower()] = number(value.strip("'\"{}"))
+        except NetlistError as error:
+            raise NetlistError(f"{where}: {words[0]}: {error}") from None
+    return Device(words[0], tuple(positional[:-1]), positional[-1], params)
+
+
+def read(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} not found")
+    circuits = parse(path.read_text(errors="replace"), path.name)
+    if cell not in circuits:
+        names = ", ".join(circuits) or "none"
+        raise NetlistError(f"{path} has no .subckt {cell} (subcircuits: {names})")
+    if not circuits[cell].devices:
+        raise NetlistError(f"{path}: .subckt {cell} holds no device")
+    return circuits[cell]
+
+
+
+
 def check(text, cell):
-    """Raise NetlistError unless text is one subcircuit CELL of known kit devices."""
-    lines = [line.strip() for line in text.splitlines()]
-    lines = [line for line in lines if line and not line.startswith("*")]
-    if not lines or lines[0].split()[:2] != [".subckt", cell]:
-        raise NetlistError(f"netlist does not start with .subckt {cell}")
-    if lines[-1].lower() != ".ends":
-        raise NetlistError(f"netlist of {cell} does not end with .ends")
-    devices = []
-    for line in lines[1:-1]:
-        words = line.split()
-        if words[0][0] not in "xX":
-            raise NetlistError(f"unexpected line in {cell}: {line}")
-        model = next((word for word in words if word in MODELS), None)
-        if model is None:
-            raise NetlistError(f"unknown device in {cell}: {line}")
-        position = words.index(model)
-        if position - 1 != MODELS[model]:
-            raise NetlistError(f"{words[0]} has {position - 1} nets, {model} needs {MODELS[model]}")
-        for net in words[1:position]:
-            if UNNAMED.match(net):
-                raise NetlistError(f"{words[0]} has an unconnected pin ({net})")
-        for word in words[position + 1:]:
-            if not SIZE.match(word):
-                raise NetlistError(f"unparsed parameter {word} of {words[0]}")
-        devices.append(words[0])
-    if not devices:
+    """Names of the devices of subcircuit CELL, or NetlistError unless all are known kit devices."""
+    circuits = parse(text)
+    if cell not in circuits:
+        raise NetlistError(f"netlist holds no .subckt {cell}")
+    circuit = circuits[cell]
+    if not circuit.devices:
         raise NetlistError(f"{cell} holds no devices")
-    return devices
+    for device in circuit.devices:
+        if device.model not in MODELS:
+            raise NetlistError(f"unknown device in {cell}: {device.name} {device.model}")
+        if len(device.nets) != MODELS[device.model]:
+            raise NetlistError(f"{device.name} has {len(device.nets)} nets, {device.model} needs {MODELS[device.model]}")
+        for net in device.nets:
+            if UNNAMED.match(net):
+                raise NetlistError(f"{device.name} has an unconnected pin ({net})")
+    return [device.name for device in circuit.devices]
 
 
 def build(schematic, output):

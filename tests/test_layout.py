@@ -77,7 +77,8 @@ def test_stand_in_gives_labelled_opamp(tmp_path):
 
 @needs_kit
 def test_pair_shares_centroid():
-    from lepsizer.layout import netlist, opamp
+    from lepsizer import netlist
+    from lepsizer.layout import opamp
     generator = opamp.Generator(netlist.read(STAND_IN, "opamp"), "opamp")
     generator.build()
     row = next(row for row in generator.rows if {one.name for one in row.devices} == {"XM1", "XM2"})

@@ -15,9 +15,9 @@ def test_good_netlist_lists_devices():
 
 
 @pytest.mark.parametrize("case, words", [
-    ("netlist_garbled", "unparsed parameter ng=?"),
+    ("netlist_garbled", "cannot read the number '\\?'"),
     ("netlist_unknown_device", "unknown device"),
-    ("netlist_truncated", "does not end with .ends"),
+    ("netlist_truncated", "has no .ends"),
     ("netlist_unconnected", "unconnected pin"),
     ("netlist_wrong_pins", "has 3 nets"),
 ])
@@ -29,7 +29,7 @@ def test_bad_netlist_fails(case, words):
 
 def test_other_cell_name_fails():
     text = (CASES / "netlist_good.spice").read_text()
-    with pytest.raises(netlist.NetlistError, match="subckt bias"):
+    with pytest.raises(netlist.NetlistError, match="no .subckt bias"):
         netlist.check(text, "bias")
 
 
@@ -97,11 +97,11 @@ def test_xschem_is_on_path():
 
 @pytest.mark.parametrize("text, number", [
     ("60u", 60e-6), ("0.5e-6", 0.5e-6), ("1meg", 1e6), ("2", 2.0), ("35e-6", 35e-6), ("1.5p", 1.5e-12)])
-def test_value(text, number):
-    assert netlist.value(text) == pytest.approx(number)
+def test_number(text, number):
+    assert netlist.number(text) == pytest.approx(number)
 
 
-@pytest.mark.parametrize("text", ["", "u60", "6x", "1..2", "?"])
-def test_value_garbled(text):
+@pytest.mark.parametrize("text", ["", "u60", "1..2", "?", "--1"])
+def test_number_garbled(text):
     with pytest.raises(netlist.NetlistError):
-        netlist.value(text)
+        netlist.number(text)

@@ -23,7 +23,7 @@ def opamp_netlist(tmp_path_factory):
 
 
 def test_schematic_holds_sized_values(sizing, opamp_netlist):
-    drawn = netlist.devices(Path(opamp_netlist).read_text())
+    drawn = {device.name: device.params for device in netlist.read(opamp_netlist, "opamp").devices}
     for name, device in sizing.devices.items():
         assert drawn[name]["w"] == pytest.approx(device.width, rel=1e-6), name
         assert drawn[name]["l"] == pytest.approx(device.length, rel=1e-6), name

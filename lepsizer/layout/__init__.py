@@ -1,7 +1,7 @@
 """Layout generators for the biquad's cells on SG13G2."""
 
 from .. import kit
-from .netlist import NetlistError
+from ..netlist import NetlistError
 from .tech import LayoutError
 
 CELLS = ("opamp",)
@@ -9,7 +9,8 @@ CELLS = ("opamp",)
 
 def main(cell, netlist, gds):
     """Write the layout of cell from its schematic netlist to gds: (top cell, width um, height um). No gds on any error."""
-    from . import draw, netlist as reader
+    from .. import netlist as reader
+    from . import draw
     if cell not in CELLS:
         raise LayoutError(f"no generator for cell {cell} (cells: {', '.join(CELLS)})")
     kit.tech()
