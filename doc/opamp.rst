@@ -86,3 +86,38 @@ Prediction against ngspice
      - 40.5
 
 The gm/ID tables are taken at VDS of 0.8 V and 1.6 V only, which is the main source of the 1 dB gain error. The supply current includes the 5 uA that the bench feeds into IBIAS.
+
+Sign-off results
+----------------
+
+The layout (doc/layout.rst) is 118 um x 57 um. It passes DRC and LVS, and sign-off simulates the RC extraction of it with 405 fF of wiring capacitance. The figures below are from ``signoff run signoff/biquad.toml`` in .ci/run on a clean clone of the commit that added this section. Gain, GBW and phase margin come from benches/opamp_ac.sp (160 kOhm and 2 pF), and only the gain is a row of the specification.
+
+.. list-table:: Extracted op-amp over the corners
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - GBW (MHz)
+     - Phase margin (degrees)
+   * - tt
+     - 81.4
+     - 8.67
+     - 77.6
+   * - ss_cold
+     - 82.4
+     - 10.04
+     - 87.5
+   * - ff_hot
+     - 79.2
+     - 7.31
+     - 67.1
+   * - ss_hot_fast_rc
+     - 79.2
+     - 7.00
+     - 66.8
+   * - ff_cold_slow_rc
+     - 82.7
+     - 10.81
+     - 88.2
+
+The lowest gain, 79.2 dB at ss_hot_fast_rc, clears both the specification's 60 dB and the 72 dB design target. The GBW falls below 8 MHz at the two hot corners, where the target does not apply. Over the 30 mismatch samples of benches/opamp_dc.sp at tt the offset has a mean of 0.05 mV and a sigma of 0.98 mV, so mean plus and minus 3 sigma spans -2.89 mV to 2.99 mV against the specification's 5 mV. The supply current at tt is 40.4 uA, the 5 uA IBIAS included.
