@@ -90,7 +90,7 @@ The gm/ID tables are taken at VDS of 0.8 V and 1.6 V only, which is the main sou
 Sign-off results
 ----------------
 
-The layout (doc/layout.rst) is 118 um x 57 um. It passes DRC and LVS, and sign-off simulates the RC extraction of it with 405 fF of wiring capacitance. The figures below are from ``signoff run signoff/biquad.toml`` in .ci/run on a clean clone of the commit that added this section. Gain, GBW and phase margin come from benches/opamp_ac.sp (160 kOhm and 2 pF), and only the gain is a row of the specification.
+The layout (doc/layout.rst) is 118 um x 57 um. It passes DRC and LVS, and sign-off simulates the RC extraction of it with 405 fF of wiring capacitance. The figures below are from ``signoff run signoff/biquad.toml`` in .ci/run on a clean clone at commit 7bfe89d, the commit before this section. Gain, GBW and phase margin come from benches/opamp_ac.sp (160 kOhm and 2 pF), and only the gain is a row of the specification.
 
 .. list-table:: Extracted op-amp over the corners
    :header-rows: 1
