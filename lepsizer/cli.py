@@ -7,9 +7,24 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from lepsizer import bench, gmid, kit, netlist, size, spice
+from lepsizer import bench, gmid, kit, netlist, size, spice, target
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def command_target(arguments):
+    print(target.describe(target.load(arguments.file)))
+    return 0
+
+
+def command_paper(arguments):
+    from lepsizer import paper
+    return paper.main([])
+
+
+def command_derive(arguments):
+    from lepsizer import model
+    return model.derive_main([])
 
 
 def command_size(arguments):
@@ -72,6 +87,11 @@ def command_layout(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lepsizer")
     commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("target", help="check a second-order target and print w0, Q and gains")
+    check.add_argument("file", nargs="?", default=str(ROOT / "targets" / "bandpass_10k_q5.toml"))
+    check.set_defaults(function=command_target)
+    commands.add_parser("paper", help="the report's figures, recomputed").set_defaults(function=command_paper)
+    commands.add_parser("derive", help="biquad transfer functions and sensitivities").set_defaults(function=command_derive)
     sizing = commands.add_parser("size", help="size the op-amp from the gm/ID tables")
     sizing.add_argument("--output", default=str(ROOT / "build" / "sizing.json"))
     sizing.set_defaults(function=command_size)
@@ -87,7 +107,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError) as error:
+    except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError, target.TargetError) as error:
         print(f"lepsizer: {error}", file=sys.stderr)
         return 1
 

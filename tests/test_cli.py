@@ -16,3 +16,15 @@ def test_netlist_without_kit_fails(monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     assert cli.main(["netlist", "opamp"]) == 1
     assert "ihp-sg13g2 not found" in capsys.readouterr().err
+
+
+def test_target_prints_design(capsys):
+    assert cli.main(["target"]) == 0
+    assert "q = 5" in capsys.readouterr().out
+
+
+def test_bad_target_fails(tmp_path, capsys):
+    before = sorted(tmp_path.iterdir())
+    assert cli.main(["target", str(tmp_path / "nokit.toml")]) == 1
+    assert "not found" in capsys.readouterr().err
+    assert sorted(tmp_path.iterdir()) == before

@@ -1,0 +1,3 @@
+name = "garbled"
+[section
+f0_hz = 1e4

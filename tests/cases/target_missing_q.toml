@@ -1,0 +1,6 @@
+name = "no_q"
+[section]
+f0_hz = 1e4
+[gains]
+bandpass = -9.0
+lowpass = 1.8

@@ -1,0 +1,7 @@
+name = "negative_f0"
+[section]
+f0_hz = -1e4
+q = 5.0
+[gains]
+bandpass = -9.0
+lowpass = 1.8
