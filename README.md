@@ -9,7 +9,16 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 | `make` | sets up the Python venv, netlists every schematic into build/netlist/, draws every layout into build/gds/, then runs `signoff run signoff/biquad.toml` |
 | `make test` | sets up the Python venv and runs pytest |
 
-Both work on a fresh clone. .ci/run installs what CI needs and runs `make test`, builds every view and runs the sign-off.
+Both work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
+
+| Command | Result |
+|---|---|
+| `lepsizer target [FILE]` | checks a target and prints w0, Q and the output gains |
+| `lepsizer paper` | the figures of the Kerwin, Huelsman and Newcomb report, recomputed beside the printed values |
+| `lepsizer derive` | the biquad's transfer functions, D(p) and sensitivity table |
+| `lepsizer size` | op-amp sizes and predicted figures from the gm/ID tables, into build/sizing.json |
+| `lepsizer compare` | the predicted op-amp figures against ngspice at tt |
+| `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ | .ci/run installs what CI needs and runs `make test`, builds every view and runs the sign-off.
 
 ## Tools
 
@@ -21,6 +30,7 @@ The project needs these on PATH: `signoff` (the sign-off command), ngspice, xsch
 
 | Path | Contents |
 |---|---|
+| targets/ | second-order targets, the first one targets/bandpass_10k_q5.toml |
 | xschem/ | schematics and symbols of the cells |
 | benches/ | ngspice decks that sign-off runs at every corner |
 | lepsizer/ | the Python package: netlisting, gm/ID tables, sizing, layout generators |
