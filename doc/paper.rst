@@ -10,8 +10,7 @@ row's tolerance must carry a recorded explanation (an OCR fault of our copy, a
 misprint, an approximation of the report, or a disagreement with it), or the
 command returns 1. The figures below come from ``python3 -m lepsizer.paper``
 in the project venv, which printed 54 rows with 12 explained differences and
-none unexplained. ``lepsizer paper`` runs the same function once the command
-line carries it.
+none unexplained. ``lepsizer paper`` runs the same function.
 
 We worked from an OCR copy of the report and have not seen the printed page.
 Where a printed expression is wrong, calling it an OCR fault or a misprint
