@@ -1,0 +1,193 @@
+Biquad model
+============
+
+lepsizer/model.py models the three-op-amp biquad of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions (Secs. V and VI) with the single-resistor integrators, the lead elements Rz1, Rz2 and Cx of the plan, op-amps of finite gain and bandwidth, and the rppd body capacitance of R8 and R9. It gives the transfer functions, the dominant pole pair, the centre gain and the sensitivity of each figure to every element. ``lepsizer derive`` (``derive_main``) prints them.
+
+Circuit and element models
+--------------------------
+
+The netlist is the plan's: R1 from IN and R2 from BP to A0+, R3 from LP and R from HP to A0-, Cx across R3, R8 from HP to A1-, C1 in series with Rz1 from A1- to BP, R9 from BP to A2-, C2 in series with Rz2 from A2- to LP. Signal ground stands for VCM. The output summer of Eq. 6a (R4 to R7, T1) is not modelled. T2, T3 and T4 are BP, LP and HP over IN.
+
+Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt0 for the summer and K1, wt1 and K2, wt2 for the integrators. K or wt may be infinite.
+
+R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. An ngspice run of one 796 kOhm rppd at 1 MHz showed a transfer-admittance phase of -6.5e-5 rad, where a distributed line would give -0.12 rad, so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 148.5 fF for R8 at 0.5 um in 16 units at typ.
+
+The chain length matters to the plan. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.36% with 4 units and -0.28% with 16 units.
+
+Solution
+--------
+
+lcapy turns the netlist into its Laplace-domain modified nodal equations. Each op-amp row is multiplied by 1/A = 1/K + s/wt, so the matrix is G + s C and an ideal op-amp is a nullor. lcapy's own solver is not used. Its transfer function of the bare netlist with symbolic gains took 4 s, and a sympy LU solve with cancellation of the same equations did not finish in ten minutes. The short forms are solved by sympy fraction-free over the polynomial ring of the conductances instead, in under a second for ideal op-amps and about two seconds for finite DC gains. The full model is solved numerically. Its poles are the finite generalized eigenvalues of (G, -C), and the sensitivities follow from the eigenvectors and adjoint solutions, without finite differences.
+
+Definitions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - w0, Q
+     - |p| and |p| / (2 |Re p|) of the dominant pole pair, the complex pair nearest the origin
+   * - Centre frequency wc
+     - the frequency nearest w0 where the phase of BP/IN is 180 degrees
+   * - Centre gain H
+     - T2(j wc), real at wc
+   * - bp_gain_error
+     - 100 (H / (-R2/R1) - 1), the specification's bp_gain row
+   * - S_x^y
+     - (x/y) dy/dx, with wc moving with x for H, and the frequency held for ``transfer_sensitivities``
+
+With ideal op-amps wc equals w0 and H equals -R2/R1. With finite K the phase crosses 180 degrees slightly away from the pole frequency, which is why the centre gain is defined at wc.
+
+Closed-form Q
+-------------
+
+``q_estimate(values, K0, K1, K2, wt0, wt1, wt2, units)`` writes D(p) = alpha p^2 + beta p + gamma, scaled as in Eq. 6c. With tau1 = R8 C1, tau2 = R9 C2, rho = R/R3, a = R1 (R + R3) / (R3 (R1 + R2)), g = 1/K and E = 1 + g0 (1 + rho),
+
+- alpha = tau1 tau2 (1 + g1)(1 + g2) E,
+- beta = [tau1 (1 + g1) g2 + tau2 (1 + g2) g1] E + a tau2 (1 + g2),
+- gamma = g1 g2 E + a g2 + rho.
+
+These are exact for op-amps without a pole when Rz, Cx and Cp are zero, and they agree with the symbolic D term by term. Eq. 13a of the report is their first order in 1/K without the ideal damping term a tau2, as doc/paper.rst explains. For K0 infinite and R1 towards zero they give Eq. 17, K1 K2 / (K1 + K2).
+
+The excess phase of wt, Rz, Cx and the body capacitance enters to first order. Each integrator gains a delay 1/wt + (R Cp / 6)(N^2 - 1)/N^2 - Rz C, the summer 2/wt0 less R Cx for R = R3, and the resulting p^3 term is reduced modulo the finite-gain D. Keeping the p^2 part of that reduction matters, since it is of order 1/Q rather than small. In a spot check of 40 random value sets, with K of 20 to 4000 or infinite, wt of 4 MHz to 16 MHz or infinite and 1 to 16 units, the estimate stayed within 4e-5 of the full model's Q. The tests check 1e-4 at four points.
+
+Sensitivities
+-------------
+
+With ideal op-amps the symbolic sensitivities are those of Sec. VI. The centre gain has S = -1 to R1 and +1 to R2 and none to R, R3, R8, R9, C1 or C2. Q has -R2/(R1 + R2) to R1, R2/(R1 + R2) to R2, (R - R3)/(2 (R + R3)) to R3, and +1/2 or -1/2 to the integrator elements. w0 has -1/2 to R3, R8, R9, C1, C2 and +1/2 to R.
+
+At K = 1500 with R2/R1 set for a realised Q of 500, S of |T3(j w0)| to K1 and to K2 is 0.334, Eq. 15's 1/3, with the frequency held at the realised w0. Held at the drawn w0 instead, it is 0.28, because at Q = 500 the 1/K shift of w0 already matters.
+
+The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 148.5 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9866 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.28%. The closed form gives Q = 4.9866 too.
+
+.. list-table:: Sensitivities at the plan values, from ``lepsizer derive``
+   :header-rows: 1
+
+   * - x
+     - S of Q
+     - S of w0
+     - S of centre gain
+   * - R1
+     - -0.8975
+     - +0.0001
+     - -0.9975
+   * - R2
+     - +0.8975
+     - -0.0001
+     - +0.9975
+   * - R3
+     - -0.0197
+     - -0.5001
+     - -0.0198
+   * - R
+     - +0.0073
+     - +0.5000
+     - +0.0073
+   * - R8
+     - +0.5043
+     - -0.4994
+     - +0.0049
+   * - R9
+     - -0.4917
+     - -0.4994
+     - +0.0077
+   * - C1
+     - +0.4860
+     - -0.4998
+     - -0.0138
+   * - C2
+     - -0.5103
+     - -0.4994
+     - -0.0109
+   * - Rz1
+     - -0.0123
+     - -0.0002
+     - -0.0125
+   * - Rz2
+     - -0.0125
+     - +0.0000
+     - -0.0125
+   * - Cx
+     - -0.0124
+     - -0.0001
+     - -0.0125
+   * - Cp8
+     - +0.0060
+     - +0.0001
+     - +0.0062
+   * - Cp9
+     - +0.0062
+     - -0.0000
+     - +0.0062
+   * - K0
+     - -0.0002
+     - +0.0002
+     - +0.0000
+   * - K1
+     - +0.0011
+     - +0.0001
+     - +0.0012
+   * - K2
+     - +0.0013
+     - +0.0001
+     - +0.0012
+   * - wt0
+     - -0.0122
+     - -0.0002
+     - -0.0124
+   * - wt1
+     - -0.0067
+     - +0.0005
+     - -0.0062
+   * - wt2
+     - -0.0056
+     - +0.0006
+     - -0.0062
+
+Centre gain and Q error
+-----------------------
+
+Every non-ideal term acts on the damping of D(p), so the centre gain moves with Q (design-review finding 1). The two are equal only to leading order in Q/K. The gain terms of alpha and gamma shift w0 and Q by order 1/K as well, and these do not reach the centre gain. With the bare Fig. 6 and K = 1000 the centre gain is 0.99% low, about -2Q/K, while Q is 0.88% low. At the plan values above the two differ by 0.015 points.
+
+Agreement with ngspice
+----------------------
+
+The bench in tests/test_model.py builds the same circuit from ideal elements. An op-amp is a VCVS of gain K, or, with a pole, a VCCS of 1 S into K ohm in parallel with 1/wt farad followed by a unity VCVS. The chains of R8 and R9 are drawn unit by unit. ngspice's pole-zero analysis returned no poles for decks with an 8 MHz op-amp pole at K = 1000 and 4000, and spurious poles at 1e8 rad/s for the plan deck with Rz, Cx and the body capacitance. The bench therefore sweeps 41 points over w0 plus and minus 10%, fits 1/T3 and 1/T2 with polynomials of degree 5, takes the upper pole as the root of 1/T3 nearest the sweep centre, and finds wc where 1/T2 is real.
+
+The figures below come from the benches of the four ngspice tests, run once with their differences printed. The tests check the tolerances of the specification: 0.5% on Q, w0 and the centre gain, and 0.02 on each sensitivity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Case
+     - Largest difference, model against ngspice
+   * - test_model_against_ngspice_at_plan
+     - plan values, Q, w0, centre gain and |T2(j w0)|
+     - 1e-10 relative
+   * - test_model_against_ngspice_at_plan
+     - S of Q, w0 and centre gain to the 13 passives and the three wt, 1% steps
+     - 1.0e-4 (S of centre gain to R1)
+   * - test_gain_sensitivities_against_ngspice_at_low_gain
+     - K = 20, 10% steps on K0, K1, K2
+     - 1.2e-3 (S of centre gain to K1)
+   * - test_gain_sensitivities_against_ngspice_at_low_gain
+     - K = 50, 10% steps on K0, K1, K2
+     - 7.5e-4 (S of Q to K2)
+   * - test_q_formula_against_ngspice_at_low_gain
+     - six cases of tests/cases/model_low_gain.toml, closed form and model
+     - 2e-11 relative on Q
+   * - test_uncompensated_centre_gain_in_ngspice
+     - K = 1000, 8 MHz, Cp, no Rz or Cx
+     - 1e-7 points of bp_gain_error
+
+The low-gain cases are Q = 3.40 at K = 20 and 4.23 at K = 50 (finding 5), three cases with unequal integrators and gains in both orders, and Eq. 15's case, Q = 499.94 at K = 1500. In the finding 1 case ngspice gives a bp_gain_error of +2.80% and a Q error of +2.86%. The sensitivity differences at low gain are the truncation of the 10% steps.
+
+Tests and fault
+---------------
+
+tests/test_model.py also checks the ideal forms against Eqs. 6b and 6c, the finite-gain coefficients against the closed form, Eq. 17 with unequal gains in both orders, Eq. 15, the analytic sensitivities against differences of the model itself, the refusal of the inputs in tests/cases/model_garbled.toml, the kit's absence (nokit), and the derive printout. The whole file runs in about 10 s.
+
+tests/faults/q_gain_term.patch swaps the K1 and K2 weighting of the gain term of beta. Equal gains and equal integrators do not show it, so the low-gain cases include unequal ones. Applied to a copy of the repository with ``patch -p1``, it makes ``python -m pytest tests/test_model.py::test_q_formula_against_ngspice_at_low_gain``, run from the copy's root, fail with "Q formula disagrees with ngspice in case slow_first_low_second: formula 4.3846, ngspice 4.1737". The clean copy passes.
