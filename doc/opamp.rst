@@ -31,7 +31,7 @@ The op-amp is a two-stage Miller amplifier built only from sg13_hv_nmos, sg13_hv
 Design targets
 --------------
 
-The specification asks for 60 dB of open-loop gain at every corner. The biquad's centre-gain budget needs more, so we design for 72 dB at every corner with the 160 kOhm load that the heaviest-loaded op-amp of the biquad sees. The other targets are a GBW of 8 MHz at tt, 60 degrees of phase margin with 160 kOhm and 2 pF, a 3-sigma input offset under 4 mV (the specification allows 5 mV), and 40 uA per op-amp.
+The specification asks for 60 dB of open-loop gain at every corner. The biquad's centre-gain budget needs more. Finite gain moves the centre gain by about -2Q/K, and the budget leaves 0.25% of the 1% window to it, so ``lepsizer.size.gain_target_db`` solves the biquad model (doc/model.rst) for the gain at which that term reaches -0.25%. The result is 72.0 dB, and we design for it at every corner with the 160 kOhm load that the heaviest-loaded op-amp of the biquad sees. The other targets are a GBW of 8 MHz at tt, 60 degrees of phase margin with 160 kOhm and 2 pF, a 3-sigma input offset under 4 mV (the specification allows 5 mV), and 40 uA per op-amp.
 
 Hand calculation
 ----------------

@@ -11,12 +11,35 @@ current come from the same tables.
 import math
 from dataclasses import dataclass, field
 
-from lepsizer import devices
+from scipy.optimize import brentq
+
+from lepsizer import devices, model
 from lepsizer.gmid import CORNERS, Table
 
 MICRO = 1e-6
 CORNER_NAMES = {("tt", 27): "tt", ("ss", -40): "ss_cold", ("ff", 125): "ff_hot",
                 ("ss", 125): "ss_hot_fast_rc", ("ff", -40): "ff_cold_slow_rc"}
+
+
+# share of the 1% centre-gain window left to the op-amps' DC gain
+GAIN_BUDGET_PCT = 0.25
+
+
+def gain_target_db(budget_pct=GAIN_BUDGET_PCT):
+    """Least op-amp DC gain for which finite gain alone moves the plan's centre gain by budget_pct.
+
+    Rz, Cx and the body capacitance are left out, and the op-amps have no pole,
+    so the error is the gain term of D(p), about -2Q/K.
+    """
+    if not 0 < budget_pct < 100:
+        raise ValueError(f"budget of {budget_pct} % is out of range")
+    values = dict(model.plan(), Rz1=0.0, Rz2=0.0, Cx=0.0, Cp8=0.0, Cp9=0.0)
+
+    def error(log_gain):
+        values.update(model.opamps(10 ** log_gain, math.inf))
+        return model.analyse(values).bp_gain_error + budget_pct
+
+    return 20 * brentq(error, 1.0, 7.0, xtol=1e-6)
 
 
 @dataclass
@@ -25,7 +48,7 @@ class Targets:
     bias: float = 5e-6
     tail_ratio: int = 2
     output_ratio: int = 5
-    gain_db: float = 72.0
+    gain_db: float = field(default_factory=gain_target_db)
     gbw: float = 8e6
     gbw_margin: float = 1.12
     phase_margin: float = 60.0
@@ -92,7 +115,8 @@ def point(table, length, width, current, vds):
             "vgs": values["vgs"], "vdsat": values["vdsat"]}
 
 
-def size_opamp(targets=Targets(), nmos=None, pmos=None):
+def size_opamp(targets=None, nmos=None, pmos=None):
+    targets = targets or Targets()
     nmos = nmos or Table.load("sg13_hv_nmos")
     pmos = pmos or Table.load("sg13_hv_pmos")
     sizing = Sizing()
@@ -169,6 +193,7 @@ def size_opamp(targets=Targets(), nmos=None, pmos=None):
             sizing, targets, Table.load("sg13_hv_nmos", corner, temperature),
             Table.load("sg13_hv_pmos", corner, temperature))
     sizing.predicted["dc_gain_db"] = sizing.corners["tt"]
+    sizing.predicted["gain_target_db"] = targets.gain_db
     return sizing
 
 

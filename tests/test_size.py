@@ -106,3 +106,16 @@ def test_offset_sigma_agrees_with_ngspice(sizing, opamp_netlist, tmp_path):
     assert len(set(offsets)) == len(offsets)
     # 40 samples estimate sigma within about 11 % (1 sigma)
     assert statistics.stdev(offsets) == pytest.approx(sizing.predicted["offset_sigma_mv"], rel=0.35)
+
+
+def test_gain_target_from_model():
+    # -2Q/K = -0.25 % at Q = 5 needs K = 4000
+    assert size.gain_target_db() == pytest.approx(72.04, abs=0.05)
+    assert size.gain_target_db(0.5) == pytest.approx(size.gain_target_db() - 6.02, abs=0.05)
+    assert size.Targets().gain_db == size.gain_target_db()
+
+
+@pytest.mark.parametrize("budget", [0.0, -0.25, 100.0])
+def test_gain_target_bad_budget(budget):
+    with pytest.raises(ValueError):
+        size.gain_target_db(budget)
