@@ -10,9 +10,9 @@ The netlist is the plan's: R1 from IN and R2 from BP to A0+, R3 from LP and R fr
 
 Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt0 for the summer and K1, wt1 and K2, wt2 for the integrators. K or wt may be infinite.
 
-R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. An ngspice run of one 796 kOhm rppd at 1 MHz showed a transfer-admittance phase of -6.5e-5 rad, where a distributed line would give -0.12 rad, so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 148.5 fF for R8 at 0.5 um in 16 units at typ.
+R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ.
 
-The chain length matters to the plan. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.36% with 4 units and -0.28% with 16 units.
+The chain length matters to the plan. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
 
 Solution
 --------
@@ -60,7 +60,7 @@ With ideal op-amps the symbolic sensitivities are those of Sec. VI. The centre g
 
 At K = 1500 with R2/R1 set for a realised Q of 500, S of |T3(j w0)| to K1 and to K2 is 0.334, Eq. 15's 1/3, with the frequency held at the realised w0. Held at the drawn w0 instead, it is 0.28, because at Q = 500 the 1/K shift of w0 already matters.
 
-The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 148.5 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9866 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.28%. The closed form gives Q = 4.9866 too.
+The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 150.2 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9873 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.27%. The closed form gives Q = 4.9873 too.
 
 .. list-table:: Sensitivities at the plan values, from ``lepsizer derive``
    :header-rows: 1
@@ -70,40 +70,40 @@ The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 
      - S of w0
      - S of centre gain
    * - R1
-     - -0.8975
+     - -0.8977
      - +0.0001
-     - -0.9975
+     - -0.9976
    * - R2
-     - +0.8975
+     - +0.8977
      - -0.0001
-     - +0.9975
+     - +0.9976
    * - R3
-     - -0.0197
-     - -0.5001
      - -0.0198
+     - -0.5001
+     - -0.0199
    * - R
-     - +0.0073
+     - +0.0074
      - +0.5000
-     - +0.0073
+     - +0.0074
    * - R8
      - +0.5043
      - -0.4994
-     - +0.0049
+     - +0.0050
    * - R9
      - -0.4917
      - -0.4994
-     - +0.0077
+     - +0.0076
    * - C1
      - +0.4860
      - -0.4998
      - -0.0138
    * - C2
-     - -0.5103
+     - -0.5105
      - -0.4994
-     - -0.0109
+     - -0.0111
    * - Rz1
      - -0.0123
-     - -0.0002
+     - -0.0003
      - -0.0125
    * - Rz2
      - -0.0125
@@ -114,7 +114,7 @@ The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 
      - -0.0001
      - -0.0125
    * - Cp8
-     - +0.0060
+     - +0.0061
      - +0.0001
      - +0.0062
    * - Cp9
@@ -122,20 +122,20 @@ The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 
      - -0.0000
      - +0.0062
    * - K0
-     - -0.0002
-     - +0.0002
+     - -0.0003
+     - +0.0003
      - +0.0000
    * - K1
      - +0.0011
      - +0.0001
-     - +0.0012
-   * - K2
      - +0.0013
+   * - K2
+     - +0.0014
      - +0.0001
-     - +0.0012
+     - +0.0013
    * - wt0
      - -0.0122
-     - -0.0002
+     - -0.0003
      - -0.0124
    * - wt1
      - -0.0067

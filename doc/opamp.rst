@@ -46,7 +46,7 @@ Hand calculation
 
 **Mirror load.** XM3 and XM4 run at the current density of XM6, so that out1 sits at the gate voltage XM6 needs and the systematic offset is nil. With a fifth of the current they are a fifth as wide, 30 um at L = 1 um.
 
-**Nulling resistor.** Rz = (1 + (CL + C1) / Cc) / gm6 = 6.6 kOhm puts the zero in the left half-plane on the second pole. A 0.5 um rppd rounded up to 13 um gives 6.8 kOhm with its heads, which moves the zero to 22 MHz. The pole of Rz with C1 lies at 54 MHz.
+**Nulling resistor.** Rz = (1 + (CL + C1) / Cc) / gm6 = 6.6 kOhm puts the zero in the left half-plane on the second pole. A 0.5 um rppd rounded up to 13 um gives 6.7 kOhm with its heads, which moves the zero to 22 MHz. The pole of Rz with C1 lies at 54 MHz.
 
 **Current sinks.** XM7, XM5 and XM8 are 4 um long and run in strong inversion (gm/ID about 8) for matching and a low output conductance. XM7 is 8 um wide in four 2 um fingers, XM5 two and XM8 five times that.
 

@@ -73,7 +73,7 @@ def rppd_sheet(corner="typ"):
 
 
 def rppd_model():
-    """Head resistance (ohm m) and width offset (m) of the rppd subcircuit."""
+    """Head resistance (ohm m) and total width offset (m) of the rppd subcircuit and its model."""
     text = (kit.models() / "resistors_mod.lib").read_text()
     match = re.search(r"^\.subckt rppd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if match is None:
@@ -81,9 +81,11 @@ def rppd_model():
     body = match.group(1)
     head = re.search(r"rzspec=([-+0-9.eE]+)", body)
     offset = re.search(r"weff=w\+([-+0-9.eE]+)", body)
-    if head is None or offset is None:
-        raise DeviceError("rppd rzspec or weff not found in the kit")
-    return float(head.group(1)), float(offset.group(1))
+    # r3_cmc widens the already widened weff once more by its xw (in um)
+    model_offset = re.search(r"^\.model res_rppd r3_cmc(?:\n\+.*)*?\n\+xw=([-+0-9.eE]+)", text, re.MULTILINE)
+    if head is None or offset is None or model_offset is None:
+        raise DeviceError("rppd rzspec, weff or xw not found in the kit")
+    return float(head.group(1)), float(offset.group(1)) + float(model_offset.group(1)) * 1e-6
 
 
 def rppd_resistance(width, length, corner="typ"):
