@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review read the plan and the specification again. This page keeps one row per finding, with the failing case, how the project handles it, and the test or run that covers it. Where that test or run does not exist yet, the row says so.
+This page keeps one row for each finding of the design review that preceded the project and for each case of the second review, which came as an issue. Each row gives the failing case, how the project handles it, and the test or run that covers it. Where that test or run does not exist yet, the row says so.
 
 First review
 ------------

@@ -1,18 +1,18 @@
 Biquad model
 ============
 
-lepsizer/model.py models the three-op-amp biquad of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions (Secs. V and VI) with the single-resistor integrators, the lead elements Rz1, Rz2 and Cx of the plan, op-amps of finite gain and bandwidth, and the rppd body capacitance of R8 and R9. It gives the transfer functions, the dominant pole pair, the centre gain and the sensitivity of each figure to every element. ``lepsizer derive`` (``derive_main``) prints them.
+lepsizer/model.py models the three-op-amp biquad of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions (Secs. V and VI) with the single-resistor integrators, the lead elements Rz1, Rz2 and Cx of our biquad, op-amps of finite gain and bandwidth, and the rppd body capacitance of R8 and R9. It gives the transfer functions, the dominant pole pair, the centre gain and the sensitivity of each figure to every element. ``lepsizer derive`` (``derive_main``) prints them.
 
 Circuit and element models
 --------------------------
 
-The netlist is the plan's: R1 from IN and R2 from BP to A0+, R3 from LP and R from HP to A0-, Cx across R3, R8 from HP to A1-, C1 in series with Rz1 from A1- to BP, R9 from BP to A2-, C2 in series with Rz2 from A2- to LP. Signal ground stands for VCM. The output summer of Eq. 6a (R4 to R7, T1) is not modelled. T2, T3 and T4 are BP, LP and HP over IN.
+The netlist is our biquad's: R1 from IN and R2 from BP to A0+, R3 from LP and R from HP to A0-, Cx across R3, R8 from HP to A1-, C1 in series with Rz1 from A1- to BP, R9 from BP to A2-, C2 in series with Rz2 from A2- to LP. Signal ground stands for VCM. The output summer of Eq. 6a (R4 to R7, T1) is not modelled. T2, T3 and T4 are BP, LP and HP over IN.
 
 Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt0 for the summer and K1, wt1 and K2, wt2 for the integrators. K or wt may be infinite.
 
 R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ.
 
-The chain length matters to the plan. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
+The chain length matters to the design. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
 
 Solution
 --------
@@ -60,9 +60,9 @@ With ideal op-amps the symbolic sensitivities are those of Sec. VI. The centre g
 
 At K = 1500 with R2/R1 set for a realised Q of 500, S of |T3(j w0)| to K1 and to K2 is 0.334, Eq. 15's 1/3, with the frequency held at the realised w0. Held at the drawn w0 instead, it is 0.28, because at Q = 500 the 1/K shift of w0 already matters.
 
-The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 150.2 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9873 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.27%. The closed form gives Q = 4.9873 too.
+The full model at the design values of ``model.plan()`` (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 150.2 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9873 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.27%. The closed form gives Q = 4.9873 too.
 
-.. list-table:: Sensitivities at the plan values, from ``lepsizer derive``
+.. list-table:: Sensitivities at the design values, from ``lepsizer derive``
    :header-rows: 1
 
    * - x
@@ -149,12 +149,12 @@ The full model at the plan values (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 
 Centre gain and Q error
 -----------------------
 
-Every non-ideal term acts on the damping of D(p), so the centre gain moves with Q (design-review finding 1). The two are equal only to leading order in Q/K. The gain terms of alpha and gamma shift w0 and Q by order 1/K as well, and these do not reach the centre gain. With the bare Fig. 6 and K = 1000 the centre gain is 0.99% low, about -2Q/K, while Q is 0.88% low. At the plan values above the two differ by 0.015 points.
+Every non-ideal term acts on the damping of D(p), so the centre gain moves with Q (design-review finding 1). The two are equal only to leading order in Q/K. The gain terms of alpha and gamma shift w0 and Q by order 1/K as well, and these do not reach the centre gain. With the bare Fig. 6 and K = 1000 the centre gain is 0.99% low, about -2Q/K, while Q is 0.88% low. At the design values above the two differ by 0.015 points.
 
 Agreement with ngspice
 ----------------------
 
-The bench in tests/test_model.py builds the same circuit from ideal elements. An op-amp is a VCVS of gain K, or, with a pole, a VCCS of 1 S into K ohm in parallel with 1/wt farad followed by a unity VCVS. The chains of R8 and R9 are drawn unit by unit. ngspice's pole-zero analysis returned no poles for decks with an 8 MHz op-amp pole at K = 1000 and 4000, and spurious poles at 1e8 rad/s for the plan deck with Rz, Cx and the body capacitance. The bench therefore sweeps 41 points over w0 plus and minus 10%, fits 1/T3 and 1/T2 with polynomials of degree 5, takes the upper pole as the root of 1/T3 nearest the sweep centre, and finds wc where 1/T2 is real.
+The bench in tests/test_model.py builds the same circuit from ideal elements. An op-amp is a VCVS of gain K, or, with a pole, a VCCS of 1 S into K ohm in parallel with 1/wt farad followed by a unity VCVS. The chains of R8 and R9 are drawn unit by unit. ngspice's pole-zero analysis returned no poles for decks with an 8 MHz op-amp pole at K = 1000 and 4000, and spurious poles at 1e8 rad/s for the design-value deck with Rz, Cx and the body capacitance. The bench therefore sweeps 41 points over w0 plus and minus 10%, fits 1/T3 and 1/T2 with polynomials of degree 5, takes the upper pole as the root of 1/T3 nearest the sweep centre, and finds wc where 1/T2 is real.
 
 The figures below come from the benches of the four ngspice tests, run once with their differences printed. The tests check the tolerances of the specification: 0.5% on Q, w0 and the centre gain, and 0.02 on each sensitivity.
 
@@ -165,7 +165,7 @@ The figures below come from the benches of the four ngspice tests, run once with
      - Case
      - Largest difference, model against ngspice
    * - test_model_against_ngspice_at_plan
-     - plan values, Q, w0, centre gain and |T2(j w0)|
+     - design values, Q, w0, centre gain and |T2(j w0)|
      - 1e-10 relative
    * - test_model_against_ngspice_at_plan
      - S of Q, w0 and centre gain to the 13 passives and the three wt, 1% steps

@@ -25,3 +25,17 @@ def deck(name, bench, netlist, measures=(), process="tt", res="typ", cap="typ", 
     if seed is not None:
         header.append(f".options seed={seed}")
     return spice.Deck(name, "\n".join(header + lines[1:]) + "\n", measures=tuple(measures))
+
+
+def opamp_at_tt(netlist, root, samples=30, workers=3):
+    """opamp_ac and opamp_dc at tt, and the offsets of opamp_dc over mismatch seeds 1 to samples."""
+    benches = ROOT / "benches"
+    ac = deck("opamp_ac", benches / "opamp_ac.sp", netlist, measures=("dc_gain_db", "gbw_mhz", "phase_margin_deg"))
+    dc = deck("opamp_dc", benches / "opamp_dc.sp", netlist, measures=("idd_ua", "offset_mv"))
+    draws = [deck(f"opamp_dc_seed_{seed}", benches / "opamp_dc.sp", netlist, measures=("offset_mv",), seed=seed)
+             for seed in range(1, samples + 1)]
+    results = spice.run_all([ac, dc] + draws, workers, root=root)
+    figures = dict(results[0].measures)
+    figures["idd_ua"] = results[1].measures["idd_ua"]
+    figures["offsets_mv"] = [result.measures["offset_mv"] for result in results[2:]]
+    return figures

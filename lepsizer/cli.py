@@ -41,23 +41,13 @@ def command_size(arguments):
 
 def compare_opamp(schematic, root, samples=30, workers=3):
     """Predicted op-amp figures against ngspice at tt, as (name, predicted, simulated) rows."""
-    sizing = size.size_opamp()
+    predicted = size.size_opamp().predicted
     path = netlist.build(schematic, Path(root) / "opamp.spice")
-    benches = ROOT / "benches"
-    ac = bench.deck("compare_ac", benches / "opamp_ac.sp", path, measures=("dc_gain_db", "gbw_mhz", "phase_margin_deg"))
-    dc = bench.deck("compare_dc", benches / "opamp_dc.sp", path, measures=("idd_ua", "offset_mv"))
-    draws = [bench.deck(f"compare_offset_{seed}", benches / "opamp_dc.sp", path, measures=("offset_mv",), seed=seed)
-             for seed in range(1, samples + 1)]
-    results = spice.run_all([ac, dc] + draws, workers, root=root)
-    offsets = [result.measures["offset_mv"] for result in results[2:]]
-    predicted = sizing.predicted
-    return [
-        ("dc_gain_db", predicted["dc_gain_db"], results[0].measures["dc_gain_db"]),
-        ("gbw_mhz", predicted["gbw_mhz"], results[0].measures["gbw_mhz"]),
-        ("phase_margin_deg", predicted["phase_margin_deg"], results[0].measures["phase_margin_deg"]),
-        ("offset_sigma_mv", predicted["offset_sigma_mv"], statistics.stdev(offsets)),
-        ("supply_ua", predicted["supply_ua"], results[1].measures["idd_ua"]),
-    ]
+    simulated = bench.opamp_at_tt(path, root, samples, workers)
+    simulated["offset_sigma_mv"] = statistics.stdev(simulated["offsets_mv"])
+    simulated["supply_ua"] = simulated["idd_ua"]
+    names = ("dc_gain_db", "gbw_mhz", "phase_margin_deg", "offset_sigma_mv", "supply_ua")
+    return [(name, predicted[name], simulated[name]) for name in names]
 
 
 def command_compare(arguments):

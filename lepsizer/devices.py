@@ -72,13 +72,18 @@ def rppd_sheet(corner="typ"):
     return values["rsh_rppd"]
 
 
-def rppd_model():
-    """Head resistance (ohm m) and total width offset (m) of the rppd subcircuit and its model."""
+def rppd_subcircuit():
+    """Model file text and the body of the kit's rppd subcircuit."""
     text = (kit.models() / "resistors_mod.lib").read_text()
     match = re.search(r"^\.subckt rppd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if match is None:
         raise DeviceError("rppd subcircuit not found in the kit")
-    body = match.group(1)
+    return text, match.group(1)
+
+
+def rppd_model():
+    """Head resistance (ohm m) and total width offset (m) of the rppd subcircuit and its model."""
+    text, body = rppd_subcircuit()
     head = re.search(r"rzspec=([-+0-9.eE]+)", body)
     offset = re.search(r"weff=w\+([-+0-9.eE]+)", body)
     # r3_cmc widens the already widened weff once more by its xw (in um)
@@ -100,3 +105,27 @@ def rppd_length(resistance, width, corner="typ"):
     if body <= 0:
         raise DeviceError(f"{resistance:g} ohm is below the heads of a {width:g} m rppd")
     return body * (width + offset) / rppd_sheet(corner)
+
+
+def rppd_body_capacitance(resistance, width, units, corner="typ"):
+    """Body capacitance of a chain of equal rppd units, summed over both ends of every unit.
+
+    The area and perimeter coefficients come from the kit's rppd subcircuit, the
+    same sums its r3_cmc instance makes (area 0.5 (leff + lhead) w and perimeter
+    leff + lhead + w at each end, in um^2 and um).
+    """
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DeviceError(f"units must be a whole number of at least 1, not {units!r}")
+    if not resistance > 0 or not width > 0:
+        raise DeviceError("resistance and width must be positive")
+    _, body = rppd_subcircuit()
+    found = {}
+    for name in ("cax", "cpx", "lhead"):
+        value = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", body, re.MULTILINE)
+        if value is None:
+            raise DeviceError(f"rppd {name} not found in the kit")
+        found[name] = float(value.group(1))
+    length = rppd_length(resistance / units, width, corner) * 1e6
+    head, side = found["lhead"] * 1e6, width * 1e6
+    end = found["cax"] * 0.5 * (length + head) * side + found["cpx"] * (length + head + side)
+    return 2 * units * end

@@ -95,29 +95,10 @@ def opamps(gain, unity=math.inf):
 
 
 def rppd_body_capacitance(resistance, width=RPPD_WIDTH, units=UNITS, corner="typ"):
-    """Body capacitance of a chain of equal rppd units, summed over both ends of every unit.
-
-    The area and perimeter coefficients come from the kit's rppd subcircuit, the
-    same sums its r3_cmc instance makes (area 0.5 (leff + lhead) w and perimeter
-    leff + lhead + w at each end, in um^2 and um).
-    """
     check_units(units)
     if not resistance > 0 or not width > 0:
         raise ModelError("resistance and width must be positive")
-    text = (kit.models() / "resistors_mod.lib").read_text()
-    match = re.search(r"^\.subckt rppd\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if match is None:
-        raise devices.DeviceError("rppd subcircuit not found in the kit")
-    found = {}
-    for name in ("cax", "cpx", "lhead"):
-        value = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", match.group(1), re.MULTILINE)
-        if value is None:
-            raise devices.DeviceError(f"rppd {name} not found in the kit")
-        found[name] = float(value.group(1))
-    length = devices.rppd_length(resistance / units, width, corner) * 1e6
-    head, side = found["lhead"] * 1e6, width * 1e6
-    end = found["cax"] * 0.5 * (length + head) * side + found["cpx"] * (length + head + side)
-    return 2 * units * end
+    return devices.rppd_body_capacitance(resistance, width, units, corner)
 
 
 def plan(gain=PLAN_GAIN, unity=PLAN_UNITY, units=UNITS, corner="typ"):

@@ -9,7 +9,7 @@ import pytest
 import scipy.optimize
 import sympy as sp
 
-from lepsizer import kit, model, spice
+from lepsizer import kit, model, paper, spice
 
 CASES = Path(__file__).parent / "cases"
 WORKERS = 3
@@ -383,3 +383,17 @@ def test_uncompensated_centre_gain_in_ngspice(plan, tmp_path):
     assert bp_gain_error == pytest.approx(model.analyse(values).bp_gain_error, abs=0.01)
     assert bp_gain_error == pytest.approx(q_error, abs=0.15)
     assert 2.0 < bp_gain_error < 3.5
+
+
+@pytest.mark.parametrize("finite_gain", [False, True])
+def test_model_and_paper_derive_the_same_d(finite_gain):
+    # lcapy's equations here, the report check's own nodal solve in lepsizer.paper
+    values = {"R": 2.1, "R1": 0.7, "R2": 5.3, "R3": 1.9, "R8": 1.3, "R9": 0.8, "C1": 0.6, "C2": 1.7,
+              "K0": 1e12, "K1": 37.0, "K2": 53.0, "p": 0.31 + 1.1j}
+
+    def at(expression):
+        return complex(expression.subs({symbol: values[symbol.name] for symbol in expression.free_symbols}))
+
+    ours = at(model.symbolic(finite_gain)["D"])
+    theirs = at(paper.denominator(finite_gain))
+    assert ours == pytest.approx(theirs, rel=1e-9)

@@ -1,11 +1,9 @@
-import math
-import re
 import statistics
 from pathlib import Path
 
 import pytest
 
-from lepsizer import bench, netlist, size, spice
+from lepsizer import bench, netlist, size
 from lepsizer.gmid import Table
 
 ROOT = Path(__file__).parent.parent
@@ -79,31 +77,26 @@ def test_round_up():
 
 # second simulation at tt
 
-def test_gain_and_gbw_agree_with_ngspice(sizing, opamp_netlist, tmp_path):
-    deck = bench.deck("opamp_ac", ROOT / "benches" / "opamp_ac.sp", opamp_netlist,
-                      measures=("dc_gain_db", "gbw_mhz", "phase_margin_deg"))
-    result = spice.run(deck, root=tmp_path)
-    gain = float(result.measures["dc_gain_db"])
-    gbw = float(result.measures["gbw_mhz"])
+@pytest.fixture(scope="module")
+def simulated(opamp_netlist, tmp_path_factory):
+    return bench.opamp_at_tt(opamp_netlist, tmp_path_factory.mktemp("runs"), samples=40)
+
+
+def test_gain_and_gbw_agree_with_ngspice(sizing, simulated):
     # a factor of 2 is 6 dB
-    assert gain == pytest.approx(sizing.predicted["dc_gain_db"], abs=2.0)
-    assert gbw == pytest.approx(sizing.predicted["gbw_mhz"], rel=0.15)
-    assert float(result.measures["phase_margin_deg"]) >= size.Targets().phase_margin
+    assert simulated["dc_gain_db"] == pytest.approx(sizing.predicted["dc_gain_db"], abs=2.0)
+    assert simulated["gbw_mhz"] == pytest.approx(sizing.predicted["gbw_mhz"], rel=0.15)
+    assert simulated["phase_margin_deg"] >= size.Targets().phase_margin
 
 
-def test_supply_current_agrees_with_ngspice(sizing, opamp_netlist, tmp_path):
-    deck = bench.deck("opamp_dc", ROOT / "benches" / "opamp_dc.sp", opamp_netlist, measures=("idd_ua",))
-    result = spice.run(deck, root=tmp_path)
+def test_supply_current_agrees_with_ngspice(sizing, simulated):
     # the bench's supply also carries the 5 uA IBIAS source, which the op-amp sinks
-    assert float(result.measures["idd_ua"]) == pytest.approx(sizing.predicted["supply_ua"], rel=0.05)
+    assert simulated["idd_ua"] == pytest.approx(sizing.predicted["supply_ua"], rel=0.05)
 
 
-def test_offset_sigma_agrees_with_ngspice(sizing, opamp_netlist, tmp_path):
-    decks = [bench.deck(f"offset_{seed}", ROOT / "benches" / "opamp_dc.sp", opamp_netlist,
-                        measures=("offset_mv",), seed=seed)
-             for seed in range(1, 41)]
-    offsets = [float(result.measures["offset_mv"]) for result in spice.run_all(decks, 3, root=tmp_path)]
-    assert len(set(offsets)) == len(offsets)
+def test_offset_sigma_agrees_with_ngspice(sizing, simulated):
+    offsets = simulated["offsets_mv"]
+    assert len(offsets) == 40 and len(set(offsets)) == len(offsets)
     # 40 samples estimate sigma within about 11 % (1 sigma)
     assert statistics.stdev(offsets) == pytest.approx(sizing.predicted["offset_sigma_mv"], rel=0.35)
 
