@@ -3,12 +3,14 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := opamp
+# cells with a schematic in xschem/ and a netlist in build/netlist/
+CELLS := opamp bias
 LAYOUTS := opamp
+SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all preflight netlist layout signoff test clean
+.PHONY: all preflight schematics netlist layout signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -21,9 +23,20 @@ $(VENV)/installed: pyproject.toml
 preflight: | $(VENV)/installed
 	$(PY) -m lepsizer.kit
 
+build/sizing.json: $(wildcard lepsizer/*.py) $(wildcard data/gmid/*.csv) | preflight
+	$(PY) -m lepsizer.cli size --output $@
+
+# one run writes the copy of every schematic and symbol
+$(SCHEMATICS) &: build/sizing.json $(wildcard xschem/*.sch xschem/*.sym) | preflight
+	$(PY) -m lepsizer.cli annotate --sizing $< --output build/xschem
+
+# design time only, never in CI: the sized values into the committed schematics
+schematics: $(SCHEMATICS)
+	for file in build/xschem/*.sch; do cmp -s $$file xschem/$${file##*/} || cp $$file xschem/; done
+
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym lepsizer/netlist.py lepsizer/kit.py | preflight
+build/netlist/%.spice: build/xschem/%.sch lepsizer/netlist.py lepsizer/kit.py | preflight
 	$(PY) -m lepsizer.netlist $< $@
 
 layout: $(GDS)

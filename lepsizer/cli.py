@@ -7,7 +7,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from lepsizer import bench, gmid, kit, netlist, size, spice, target
+from lepsizer import annotate, bench, bias, gmid, kit, netlist, size, spice, target
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -30,12 +30,29 @@ def command_derive(arguments):
 def command_size(arguments):
     sizing = size.size_opamp()
     print(size.report(sizing))
+    reference = bias.size_bias(opamp=sizing, workers=arguments.workers)
+    print()
+    print(bias.report(reference))
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    record = {"opamp": {"devices": {name: asdict(device) for name, device in sizing.devices.items()},
-                        "miller_side": sizing.miller_side, "zero_length": sizing.zero_length,
-                        "predicted": sizing.predicted, "dc_gain_db": sizing.corners}}
-    output.write_text(json.dumps(record, indent=2) + "\n")
+
+    # one entry a cell, its "instances" read by annotate
+    record = {
+        "opamp": {"devices": {name: asdict(device) for name, device in sizing.devices.items()},
+                  "miller_side": sizing.miller_side, "zero_width": sizing.zero_width,
+                  "zero_length": sizing.zero_length, "predicted": sizing.predicted,
+                  "dc_gain_db": sizing.corners, "instances": size.opamp_instances(sizing)},
+        "bias": bias.record(reference),
+    }
+    partial = output.with_name(f".{output.name}.partial")
+    partial.write_text(json.dumps(record, indent=2) + "\n")
+    partial.replace(output)
+    return 0
+
+
+def command_annotate(arguments):
+    for path in annotate.annotate(arguments.sizing, ROOT / "xschem", arguments.output):
+        print(path)
     return 0
 
 
@@ -82,9 +99,14 @@ def main(argv=None):
     check.set_defaults(function=command_target)
     commands.add_parser("paper", help="the report's figures, recomputed").set_defaults(function=command_paper)
     commands.add_parser("derive", help="biquad transfer functions and sensitivities").set_defaults(function=command_derive)
-    sizing = commands.add_parser("size", help="size the op-amp from the gm/ID tables")
+    sizing = commands.add_parser("size", help="size the op-amp and the bias from the gm/ID tables")
     sizing.add_argument("--output", default=str(ROOT / "build" / "sizing.json"))
+    sizing.add_argument("--workers", type=int, default=2)
     sizing.set_defaults(function=command_size)
+    annotation = commands.add_parser("annotate", help="copies of the schematics with the sized values written in")
+    annotation.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
+    annotation.add_argument("--output", default=str(ROOT / "build" / "xschem"))
+    annotation.set_defaults(function=command_annotate)
     compare = commands.add_parser("compare", help="predicted op-amp figures against ngspice at tt")
     compare.add_argument("--runs", default=str(ROOT / "build" / "runs" / "compare"))
     compare.add_argument("--samples", type=int, default=30)
@@ -97,7 +119,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
-    except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError, target.TargetError) as error:
+    except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError, target.TargetError,
+            annotate.AnnotateError, bias.BiasError) as error:
         print(f"lepsizer: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,7 @@
 """Numbers of the kit's devices, read from its ngspice model files."""
 
 import ast
+import math
 import operator
 import re
 
@@ -129,3 +130,39 @@ def rppd_body_capacitance(resistance, width, units, corner="typ"):
     head, side = found["lhead"] * 1e6, width * 1e6
     end = found["cax"] * 0.5 * (length + head) * side + found["cpx"] * (length + head + side)
     return 2 * units * end
+
+
+def rppd_model_values(names, mismatch=False):
+    """Values of the res_rppd model card, by name, from the nominal or the mismatch model file."""
+    path = kit.models() / ("resistors_mod_mismatch.lib" if mismatch else "resistors_mod.lib")
+    text = path.read_text()
+    card = re.search(r"^\.model res_rppd r3_cmc\n((?:\+.*\n?)*)", text, re.MULTILINE)
+    if card is None:
+        raise DeviceError(f"res_rppd model not found in {path.name}")
+    found = {}
+    for name in names:
+        value = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", card.group(1), re.MULTILINE)
+        if value is None:
+            raise DeviceError(f"res_rppd {name} not found in {path.name}")
+        found[name] = float(value.group(1))
+    return found
+
+
+def rppd_temperature_factor(temperature):
+    """Body resistance at a temperature over its value at 27 C, from tc1 and tc2 of the kit's model."""
+    values = rppd_model_values(("tc1", "tc2"))
+    step = temperature - 27
+    return 1 + values["tc1"] * step + values["tc2"] * step ** 2
+
+
+def rppd_mismatch(width, length):
+    """Relative sigma (%) of one straight rppd over mismatch: sheet, width and length terms of the kit's model."""
+    if not width > 0 or not length > 0:
+        raise DeviceError("width and length must be positive")
+    values = rppd_model_values(("smm_rsh", "smm_w", "smm_l"), mismatch=True)
+    _, offset = rppd_model()
+    side, run = (width + offset) * 1e6, length * 1e6
+    sheet = values["smm_rsh"] / math.sqrt(side * run)
+    across = 100 * values["smm_w"] / (side * math.sqrt(run))
+    along = 100 * values["smm_l"] / (run * math.sqrt(side))
+    return math.sqrt(sheet ** 2 + across ** 2 + along ** 2)

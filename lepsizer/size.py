@@ -84,6 +84,7 @@ class Device:
 class Sizing:
     devices: dict = field(default_factory=dict)
     miller_side: float = 0.0
+    zero_width: float = 0.0
     zero_length: float = 0.0
     predicted: dict = field(default_factory=dict)
     corners: dict = field(default_factory=dict)
@@ -172,6 +173,7 @@ def size_opamp(targets=None, nmos=None, pmos=None):
         sizing.devices[name] = Device(name, "sg13_hv_nmos", ratio * sink_width, targets.sink_length,
                                       ratio * sizing.devices["XM7"].fingers)
     sizing.miller_side = side
+    sizing.zero_width = targets.zero_width
     sizing.zero_length = zero_length
 
     # predictions at tt
@@ -225,7 +227,7 @@ def report(sizing):
     lines = ["Op-amp sizing", ""]
     lines += [device.line() for _, device in sorted(sizing.devices.items())]
     lines.append(f"XC1 cap_cmim w={sizing.miller_side / MICRO:g}u l={sizing.miller_side / MICRO:g}u")
-    lines.append(f"XR1 rppd w=0.5u l={sizing.zero_length / MICRO:g}u")
+    lines.append(f"XR1 rppd w={sizing.zero_width / MICRO:g}u l={sizing.zero_length / MICRO:g}u")
     lines.append("")
     lines += [f"{name} = {value:.4g}" for name, value in sizing.predicted.items()]
     lines += [f"dc_gain_db {corner} = {value:.4g}" for corner, value in sizing.corners.items()]
@@ -237,3 +239,16 @@ def worst_gain(sizing):
         raise ValueError("no corner gains")
     corner = min(sizing.corners, key=sizing.corners.get)
     return corner, sizing.corners[corner]
+
+
+def opamp_instances(sizing):
+    """Attribute strings of the op-amp schematic, by xschem instance name, for build/sizing.json."""
+    instances = {}
+    for name, device in sorted(sizing.devices.items()):
+        # the netlist name carries the X of spiceprefix
+        instances[name.removeprefix("X")] = {"w": f"{device.width / MICRO:g}u", "l": f"{device.length / MICRO:g}u",
+                                             "ng": str(device.fingers)}
+    # rppd and cap_cmim are drawn in metres
+    instances["R1"] = {"w": f"{sizing.zero_width / MICRO:g}e-6", "l": f"{sizing.zero_length / MICRO:g}e-6"}
+    instances["C1"] = {"w": f"{sizing.miller_side / MICRO:g}e-6", "l": f"{sizing.miller_side / MICRO:g}e-6"}
+    return instances

@@ -6,10 +6,11 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 
 | Command | Result |
 |---|---|
-| `make` | sets up the Python venv, netlists every schematic into build/netlist/, draws every layout into build/gds/, then runs `signoff run signoff/biquad.toml` |
+| `make` | sets up the Python venv, sizes the cells into build/sizing.json, writes the sized schematics into build/xschem/ and netlists them into build/netlist/, draws every layout into build/gds/, then runs `signoff run signoff/biquad.toml` |
 | `make test` | sets up the Python venv and runs pytest |
+| `make schematics` | copies the sized schematics of build/xschem/ into xschem/ at design time, and CI never runs it |
 
-Both work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
+All three work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
 
 | Command | Result |
 |---|---|
@@ -17,8 +18,11 @@ Both work on a fresh clone. After `make test`, the package's own commands run fr
 | `lepsizer paper` | the figures of the Kerwin, Huelsman and Newcomb report, recomputed beside the printed values |
 | `lepsizer derive` | the biquad's transfer functions, D(p) and sensitivity table |
 | `lepsizer size` | op-amp sizes and predicted figures from the gm/ID tables, into build/sizing.json |
+| `lepsizer annotate` | a copy of every schematic and symbol in xschem/ with the values of build/sizing.json written in, into build/xschem/ |
 | `lepsizer compare` | the predicted op-amp figures against ngspice at tt |
-| `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ | .ci/run installs what CI needs and runs `make test`, builds every view and runs the sign-off.
+| `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ |
+
+.ci/run installs what CI needs and runs `make test`, builds every view and runs the sign-off.
 
 ## Tools
 
