@@ -261,6 +261,12 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
         "load_v": vout,
         "pullup_ua": pullup_current(targets, pmos) / MICRO,
     }
+
+    # core gate voltages at tt, the nodeset of bias_tran
+    unit = size.gm_id_at(nmos, chosen.length, targets.branch / chosen.unit_width, 0.4)
+    mirror = size.gm_id_at(pmos, chosen.mirror_length, targets.branch / chosen.mirror_width, 0.8)
+    sizing.predicted["nodeset_nb"] = nmos.vgs(chosen.length, unit, 0.4)
+    sizing.predicted["nodeset_pb"] = targets.vdd - pmos.vgs(chosen.mirror_length, mirror, 0.8)
     return sizing
 
 
@@ -346,3 +352,29 @@ def sigma_over_mean(values):
     if len(values) < 2:
         raise BiasError("sigma/mean needs two samples or more")
     return 100 * statistics.stdev(values) / abs(statistics.mean(values))
+
+
+def tracking(figures, sizing):
+    """wt RB Cc at each corner from simulated wt (rad/s from the gain at 100 kHz), with RB and Cc at the corner."""
+    side = sizing.opamp.miller_side
+    found = {}
+    for corner, values in figures.items():
+        _, res, _ = CORNER_PARTS[corner]
+        resistance = rppd_at(sizing.targets.rb_width, sizing.core.rb_length, corner)
+        capacitance = devices.cmim_density(res) * side ** 2
+        found[corner] = 2 * math.pi * values["wt_mhz"] * 1e6 * resistance * capacitance
+    return found
+
+
+def compare(sizing, figures, draws):
+    """Predicted against simulated: branch current and wt RB Cc per corner, branch sigma and the spreads."""
+    predicted = sizing.predicted
+    simulated = tracking(figures, sizing)
+    rows = [(f"branch_ua {corner}", predicted["branch_ua"][corner], values["i_branch1_ua"])
+            for corner, values in figures.items()]
+    rows += [(f"gm_rb / wt_rb_cc {corner}", predicted["gm_rb"][corner], simulated[corner]) for corner in figures]
+    sigmas = [sigma_over_mean([draw[f"i_branch{k}_ua"] for draw in draws]) for k in (1, 2, 3)]
+    rows.append(("branch sigma/mean %", predicted["sigma_pct"], max(sigmas)))
+    if len(figures) > 1:
+        rows.append(("spread %", predicted["spread_pct"], spread(simulated)))
+    return rows

@@ -30,7 +30,8 @@ def command_derive(arguments):
 def command_size(arguments):
     sizing = size.size_opamp()
     print(size.report(sizing))
-    reference = bias.size_bias(opamp=sizing, workers=arguments.workers)
+    targets = bias.BiasTargets(branch=arguments.branch_ua * 1e-6)
+    reference = bias.size_bias(targets, opamp=sizing, workers=arguments.workers)
     print()
     print(bias.report(reference))
     output = Path(arguments.output)
@@ -67,11 +68,27 @@ def compare_opamp(schematic, root, samples=30, workers=3):
     return [(name, predicted[name], simulated[name]) for name in names]
 
 
+def compare_bias(root, samples=30, workers=3):
+    """Predicted bias figures against ngspice over the corners, as (name, predicted, simulated) rows."""
+    root = Path(root)
+    reference = bias.size_bias(workers=workers, root=root / "core")
+    netlists = [netlist.build(ROOT / "xschem" / f"{cell}.sch", root / f"{cell}.spice") for cell in ("bias", "opamp")]
+    figures, draws = bench.bias_runs(netlists, root, samples=samples, workers=workers)
+    rows = bias.compare(reference, figures, draws)
+    rows += [(f"{name} {corner}", None, values[name]) for corner, values in figures.items()
+             for name in ("gbw_mhz", "wt_mhz", "i_startup_ua", "vcm_v", "idd_bias_ua")]
+    return rows
+
+
 def command_compare(arguments):
-    rows = compare_opamp(ROOT / "xschem" / "opamp.sch", Path(arguments.runs), arguments.samples, arguments.workers)
-    print(f"{'figure':18s} {'predicted':>10s} {'ngspice':>10s}")
+    if arguments.cell == "bias":
+        rows = compare_bias(Path(arguments.runs), arguments.samples, arguments.workers)
+    else:
+        rows = compare_opamp(ROOT / "xschem" / "opamp.sch", Path(arguments.runs), arguments.samples, arguments.workers)
+    print(f"{'figure':32s} {'predicted':>10s} {'ngspice':>10s}")
     for name, predicted, simulated in rows:
-        print(f"{name:18s} {predicted:10.4g} {simulated:10.4g}")
+        shown = "" if predicted is None else f"{predicted:.4g}"
+        print(f"{name:32s} {shown:>10s} {simulated:10.4g}")
     return 0
 
 
@@ -102,12 +119,14 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size the op-amp and the bias from the gm/ID tables")
     sizing.add_argument("--output", default=str(ROOT / "build" / "sizing.json"))
     sizing.add_argument("--workers", type=int, default=2)
+    sizing.add_argument("--branch-ua", type=float, default=5.0, help="current of each bias output")
     sizing.set_defaults(function=command_size)
     annotation = commands.add_parser("annotate", help="copies of the schematics with the sized values written in")
     annotation.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
     annotation.add_argument("--output", default=str(ROOT / "build" / "xschem"))
     annotation.set_defaults(function=command_annotate)
-    compare = commands.add_parser("compare", help="predicted op-amp figures against ngspice at tt")
+    compare = commands.add_parser("compare", help="predicted op-amp or bias figures against ngspice")
+    compare.add_argument("cell", nargs="?", choices=("opamp", "bias"), default="opamp")
     compare.add_argument("--runs", default=str(ROOT / "build" / "runs" / "compare"))
     compare.add_argument("--samples", type=int, default=30)
     compare.add_argument("--workers", type=int, default=3)
