@@ -1,14 +1,229 @@
 Bias
 ====
 
-The bias cell is not built yet. It will hold a constant-gm (beta-multiplier) reference with an rppd resistor RB and a start-up circuit, a PMOS mirror tree with one 5 uA output per op-amp (IB1 to IB3), and the rppd divider for VCM with a cap_cmim decoupling capacitor. Its ports are VDD, VSS, IB1, IB2, IB3 and VCM.
+The bias cell holds a constant-gm (beta-multiplier) reference, a start-up circuit, a PMOS mirror tree with one output for each op-amp, and the VCM divider. The NMOS unit device XM1 is a diode, and its partner XM2 is K = 4 times as wide, shares its gate and has the resistor RB in its source. The PMOS diode XM4 carries the current of XM2, XM3 copies it into XM1, and XM5 to XM7 copy it to the outputs IB1 to IB3. Each output sources 5 uA into the bias diode XM7 of one op-amp. The schematic is xschem/bias.sch, and every size in it is written by ``lepsizer annotate`` from ``lepsizer size``.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.3 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IB1, IB2, IB3
+     - output
+     - 5 uA at tt into the IBIAS diode of op-amps 1 to 3
+   * - VCM
+     - output
+     - VDD/2, signal ground of the integrators
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Instance
+     - Role
+     - Size
+   * - XM1
+     - core unit device, diode
+     - sg13_hv_nmos, 296 um / 8 um, 8 fingers
+   * - XM2
+     - core 4x device, RB in its source
+     - sg13_hv_nmos, 1184 um / 8 um, 32 fingers
+   * - XRB[1] to XRB[4]
+     - RB, a chain of four units, with a dummy unit XRBD at each end
+     - rppd 4 um x 34.9 um each, 9.12 kOhm in all
+   * - XM3, XM4
+     - core PMOS mirror, XM4 the diode
+     - sg13_hv_pmos, 22 um / 8 um, 2 fingers
+   * - XM5, XM6, XM7
+     - output copies
+     - as XM4
+   * - XM8
+     - start-up pull-up, gate on VCM
+     - sg13_hv_pmos, 1 um / 50 um
+   * - XM9
+     - start-up sense, gate on the core gate nb
+     - sg13_hv_nmos, 20 um / 1 um, 2 fingers
+   * - XM10
+     - start-up kick, pulls the PMOS gate pb down
+     - sg13_hv_nmos, 1 um / 1 um
+   * - XRT, XRL
+     - VCM divider, two chains of eight units, with dummies XRD
+     - rppd 0.5 um x 122.8 um each, 500 kOhm a chain
+   * - XC1
+     - VCM decoupling, top plate on VCM
+     - cap_cmim 40 um x 40 um, 2.4 pF
+
+Sizing
+------
+
+``lepsizer size`` sizes the cell after the op-amp, from the gm/ID tables in data/gmid/ and the kit's mismatch and rppd parameters. The numbers below are its output at tt.
+
+**Unit device.** XM1 runs at the gm/ID of the op-amp's input pair, 19.6, so that the pair's gm follows 1/RB. At L = 8 um the table gives W = 290 um for 5 uA, rounded to eight fingers of 37 um (296 um). XM2 runs at a quarter of that current density, where the table gives gm/ID = 25.0.
+
+**RB.** The loop sets VGS1 = VGS2 + I RB, with the source of XM2 above the substrate. For a small source voltage the body effect raises VGS2 by (n - 1) I RB, so VGS1 - VGS2 = n I RB, with n = 1 / (VT (gm/ID)max) from the weak-inversion limit of the table. At tt VGS1 - VGS2 = 567 mV - 504 mV = 63 mV and n = 1.37, so I RB = 46 mV and RB = 9.12 kOhm with the heads of its four 4 um wide units. Without the body effect the same tables would put I RB at 63 mV and the current 27% too low.
+
+**Mirror.** The PMOS devices run at gm/ID = 5 in strong inversion, 22 um wide at L = 8 um.
+
+**Matching.** ``lepsizer size`` simulates the sized core at tt with a 0 V source in series with each gate, steps each by 1 mV, and steps RB by 1%. The branch sigma is the sum of squares of each sensitivity times the device's threshold sigma (7 mV um for sg13_hv_nmos, 4.5 mV um for sg13_hv_pmos) and RB's own sigma from the sheet, width and length terms of the kit's rppd model.
+
+.. list-table:: Simulated sensitivities and their share of the branch sigma
+   :header-rows: 1
+
+   * - Device
+     - Sensitivity
+     - Device sigma
+     - Share of the branch sigma (%)
+   * - XM1
+     - 1.93 %/mV
+     - 0.144 mV
+     - 0.278
+   * - XM2
+     - 1.93 %/mV
+     - 0.072 mV
+     - 0.139
+   * - XM3
+     - 0.51 %/mV
+     - 0.339 mV
+     - 0.172
+   * - XM4
+     - 1.02 %/mV
+     - 0.339 mV
+     - 0.346
+   * - XM5
+     - 0.51 %/mV
+     - 0.339 mV
+     - 0.174
+   * - RB
+     - 1.20 % per %
+     - 0.067 %
+     - 0.080
+
+The sum is 0.53%, within the 0.75% budget that keeps a 30-sample estimate under the specification's 1%. XM4 counts twice, once in the core loop and once against the output copy.
+
+**Start-up.** XM8 pulls the node st up with its gate on VCM, so it only conducts once VDD/2 exceeds its threshold, and its 1/50 aspect keeps its current at 0.26 uA (the table at L = 8 um, scaled in 1/L). While the core is off, st rises and XM10 pulls pb down, which turns on XM3 and XM4 and pushes current into the core. Once the core runs, XM9 sinks several times the pull-up current, st falls to a few millivolts and XM10 is off.
+
+**Divider.** Two chains of eight 62.5 kOhm units give 500 kOhm each and 3.3 uA, and XC1 puts the divider's pole at 265 kHz.
+
+Inversion level
+---------------
+
+The core is a choice between matching and tracking. ``lepsizer size`` sizes a core for each gm/ID of XM1 (5, 10, 15 and the pair's 19.6) and each pair of core and mirror lengths (4 um and 8 um, the longest table length), simulates the sensitivities of each, and predicts from the tables the spread of gm RB of the op-amp's input pair over the five corners. It keeps the cores within the budget, then the best tracking, then the least gate area.
+
+.. list-table:: The inversion-level study of ``lepsizer size``, L of 8 um for core and mirror
+   :header-rows: 1
+
+   * - gm/ID of XM1
+     - Gate area (um^2)
+     - Branch sigma (%)
+     - Predicted gm RB spread (%)
+   * - 5
+     - 1200
+     - 0.96
+     - 10.0
+   * - 10
+     - 2480
+     - 0.78
+     - 11.9
+   * - 15
+     - 5360
+     - 0.65
+     - 11.4
+   * - 19.6
+     - 12720
+     - 0.53
+     - 10.3
+
+A core in strong inversion has a larger I RB and so a smaller sensitivity per millivolt, but at a fixed length its W/L, and with it its area, shrinks with gm/ID, so at L = 8 um only gm/ID of 15 and 19.6 meet the budget. The pair's level is chosen. With 4 um lengths no level meets the budget.
+
+The predicted spreads hardly separate the levels, and the simulation does not bear them out. The chosen core gives 8.2% of wt RB Cc over the corners in ngspice (below), and the strong-inversion core of the first row, with XM1 8 um / 8 um and RB 27 kOhm, gives 2.8% with benches/bias_gbw.sp and 0.85% of branch sigma over 29 of 30 mismatch samples (seed 17 needed gmin stepping, which our runner refuses). Those two figures come from a one-off run of that netlist, which is not kept in the repository. A strong-inversion core of L = 16 um or more would likely meet both aims, but the tables stop at 8 um, and a table generation with 16 um failed on a gds that is not positive for sg13_hv_nmos at ff and -40 C.
+
+Prediction against ngspice
+--------------------------
+
+``lepsizer compare bias`` sizes the cell, netlists xschem/bias.sch and xschem/opamp.sch, and runs benches/bias_dc.sp and benches/bias_gbw.sp at each corner and bias_dc.sp over mismatch seeds 1 to 30 at tt, on the schematic. tests/test_bias.py repeats it and fails when a branch current at tt or at either 125 C corner differs from the prediction by more than 10%, when the branch sigma differs by more than 35%, when the spread differs by more than a factor of 2, or when the lowest or highest corner of the spread differs.
+
+.. list-table:: Branch current and wt RB Cc, predicted and simulated, from ``lepsizer compare bias``
+   :header-rows: 1
+
+   * - Corner
+     - Branch predicted (uA)
+     - Branch ngspice (uA)
+     - gm RB predicted
+     - wt RB Cc ngspice
+   * - tt
+     - 5.00
+     - 5.17
+     - 0.894
+     - 0.922
+   * - ss_cold
+     - 3.74
+     - 3.82
+     - 0.909
+     - 0.922
+   * - ff_hot
+     - 6.96
+     - 7.37
+     - 0.851
+     - 0.907
+   * - ss_hot_fast_rc
+     - 7.08
+     - 7.47
+     - 0.837
+     - 0.879
+   * - ff_cold_slow_rc
+     - 3.68
+     - 3.77
+     - 0.927
+     - 0.954
+
+The branch sigma is 0.53% predicted against 0.54% in the 30 samples (the largest of the three branches). The spread of wt RB Cc, its largest less its smallest over its mean, is 10.3% predicted and 8.2% simulated, within the 10% design target. The prediction leaves out the channel-length modulation of the PMOS copies, whose output sits 1.3 V lower than the diode's drain, and that is most of its 2% to 6% shortfall.
+
+Here wt is the open-loop gain at 100 kHz times 100 kHz, the dominant-pole asymptote that the integrators see near f0. The unity-gain frequency itself is pulled up by the nulling zero at the cold corners and gives a spread of 15%. RB and Cc are taken at each corner's res and cap corner and temperature.
+
+.. list-table:: Op-amp GBW at 160 kOhm and 2 pF, ideal 5 uA (doc/opamp.rst, extracted) and biased from this cell (schematic, ``lepsizer compare bias``)
+   :header-rows: 1
+
+   * - Corner
+     - Unity gain, ideal 5 uA (MHz)
+     - Unity gain, biased (MHz)
+     - wt / 2 pi, biased (MHz)
+   * - tt
+     - 8.67
+     - 9.01
+     - 8.76
+   * - ss_cold
+     - 10.04
+     - 7.68
+     - 7.32
+   * - ff_hot
+     - 7.31
+     - 10.39
+     - 10.42
+   * - ss_hot_fast_rc
+     - 7.00
+     - 10.00
+     - 10.09
+   * - ff_cold_slow_rc
+     - 10.81
+     - 8.03
+     - 7.57
+
+With a fixed bias the GBW falls when hot and rises when cold. From this cell the current rises with temperature, roughly as T over RB, and the GBW follows 1/(RB Cc) instead.
+
+The same run gives the start-up circuit's running current as 0.27 uA at tt and 0.21 uA to 0.36 uA over the corners, the cell's own supply current as 29.4 uA at tt and 41.1 uA at ss_hot_fast_rc, and VCM within 1 mV of 1.65 V. benches/bias_dc.sp finds the start-up current without a device probe, which the extracted netlist does not allow. It repeats the operating point with VCM forced to VDD, which turns XM8 off, and subtracts the change of the upper divider half. tests/test_bias.py holds it within 5% of the drain current of XM8 on the schematic.
 
 Start-up measurement
 --------------------
 
-The reference has two operating points, the running one and a zero-current one. bias_tran ramps VDD from 0 V in 10 us and divides the branch-1 current at 200 us by its operating-point value. That ratio proves nothing if the operating point itself is the zero-current state, because leakage over leakage is also close to 1. The bench must therefore follow two rules:
+The reference has two operating points, the running one and a zero-current one. benches/bias_tran.sp ramps VDD from 0 V in 10 us and divides the branch-1 current at 200 us by its operating-point value. That ratio proves nothing if the operating point itself is the zero-current state, because leakage over leakage is also close to 1. The bench therefore follows two rules:
 
-- The denominator comes from an operating point forced into the running state, with a .nodeset on the core's gate nodes taken from the sized design.
-- The bench fails unless that running current agrees with the branch current that lepsizer predicts for the corner, within 10%.
+- The denominator comes from an operating point with VDD at its DC value and a .nodeset on the core gates nb and pb at the sized design's values at tt (0.57 V and 2.28 V). tests/test_bias.py holds the deck's values within 50 mV of the sizing.
+- The bench's post script, ``lepsizer.startup``, fails the run unless that running current lies within half to twice the branch current that build/sizing.json predicts for the corner. The zero-current state carries picoamperes, while body effect and table error move a working cell by a few percent. The 10% agreement of prediction and simulation is held by tests/test_bias.py at tt and at both 125 C corners instead.
 
-With both, a start-up circuit that is too weak at one corner gives a ratio near 0 and fails the row, and a zero-current operating point fails the bench.
+With both rules, a start-up circuit that is too weak gives a ratio near 0 and fails the row, and a zero-current operating point fails the bench. At 125 C junction leakage alone starts the core within 200 us, so the startup_removed fault (tests/faults/startup_removed.patch) is caught at tt, ss_cold and ff_cold_slow_rc only. On the schematic without the start-up circuit the ratio is 9e-5 at tt and 6e-5 at ff_cold_slow_rc, and 1.000 at both 125 C corners.

@@ -34,7 +34,7 @@ First review
      - The bias budget assumed I RB = 0.25 V, but 5 uA in 10 to 20 kOhm is 60 to 80 mV, in moderate inversion, and a 40-sample run of the plan's sizes gave a branch sigma/mean of 1.18% to 1.27%.
      - high
      - RB 4 um wide, large core devices at gm/ID of 5 or less, the sensitivity taken from a simulation of the sized core, and 0.75% budgeted.
-     - None yet. The bias cell, bias_dc and the core deck with a 1 mV gate source are not built.
+     - ``lepsizer size`` simulates the sized core with a 1 mV source in series with each gate and a 1% step of RB, and sums the branch sigma from these sensitivities (0.53% for the chosen core, doc/bias.rst). test_branch_sigma_as_predicted in tests/test_bias.py holds that prediction within 35% of a 30-sample bias_dc run at tt (0.54%). The sign-off rows bias_branch_1 to 3 run bias_dc over 30 mismatch samples on the extracted cell. The core runs at the input pair's gm/ID with L = 8 um, so its unit device is 2370 um^2, not the plan's 1000 um^2, and the PMOS devices are 176 um^2 at gm/ID = 5.
    * - 5
      - The fault in the gain term of the Q formula is below what the q row or a transistor-level comparison resolves at K = 1000 to 3000.
      - medium
@@ -57,4 +57,47 @@ Second review
      - A reference that never starts can score a start-up ratio of 1, because bias_tran divides by an operating point that may itself be the zero-current state.
      - yes, the plan does not say which operating point
      - The rule is in the bias description (doc/bias.rst): the denominator comes from an operating point forced into the running state, and the bench fails unless that current agrees with the predicted branch current.
-     - None yet, because the bias cell and bias_tran are not built. The bias_startup row of signoff/pending says so.
+     - benches/bias_tran.sp divides by an operating point with a .nodeset at the sized design's core gate voltages, and its post script ``lepsizer.startup`` fails the run unless that current lies within half to twice the predicted branch current (the review of the bias and biquad step loosened the plan's 10% to this, finding 7 below). tests/test_startup.py covers the limits and bad inputs of the post script. The startup_removed [[fault]] removes the start-up circuit and sign-off checks that bias_startup then fails.
+
+Review of the bias and biquad step
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 6
+     - A few femtofarads that bypass R8 or R9 move the centre gain by about 0.025% per fF, and an interleaved capacitor array can put 28 fF of such coupling in place.
+     - medium
+     - Not handled yet, because the biquad is not laid out.
+     - None yet.
+   * - 7
+     - bias_tran failing a running current more than 10% off the prediction would fail a working cell on body effect or table error.
+     - medium
+     - The post script of bias_tran only rejects a running current outside half to twice the prediction, which still rejects the zero-current state by orders of magnitude. The 10% agreement is a pytest check.
+     - test_branch_current_as_predicted in tests/test_bias.py at tt, ff_hot and ss_hot_fast_rc (largest difference 5.9%, at ff_hot); bias_tran at every corner in sign-off; the startup_removed fault, which on the schematic gives ratios of 9e-5 at tt and ss_cold and 6e-5 at ff_cold_slow_rc, while leakage starts the core at 125 C.
+   * - 8
+     - A rebuilt check of schematics that CI annotates itself cannot fail, and a fault build that annotates a schematic with a missing instance crashes.
+     - medium
+     - ``lepsizer annotate`` writes only to build/xschem/, the build netlists from there, and ``make schematics`` updates the committed schematics at design time. The startup_removed fault netlists the patched xschem/bias.sch directly.
+     - The [[rebuilt]] entry of signoff/biquad.toml compares xschem/*.sch with build/xschem/*.sch on every run; tests/test_annotate.py shows a changed value reaching the copy and a missing instance refused with nothing written.
+   * - 9
+     - A capacitor unit drawn a little small passes LVS and every row.
+     - medium
+     - Not handled yet, because the biquad is not laid out.
+     - None yet.
+   * - 10
+     - The model-against-ngspice tolerances of the plan cannot see a sign error in the compensation terms.
+     - medium
+     - Not handled yet, because the biquad is not built.
+     - None yet.
+   * - 11
+     - With a fixed bias current the compensated biquad's centre gain moves from +0.03% at tt to +0.66% at ss and 125 C and -0.34% at ff and -40 C, because wt falls when hot.
+     - high
+     - The op-amps take their bias from the constant-gm cell, whose unit device runs at the input pair's gm/ID, so wt RB Cc holds within the 10% design target.
+     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.2% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners does not exist yet.

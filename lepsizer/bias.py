@@ -111,7 +111,10 @@ def slope_factor(table, length, temperature):
 
 
 def core_current(table, unit_width, length, ratio, resistance, temperature):
-    """Current of each core branch: VGS1 - VGS2 = n I RB, the body effect of XM2 in n."""
+    """Current of each core branch: VGS1 - VGS2 = n I RB.
+
+    The tables hold source and bulk tied; n from their weak-inversion limit stands
+    in for the body effect of XM2, whose threshold rises by about (n - 1) I RB."""
     factor = slope_factor(table, length, temperature)
 
     def balance(current):
@@ -139,9 +142,11 @@ def resistor_for(table, unit_width, length, ratio, current, temperature):
     return drop / (slope_factor(table, length, temperature) * current)
 
 
-def rppd_at(width, length, corner):
+def rppd_at(width, length, corner, units=1):
+    """A chain of equal rppd units of total body length, each with its two heads, at a corner."""
     _, res, temperature = CORNER_PARTS[corner]
-    return devices.rppd_resistance(width, length, res) * devices.rppd_temperature_factor(temperature)
+    unit = devices.rppd_resistance(width, length / units, res)
+    return units * unit * devices.rppd_temperature_factor(temperature)
 
 
 def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
@@ -157,12 +162,11 @@ def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
     core.rb_length = targets.rb_units * round(unit / 0.01e-6) * 0.01e-6
     for name, (process, _, temperature) in CORNER_PARTS.items():
         table = table_at("sg13_hv_nmos", process, temperature)
-        resistance = rppd_at(targets.rb_width, core.rb_length, name)
+        resistance = rppd_at(targets.rb_width, core.rb_length, name, targets.rb_units)
         current = core_current(table, core.unit_width, length, targets.ratio, resistance, temperature)
         pair_gm = size.gm_id_at(table, pair.length, current / pair.width, 1.6) * current
         core.corners[name] = {"branch_ua": current / MICRO, "rb_kohm": resistance / 1e3, "gm_rb": pair_gm * resistance}
-    products = [values["gm_rb"] for values in core.corners.values()]
-    core.spread_pct = 100 * (max(products) - min(products)) / core.corners["tt"]["gm_rb"]
+    core.spread_pct = spread({name: values["gm_rb"] for name, values in core.corners.items()})
     return core
 
 
@@ -171,7 +175,7 @@ def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
 def core_deck(core, targets, load_voltage, name):
     """The sized core at tt, with a 0 V source in series with each gate that the control block steps by 1 mV."""
     unit = spice.spice_number
-    rb_total = rppd_at(targets.rb_width, core.rb_length, "tt")
+    rb_total = rppd_at(targets.rb_width, core.rb_length, "tt", targets.rb_units)
     lines = [f"* {name}: branch-current sensitivities of the sized core",
              ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ",
              f"Vdd vdd 0 {targets.vdd}",
@@ -179,7 +183,8 @@ def core_deck(core, targets, load_voltage, name):
              f"XM1 nb g1 0 0 sg13_hv_nmos w={unit(core.unit_width)} l={unit(core.length)} ng={targets.unit_fingers}",
              f"XM2 pb g2 rs 0 sg13_hv_nmos w={unit(targets.ratio * core.unit_width)} l={unit(core.length)} "
              f"ng={targets.ratio * targets.unit_fingers}",
-             f"XRB rsx 0 0 rppd w={unit(targets.rb_width)} l={unit(core.rb_length)}",
+             *(f"XRB{k} {'rsx' if k == 1 else f'rb{k - 1}'} {'0' if k == targets.rb_units else f'rb{k}'} 0 rppd "
+               f"w={unit(targets.rb_width)} l={unit(core.rb_length / targets.rb_units)}" for k in range(1, targets.rb_units + 1)),
              "Rstep rs rsx 1e-6",
              "Vg1 g1 nb 0", "Vg2 g2 nb 0"]
     for device, drain in (("M3", "nb"), ("M4", "pb"), ("M5", "out")):
@@ -217,10 +222,10 @@ def sigma_of(core, targets, result):
     return math.sqrt(total)
 
 
-def load_voltage(opamp, nmos):
+def load_voltage(opamp, nmos, current):
     """VGS of the op-amp's bias diode XM7 at the branch current."""
     diode = opamp.devices["XM7"]
-    return size.point(nmos, diode.length, diode.width, BiasTargets.branch, 0.8)["vgs"]
+    return size.point(nmos, diode.length, diode.width, current, 0.8)["vgs"]
 
 
 # Sizing
@@ -235,7 +240,7 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
     nmos, pmos = table_at("sg13_hv_nmos", "tt", 27), table_at("sg13_hv_pmos", "tt", 27)
     candidates = [candidate(level, length, mirror, targets, opamp, nmos, pmos)
                   for level in targets.levels for length in targets.lengths for mirror in targets.lengths]
-    vout = load_voltage(opamp, nmos)
+    vout = load_voltage(opamp, nmos, targets.branch)
     decks = [core_deck(core, targets, vout, f"bias_core_{index}") for index, core in enumerate(candidates)]
     for core, result in zip(candidates, spice.run_all(decks, workers, root=root)):
         core.sigma_pct = sigma_of(core, targets, result.measures)
@@ -257,7 +262,7 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
         "spread_pct": chosen.spread_pct,
         "sigma_pct": chosen.sigma_pct,
         "sensitivity": dict(chosen.sensitivity),
-        "rb_kohm": rppd_at(targets.rb_width, chosen.rb_length, "tt") / 1e3,
+        "rb_kohm": rppd_at(targets.rb_width, chosen.rb_length, "tt", targets.rb_units) / 1e3,
         "load_v": vout,
         "pullup_ua": pullup_current(targets, pmos) / MICRO,
     }
@@ -341,16 +346,18 @@ def report(sizing):
 
 
 def spread(values):
-    """(max - min) over the first value, in %, of a corner-to-value mapping."""
+    """(max - min) over the mean, in %, of a corner-to-value mapping."""
     numbers = list(values.values())
     if len(numbers) < 2:
         raise BiasError("a spread needs two corners or more")
-    return 100 * (max(numbers) - min(numbers)) / numbers[0]
+    return 100 * (max(numbers) - min(numbers)) / abs(statistics.mean(numbers))
 
 
 def sigma_over_mean(values):
     if len(values) < 2:
         raise BiasError("sigma/mean needs two samples or more")
+    if statistics.mean(values) == 0:
+        raise BiasError("sigma/mean of values with a zero mean")
     return 100 * statistics.stdev(values) / abs(statistics.mean(values))
 
 
@@ -360,7 +367,7 @@ def tracking(figures, sizing):
     found = {}
     for corner, values in figures.items():
         _, res, _ = CORNER_PARTS[corner]
-        resistance = rppd_at(sizing.targets.rb_width, sizing.core.rb_length, corner)
+        resistance = rppd_at(sizing.targets.rb_width, sizing.core.rb_length, corner, sizing.targets.rb_units)
         capacitance = devices.cmim_density(res) * side ** 2
         found[corner] = 2 * math.pi * values["wt_mhz"] * 1e6 * resistance * capacitance
     return found

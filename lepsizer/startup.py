@@ -43,7 +43,7 @@ def predicted_current(sizing, corner):
         raise StartupError(f"{path} is not JSON: {error}") from None
     except (KeyError, TypeError):
         raise StartupError(f"{path} predicts no branch current at corner {corner}") from None
-    if not isinstance(value, (int, float)) or not value > 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
         raise StartupError(f"{path}: the predicted branch current at {corner} is {value!r}")
     return float(value)
 
