@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # cells with a schematic in xschem/ and a netlist in build/netlist/
 CELLS := opamp bias
-LAYOUTS := opamp
+LAYOUTS := opamp bias
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)

@@ -1,20 +1,56 @@
-Op-amp layout
-=============
+Layout
+======
 
-``python3 -m lepsizer.layout opamp build/netlist/opamp.spice build/gds/opamp.gds`` writes the layout of the op-amp from its xschem netlist. Sizes, finger counts and connections are read from the netlist each time, so a new sizing needs no change to the generator. On any error (kit missing, netlist missing or unreadable, a model the generator does not know) it exits with status 1, names the cause and writes no GDS.
+``python3 -m lepsizer.layout CELL NETLIST GDS`` writes the layout of a cell from its xschem netlist, for example ``python3 -m lepsizer.layout opamp build/netlist/opamp.spice build/gds/opamp.gds``. Sizes, finger counts and connections are read from the netlist each time, so a new sizing needs no change to the generator. On any error (kit missing, netlist missing or unreadable, a model the generator does not know, a circuit the floorplan cannot draw) it exits with status 1, names the cause and writes no GDS.
 
-Floorplan
----------
+Each cell has a floorplan module, named in ``CELLS`` of lepsizer/layout/__init__.py. A floorplan says only which rows, rings and passives go where and in which order. The shared modules draw them.
 
-The transistors sit in rows, one multi-finger PCell each. The generator forms the rows from the connections. Two devices that share a source that is no rail are a differential pair and share a row. Devices with a rail source and one gate net are a mirror and share a row. Devices in one row have equal kind, length and finger width. Fingers are laid out in units of two around one drain, with the sources shared between units, and the units are mirrored about the middle of the row, so that the two halves of the pair (XM1 and XM2) have one centroid. The mirror load (XM3 and XM4) and the bias mirror (XM7, XM5, XM8) are interdigitated the same way. A device with an odd finger count takes a single finger at one end of its row. A row much longer than the pair's is folded into equal rows, each holding the same share of every device; the bias mirror is folded in four.
+.. list-table:: Modules of lepsizer/layout/
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - opamp.py, bias.py
+     - the floorplans
+   * - cell.py
+     - the laygo2 design of a cell, the checks of its netlist, the substrate and well nets
+   * - rows.py
+     - transistor rows from the connections, their finger order, straps, gate bars and end dummies
+   * - rings.py
+     - ptap1 and ntap1 rings
+   * - channel.py
+     - Metal3 trunks, the Metal2 straps into them, and the port labels
+   * - passives.py
+     - rppd resistors and chains, cap_cmim capacitors, and their Metal2 connections
+   * - wells.py
+     - the merged NWell, ThickGateOx and pSD
+   * - tech.py, draw.py
+     - the kit's rules, layers and PCells, the laygo2 templates and grids, and the GDS
+
+Rows
+----
+
+The transistors sit in rows, one multi-finger PCell each, unless a floorplan splits a row into PCells side by side. rows.py forms the rows from the connections. Two devices that share a source that is no rail are a differential pair and share a row. Devices with a rail source and one gate net are a mirror and share a row. Devices in one row have equal kind, length and finger width. Fingers are laid out in units of two around one drain, with the sources shared between units, and the units are mirrored about the middle of the row, so that the two halves of a pair have one centroid. A mirror is interdigitated the same way. A device with an odd finger count takes a single finger at one end of its row. A row much longer than the pair's is folded into equal rows, each holding the same share of every device.
 
 Each row has a one-finger dummy at each end, on its own Activ. Its gate, drain and source are tied by Metal1 to the tap ring of the region, so LVS drops it.
 
-The NMOS rows stand inside a ptap1 ring on VSS, the bias rows below and the pair above. The PMOS rows stand inside an ntap1 ring on VDD, the mirror load nearest the pair and XM6 above it. The ntap1 ring is 1 um wide, as NBL.a asks of its nBuLay. One NWell covers the PMOS region and one ThickGateOx covers both regions.
+Each row brings every source, drain and gate net out on its own horizontal Metal2 strap. Source and drain straps run over the Activ with a Via1 on each column of their net. Gate straps run above and below the row over a poly bar that joins the gates of one net. The straps of a rail also take a Via1 where they cross the tap ring.
 
-Right of the rings runs a channel of vertical Metal3 trunks, one for each net that joins two places and one for each port. Each row brings every source, drain and gate net out on its own horizontal Metal2 strap: source and drain straps run over the Activ with a Via1 on each column of their net, gate straps run above and below the row over a poly bar that joins the gates of one net. The straps of a rail also take a Via1 where they cross the tap ring. The nulling resistor and the Miller capacitor sit right of the channel and reach it on free Metal2 tracks; the capacitor's bottom plate through a Metal5 tongue and a stack down to Metal2, its top plate through a TopMetal1 tongue and a stack from TopMetal1 down to Metal2.
+Channel and passives
+--------------------
 
-.. list-table:: Ports, labelled on the top end of their Metal3 trunks
+Right of the rings runs a channel of vertical Metal3 trunks, one for each net that joins two places and one for each port. Each port is a text on Metal3.text and a shape on Metal3.pin at the top end of its trunk, and no other label is placed in the top cell.
+
+Resistors and capacitors sit right of the channel and reach it on free Metal2 tracks. A resistor head reaches its track on Metal1. A capacitor's bottom plate reaches Metal2 through a Metal5 tongue and a stack, its top plate through a TopMetal1 tongue and a stack from TopMetal1 down to Metal2.
+
+A chain of equal rppd units in series is drawn as one row of units with a dummy unit at each end. Neighbouring units are joined head to head on Metal1, alternately at the top and at the bottom, and only the nets that leave the chain go to the channel. The heads of a dummy go to the trunk of its rail, so LVS drops the dummy as it drops the schematic's. passives.py finds a chain by following the nets that join two resistors and are no rail. A dummy belongs to the chain of equal w, l, b and ps whose instance name it shares most of.
+
+Op-amp floorplan
+----------------
+
+The NMOS rows stand inside a ptap1 ring on VSS, the bias rows below and the pair above. The PMOS rows stand inside an ntap1 ring on VDD, the mirror load nearest the pair and XM6 above it. The pair is XM1 and XM2, the mirror load XM3 and XM4, and the bias mirror (XM7, XM5, XM8) is folded in four. The nulling resistor XR1 and the Miller capacitor XC1 stand right of the channel, one above the other.
+
+.. list-table:: Op-amp ports, labelled on the top end of their Metal3 trunks
    :header-rows: 1
 
    * - Port
@@ -32,47 +68,77 @@ Right of the rings runs a channel of vertical Metal3 trunks, one for each net th
    * - IBIAS
      - gate bars of the bias rows, drains of XM7
 
-Each port is a text on Metal3.text and a shape on Metal3.pin; no other label is placed in the top cell.
+Bias floorplan
+--------------
+
+``python3 -m lepsizer.layout bias build/netlist/bias.spice build/gds/bias.gds`` writes the layout of the bias cell.
+
+The core pair is the NMOS diode with its source on VSS (XM1) and the one NMOS on its gate whose source is off the rails (XM2). XM2 has K times the fingers of XM1 and is drawn as K PCells of XM1's size, half of them on each side of XM1, in one row under one gate bar. For K = 4 the row reads XM2 XM2 XM1 XM2 XM2, so the two devices have one centroid. The PCells share no diffusion, since the sources of XM1 and XM2 differ. The generator refuses an odd K, for which one row has no common centroid.
+
+The core row stands at the top of a ptap1 ring on VSS, with the start-up rows XM9 and XM10 below it. In an ntap1 ring on VDD above, the PMOS mirror tree (XM3, XM4 and the outputs XM5 to XM7) forms one interdigitated row nearest the core, with the start-up pull-up XM8 above it. Both rings are right-aligned on the channel.
+
+RB and the VCM divider are chains. The divider's two halves meet at VCM and so form one chain of 16 units, with VCM led out between XRT[8] and XRL[1]. Right of the channel the chains and XC1 stand in columns, tallest first, each no taller than the rings or the tallest of them. The divider fills the first column, and RB stands above XC1 in the second.
+
+.. list-table:: Bias ports, labelled on the top end of their Metal3 trunks
+   :header-rows: 1
+
+   * - Port
+     - Reaches
+   * - VDD
+     - PMOS sources, ntap1 ring, PMOS dummies, the divider's upper end
+   * - VSS
+     - sources of XM1, XM9 and XM10, ptap1 ring, NMOS dummies, the lower ends of RB and the divider, rppd dummies, bottom plate of XC1, substrate
+   * - IB1, IB2, IB3
+     - drains of XM5, XM6 and XM7
+   * - VCM
+     - the divider's middle, top plate of XC1, gate of XM8
 
 What laygo2 does
 ----------------
 
-lepsizer/layout/tech.py gives laygo2 its SG13G2 technology. Every template of a kit PCell (nmosHV, pmosHV, ptap1, ntap1, rppd, cmim, via_stack) takes its outline and pins from the PCell itself, evaluated once per parameter set in a scratch layout. The placement grid is the manufacturing grid. The channel grid has Metal2 tracks at M2.a + M2.b and Metal3 tracks at the width of a one-cut Via2 stack plus M3.b, with a Via2 stack at each crossing. Each row gets a column grid at its own contacted pitch, whose crossings with the Metal2 tracks hold a Via1 stack, or a contact and Via1 stack on the gate poly. Rule values come from the kit's DRC deck (sg13g2_tech_default.json) and layer numbers from its layer properties file.
+lepsizer/layout/tech.py gives laygo2 its SG13G2 technology. Every template of a kit PCell (nmosHV, pmosHV, ptap1, ntap1, rppd, cmim, via_stack) takes its outline and pins from the PCell itself, evaluated once per parameter set in a scratch layout. The placement grid is the manufacturing grid. The channel grid has Metal2 tracks at M2.a + M2.b and Metal3 tracks at the width of a one-cut Via2 stack plus M3.b, with a Via2 stack at each crossing. Each PCell of a row gets a column grid at its own contacted pitch, whose crossings with the Metal2 tracks hold a Via1 stack, or a contact and Via1 stack on the gate poly. Rule values come from the kit's DRC deck (sg13g2_tech_default.json) and layer numbers from its layer properties file.
 
-opamp.py places every PCell on the placement grid, drops the Via1 and Via2 stacks through the column and channel grids, routes the trunks on the channel grid and keeps the straps, poly bars and ring joints as laygo2 rectangles. The laygo2 design is the only description of the cell until it is written out.
+The shared modules place every PCell on the placement grid, drop the Via1 and Via2 stacks through the column and channel grids, route the trunks on the channel grid and keep the straps, poly bars, jumpers and ring joints as laygo2 rectangles. The laygo2 design is the only description of the cell until it is written out.
 
 What klayout.db draws, and why
 ------------------------------
 
 laygo2 cannot evaluate a PCell, so draw.py turns each laygo2 instance into a variant of the kit's own PCell from the SG13_dev library, with the parameters that the template was measured with. Rectangles and pins are written as boxes and texts on the kit's layers.
 
-Neighbouring PCells each draw their own NWell, pSD and ThickGateOx, and the gaps between them would break the spacing and notch rules. klayout.db therefore adds one NWell over the ntap1 ring, enclosing it by NW.e1, one ThickGateOx over both regions, and one pSD over each PMOS row with its dummies. It also writes the GDS without PCell context, names the subcells opamp_PCELL_N, and writes to a temporary name that is renamed only when the whole cell is written.
+Neighbouring PCells each draw their own NWell, pSD and ThickGateOx, and the gaps between them would break the spacing and notch rules. klayout.db therefore adds one NWell over the ntap1 ring, enclosing it by NW.e1, one ThickGateOx over both regions, and one pSD over each PMOS row with its dummies. It also writes the GDS without PCell context, names the subcells CELL_PCELL_N, and writes to a temporary name that is renamed only when the whole cell is written.
 
 Kit traps that the generator guards
 -----------------------------------
 
 - A finger under 0.3 um is refused, and every finger width must be a multiple of 10 nm, since the PCell leaves such fingers without contacts.
-- An rppd with an even b and ps of 0.4 um or more is refused; the PCell draws it broken. A bent rppd is drawn with the netlist's l, which is the PCell's own.
+- An rppd with an even b and ps of 0.4 um or more is refused; the PCell draws it broken. A bent rppd is drawn with the netlist's l, which is the PCell's own. Units of a chain are drawn straight.
+- Units of a chain keep Sal.b between their SalBlocks. The rppd PCell's EXTBlock is 20 nm narrower at the heads than along the body, so abutting units would leave 40 nm gaps in it.
 - The cap_cmim top plate is the first terminal, as LVS expects.
 - Ring pieces abut, and the length of a side piece is a whole number of contact pitches plus 20 nm, so that its end contacts keep Cnt.b from those of the crosspieces.
+- The Metal1 over the gate bar of a lone gate is widened to the area that M1.d asks.
 
 Sign-off
 --------
 
-``signoff run signoff/biquad.toml --only drc,lvs,pex`` on the layout of the current xschem netlist gives:
+``make netlist layout``, ``python3 -m lepsizer.layout bias build/netlist/bias.spice build/gds/bias.gds`` and ``signoff run signoff/biquad.toml --only drc,lvs,pex`` on the current xschem netlists give the table below. The bias column was run with the bias cell's layout entry of signoff/biquad.toml set to build/gds/bias.gds.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
-     - Result
+     - opamp
+     - bias
    * - drc
+     - no violation
      - no violation
    * - lvs
      - 10 devices and 6 ports match, port order as the configuration's
+     - 35 devices and 6 ports match, port order as the configuration's
    * - pex
      - 405 fF of wiring capacitance
+     - 2114 fF of wiring capacitance
    * - size
      - 117.87 um x 57.34 um, 6758.7 um^2
+     - 441.49 um x 126.86 um, 56007 um^2
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cell opamp from the stand-in netlist tests/cases/layout_opamp.spice, and the common centroid of the pair.
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair and of the bias core pair, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy.

@@ -10,6 +10,8 @@ from lepsizer import kit
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "layout_opamp.spice"
 PORTS = {"VDD", "VSS", "INP", "INN", "OUT", "IBIAS"}
+BIAS = ROOT / "tests" / "cases" / "layout_bias.spice"
+BIAS_PORTS = {"VDD", "VSS", "IB1", "IB2", "IB3", "VCM"}
 
 try:
     kit.klayout_python()
@@ -19,11 +21,21 @@ except kit.KitError:
 needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit is not installed")
 
 
-def generate(netlist, gds, **environment):
+def generate(netlist, gds, cell="opamp", **environment):
     env = {**os.environ, **environment}
     env = {key: value for key, value in env.items() if value is not None}
-    return subprocess.run([sys.executable, "-m", "lepsizer.layout", "opamp", str(netlist), str(gds)],
+    return subprocess.run([sys.executable, "-m", "lepsizer.layout", cell, str(netlist), str(gds)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def labels(gds):
+    """Top cell names and the texts of the top cell."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    texts = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each(db.Shapes.STexts)}
+    return [cell.name for cell in layout.top_cells()], texts
 
 
 def test_missing_netlist_writes_no_gds(tmp_path):
@@ -63,27 +75,74 @@ def test_wrong_kit_writes_no_gds(tmp_path, pdk_root):
 
 @needs_kit
 def test_stand_in_gives_labelled_opamp(tmp_path):
-    import klayout.db as db
     gds = tmp_path / "opamp.gds"
     run = generate(STAND_IN, gds)
     assert run.returncode == 0, run.stderr
-    layout = db.Layout()
-    layout.read(str(gds))
-    assert [cell.name for cell in layout.top_cells()] == ["opamp"]
-    top = layout.top_cell()
-    labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each(db.Shapes.STexts)}
-    assert labels == PORTS
+    assert labels(gds) == (["opamp"], PORTS)
 
 
 @needs_kit
 def test_pair_shares_centroid():
     from lepsizer import netlist
-    from lepsizer.layout import opamp
+    from lepsizer.layout import opamp, rows
     generator = opamp.Generator(netlist.read(STAND_IN, "opamp"), "opamp")
     generator.build()
     row = next(row for row in generator.rows if {one.name for one in row.devices} == {"XM1", "XM2"})
-    gates = [row.instance.pins[f"g{k}"].xy for k in range(len(row.gates))]
-    centre = {name: sum(float(xy[:, 0].mean()) for xy, owner in zip(gates, row.owners) if owner == name)
-              / row.owners.count(name) for name in ("XM1", "XM2")}
+    centre = rows.centroids(row)
     assert abs(centre["XM1"] - centre["XM2"]) <= 5
     assert row.owners.count("XM1") == row.owners.count("XM2") == 8
+
+
+@pytest.fixture(scope="module")
+def bias_cell():
+    from lepsizer import netlist
+    from lepsizer.layout import bias
+    generator = bias.Generator(netlist.read(BIAS, "bias"), "bias")
+    generator.build()
+    return generator
+
+
+@needs_kit
+def test_stand_in_gives_labelled_bias(tmp_path):
+    gds = tmp_path / "bias.gds"
+    run = generate(BIAS, gds, cell="bias")
+    assert run.returncode == 0, run.stderr
+    assert labels(gds) == (["bias"], BIAS_PORTS)
+
+
+@needs_kit
+def test_bias_core_shares_centroid(bias_cell):
+    from lepsizer.layout import rows
+    row = next(row for row in bias_cell.rows if {one.name for one in row.devices} == {"XM1", "XM2"})
+    centre = rows.centroids(row)
+    assert abs(centre["XM1"] - centre["XM2"]) <= 5
+    assert [row.owners[sum(row.segments[:k])] for k in range(len(row.segments))] == ["XM2", "XM2", "XM1", "XM2", "XM2"]
+
+
+@needs_kit
+def test_bias_chains_end_in_dummies(bias_cell):
+    resistors = {device.name: device for device in bias_cell.circuit.devices if device.model == "rppd"}
+    placed = []
+    for chain in bias_cell.chains:
+        names = [instance.name for instance in sorted(chain.instances, key=lambda instance: instance.xy[0])]
+        shorted = [len(set(resistors[name].nets[:2])) == 1 for name in names]
+        assert shorted == [True] + [False] * (len(names) - 2) + [True]
+        placed += names
+    assert len(bias_cell.chains) == 2
+    assert sorted(placed) == sorted(resistors)
+
+
+@needs_kit
+@pytest.mark.parametrize("old, new, says", [
+    ("w=1152u l=8u ng=32", "w=864u l=8u ng=24", "no common centroid"),
+    ("XRBD[2] VSS VSS VSS rppd", "* VSS VSS VSS rppd", "needs a dummy unit at each end"),
+])
+def test_bias_refusals_write_no_gds(tmp_path, old, new, says):
+    assert old in BIAS.read_text()
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(BIAS.read_text().replace(old, new))
+    gds = tmp_path / "bias.gds"
+    run = generate(netlist, gds, cell="bias")
+    assert run.returncode == 1
+    assert says in run.stderr
+    assert not gds.exists()

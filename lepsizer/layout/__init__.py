@@ -1,10 +1,12 @@
-"""Layout generators for the biquad's cells on SG13G2."""
+"""Layout generators for the biquad's cells on SG13G2, one floorplan module per cell."""
+
+import importlib
 
 from .. import kit
 from ..netlist import NetlistError
 from .tech import LayoutError
 
-CELLS = ("opamp",)
+CELLS = {"opamp": "opamp", "bias": "bias"}  # cell, floorplan module
 
 
 def main(cell, netlist, gds):
@@ -15,8 +17,8 @@ def main(cell, netlist, gds):
         raise LayoutError(f"no generator for cell {cell} (cells: {', '.join(CELLS)})")
     kit.tech()
     circuit = reader.read(netlist, cell)
-    from . import opamp
-    layout, top = opamp.generate(circuit, cell)
+    floorplan = importlib.import_module(f"{__name__}.{CELLS[cell]}")
+    layout, top = floorplan.generate(circuit, cell)
     draw.save(layout, top, gds)
     box = top.dbbox()
     return top.name, box.width(), box.height()

@@ -56,10 +56,19 @@ def rules():
 
 def rule(name):
     """A rule value in nm, by the name the deck prints (M2.a, Cnt.b, grid)."""
+    return nm(_rule(name))
+
+
+def area_rule(name):
+    """An area rule in nm^2 (M1.d)."""
+    return int(round(_rule(name) / UNIT**2))
+
+
+def _rule(name):
     key = re.sub(r"^M[2-5]_", "Mn_", name.replace(".", "_"))  # the deck states Metal2 to Metal5 once, as Mn
     if key not in rules():
         raise LayoutError(f"the DRC deck has no rule {name}")
-    return nm(rules()[key])
+    return rules()[key]
 
 
 @functools.cache
