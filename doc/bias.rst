@@ -39,7 +39,7 @@ The bias cell holds a constant-gm (beta-multiplier) reference, a start-up circui
      - rppd 4 um x 34.9 um each, 9.12 kOhm in all
    * - XM3, XM4
      - core PMOS mirror, XM4 the diode
-     - sg13_hv_pmos, 22 um / 8 um, 2 fingers
+     - sg13_hv_pmos, 22 um / 8 um, 4 fingers
    * - XM5, XM6, XM7
      - output copies
      - as XM4
@@ -68,7 +68,7 @@ Sizing
 
 **RB.** The loop sets VGS1 = VGS2 + I RB, with the source of XM2 above the substrate. For a small source voltage the body effect raises VGS2 by (n - 1) I RB, so VGS1 - VGS2 = n I RB, with n = 1 / (VT (gm/ID)max) from the weak-inversion limit of the table. At tt VGS1 - VGS2 = 567 mV - 504 mV = 63 mV and n = 1.37, so I RB = 46 mV and RB = 9.12 kOhm with the heads of its four 4 um wide units. Without the body effect the same tables would put I RB at 63 mV and the current 27% too low.
 
-**Mirror.** The PMOS devices run at gm/ID = 5 in strong inversion, 22 um wide at L = 8 um.
+**Mirror.** The PMOS devices run at gm/ID = 5 in strong inversion, 22 um wide at L = 8 um in four fingers, two units of two, so that the layout can place all five around one centroid.
 
 **Matching.** ``lepsizer size`` simulates the sized core at tt with a 0 V source in series with each gate, steps each by 1 mV, and steps RB by 1%. The branch sigma is the sum of squares of each sensitivity times the device's threshold sigma (7 mV um for sg13_hv_nmos, 4.5 mV um for sg13_hv_pmos) and RB's own sigma from the sheet, width and length terms of the kit's rppd model.
 
@@ -94,11 +94,11 @@ Sizing
    * - XM4
      - 1.02 %/mV
      - 0.339 mV
-     - 0.346
+     - 0.347
    * - XM5
-     - 0.51 %/mV
+     - 0.52 %/mV
      - 0.339 mV
-     - 0.174
+     - 0.175
    * - RB
      - 1.20 % per %
      - 0.067 %

@@ -40,7 +40,8 @@ class BiasTargets:
     lengths: tuple = (4e-6, 8e-6)
     unit_fingers: int = 8
     mirror_gm_id: float = 5.0
-    mirror_fingers: int = 2
+    # two units of two fingers each, so the five mirror devices share one centroid
+    mirror_fingers: int = 4
     rb_width: float = 4e-6
     rb_units: int = 4
     divider: float = 500e3
@@ -154,7 +155,7 @@ def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
     gm_id = opamp.predicted["gm1_id"] if level is None else level
     finger = size.round_up(targets.branch / nmos.id_w(length, gm_id, 0.4) / targets.unit_fingers, MICRO)
     mirror_finger = size.round_up(
-        targets.branch / pmos.id_w(mirror_length, targets.mirror_gm_id, 1.6) / targets.mirror_fingers, MICRO)
+        targets.branch / pmos.id_w(mirror_length, targets.mirror_gm_id, 1.6) / targets.mirror_fingers, 0.5 * MICRO)
     core = Core(level or round(gm_id, 1), length, mirror_length,
                 finger * targets.unit_fingers, mirror_finger * targets.mirror_fingers, ratio=targets.ratio)
     resistance = resistor_for(nmos, core.unit_width, length, targets.ratio, targets.branch, 27)

@@ -120,6 +120,15 @@ def test_bias_core_shares_centroid(bias_cell):
 
 
 @needs_kit
+def test_bias_mirror_shares_centroid(bias_cell):
+    from lepsizer.layout import rows
+    row = next(row for row in bias_cell.rows if "XM4" in {one.name for one in row.devices})
+    centre = rows.centroids(row)
+    assert set(centre) == {"XM3", "XM4", "XM5", "XM6", "XM7"}
+    assert max(centre.values()) - min(centre.values()) <= 5
+
+
+@needs_kit
 def test_bias_chains_end_in_dummies(bias_cell):
     resistors = {device.name: device for device in bias_cell.circuit.devices if device.model == "rppd"}
     placed = []
@@ -134,7 +143,7 @@ def test_bias_chains_end_in_dummies(bias_cell):
 
 @needs_kit
 @pytest.mark.parametrize("old, new, says", [
-    ("w=1152u l=8u ng=32", "w=864u l=8u ng=24", "no common centroid"),
+    ("w=1184u l=8u ng=32", "w=888u l=8u ng=24", "no common centroid"),
     ("XRBD[2] VSS VSS VSS rppd", "* VSS VSS VSS rppd", "needs a dummy unit at each end"),
 ])
 def test_bias_refusals_write_no_gds(tmp_path, old, new, says):

@@ -60,7 +60,7 @@ N 1000 -170 1000 -150 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=M3
 l=8u
 w=22u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -68,7 +68,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -500 0 0 {name=M4
 l=8u
 w=22u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -110,7 +110,7 @@ m=1
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M5
 l=8u
 w=22u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -118,7 +118,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -500 0 0 {name=M6
 l=8u
 w=22u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -126,7 +126,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=M7
 l=8u
 w=22u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
