@@ -216,7 +216,7 @@ Here wt is the open-loop gain at 100 kHz times 100 kHz, the dominant-pole asympt
 
 With a fixed bias the GBW falls when hot and rises when cold. From this cell the current rises with temperature, roughly as T over RB, and the GBW follows 1/(RB Cc) instead.
 
-The same run gives the start-up circuit's running current as 0.27 uA at tt and 0.21 uA to 0.36 uA over the corners, the cell's own supply current as 29.4 uA at tt and 41.1 uA at ss_hot_fast_rc, and VCM within 1 mV of 1.65 V. benches/bias_dc.sp finds the start-up current without a device probe, which the extracted netlist does not allow. It repeats the operating point with VCM forced to VDD, which turns XM8 off, and subtracts the change of the upper divider half. tests/test_bias.py holds it within 5% of the drain current of XM8 on the schematic.
+The same run gives the start-up circuit's running current as 0.21 uA to 0.36 uA over the corners, the cell's own supply current as up to 41.1 uA at ss_hot_fast_rc, and VCM within 1 mV of 1.65 V at every corner. benches/bias_dc.sp finds the start-up current without a device probe, which the extracted netlist does not allow. It repeats the operating point with VCM forced to VDD, which turns XM8 off, and subtracts the change of the upper divider half. tests/test_bias.py holds it within 5% of the drain current of XM8 on the schematic.
 
 Start-up measurement
 --------------------
@@ -227,3 +227,58 @@ The reference has two operating points, the running one and a zero-current one. 
 - The bench's post script, ``lepsizer.startup``, fails the run unless that running current lies within half to twice the branch current that build/sizing.json predicts for the corner. The zero-current state carries picoamperes, while body effect and table error move a working cell by a few percent. The 10% agreement of prediction and simulation is held by tests/test_bias.py at tt and at both 125 C corners instead.
 
 With both rules, a start-up circuit that is too weak gives a ratio near 0 and fails the row, and a zero-current operating point fails the bench. At 125 C junction leakage alone starts the core within 200 us, so the startup_removed fault (tests/faults/startup_removed.patch) is caught at tt, ss_cold and ff_cold_slow_rc only. On the schematic without the start-up circuit the ratio is 9e-5 at tt and 6e-5 at ff_cold_slow_rc, and 1.000 at both 125 C corners.
+
+Sign-off results
+----------------
+
+The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the core row. It passes DRC and LVS, and sign-off simulates its extraction with 2182 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from ``signoff run signoff/biquad.toml`` on the work tree at commit 2758154. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
+
+.. list-table:: Branch currents over 30 mismatch samples at tt, extracted
+   :header-rows: 1
+
+   * - Output
+     - Mean (uA)
+     - Sigma/mean (%)
+     - Range (uA)
+   * - IB1
+     - 5.157
+     - 0.51
+     - 5.086 to 5.201
+   * - IB2
+     - 5.156
+     - 0.60
+     - 5.089 to 5.209
+   * - IB3
+     - 5.158
+     - 0.51
+     - 5.092 to 5.200
+
+.. list-table:: Start-up after a 10 us ramp, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Running branch-1 current (uA)
+     - Running over predicted
+     - Start-up ratio
+   * - tt
+     - 5.166
+     - 1.033
+     - 1.000
+   * - ss_cold
+     - 3.818
+     - 1.020
+     - 1.000
+   * - ff_hot
+     - 7.369
+     - 1.059
+     - 1.000
+   * - ss_hot_fast_rc
+     - 7.469
+     - 1.055
+     - 1.000
+   * - ff_cold_slow_rc
+     - 3.769
+     - 1.025
+     - 1.000
+
+All four bias rows are met, with the largest sigma/mean at 0.60% against the specification's 1%. At tt the start-up circuit draws 0.27 uA once the core runs, VCM sits at 1.650 V with 1.2 mV of sigma, and the cell draws 29.3 uA, the 15.5 uA of its three outputs included. The startup_removed fault is caught at tt, ss_cold and ff_cold_slow_rc, where the ratio falls to 1e-4 or less.
