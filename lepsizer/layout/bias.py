@@ -5,7 +5,7 @@ whose K-times device stands as K PCells around the unit device. The PMOS mirror
 tree and the start-up pull-up stand above in an ntap1 ring. Right of the rings
 runs the channel, and right of it stand the rppd chains and the capacitor."""
 
-from . import draw, passives, rings, rows, wells
+from . import passives, rings, rows
 from .cell import Cell, kind_of
 from .rings import RING_MARGIN, TAP_WIDTH
 from .tech import LayoutError
@@ -67,11 +67,7 @@ class Generator(Cell):
         height = (pmos_ring or nmos_ring).outer[3]
         passives.columns(self, self.channel.x + len(nets) * self.p3 + passives.GAP, height, [*self.chains, *capacitors])
 
-        order = [net for net in nets if net in self.channel.straps]
-        self.channel.trunks(order)
-        layout, top = draw.layout_of(self.design, self.name)
-        wells.add(self, top, nmos_ring, pmos_ring, placed)
-        return layout, top
+        return self.finish(nets, (nmos_ring, pmos_ring), placed)
 
 
 def generate(circuit, cell):

@@ -5,7 +5,7 @@ passives go where; rows, rings, channel, passives and wells draw them."""
 
 import numpy as np
 
-from . import channel, tech
+from . import channel, draw, tech, wells
 from .tech import LayoutError, rule
 
 MOS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -83,3 +83,13 @@ class Cell:
 
     def passive_net(self, net):
         return any(net in device.nets[:2] for device in self.circuit.devices if kind_of(device) in PASSIVES.values())
+
+    def finish(self, nets, regions, rows):
+        """Trunks for the strapped nets, then the klayout.db cell with its wells and implants."""
+        for ring in regions:
+            if ring and ring.net in self.circuit.ports and ring.net not in self.channel.straps:
+                raise LayoutError(f"the ring net {ring.net} reaches no strap")
+        self.channel.trunks([net for net in nets if net in self.channel.straps])
+        layout, top = draw.layout_of(self.design, self.name)
+        wells.add(self, top, *regions, rows)
+        return layout, top

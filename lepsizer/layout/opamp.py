@@ -4,7 +4,7 @@ The NMOS rows stand in a ptap1 ring, bias rows below the pair, and the PMOS rows
 above in an ntap1 ring, the mirror load nearest the pair. The channel runs right
 of the rings, the nulling resistor and the Miller capacitor right of the channel."""
 
-from . import draw, passives, rings, rows, wells
+from . import passives, rings, rows
 from .cell import Cell
 from .rings import RING_MARGIN, TAP_WIDTH
 from .tech import LayoutError
@@ -43,14 +43,7 @@ class Generator(Cell):
         nets = list(dict.fromkeys([*self.circuit.ports, *(net for device in self.circuit.devices for net in device.nets)]))
         nets = [net for net in nets if net in self.channel.straps or net in self.circuit.ports or self.passive_net(net)]
         passives.column(self, self.channel.x + len(nets) * self.p3 + passives.GAP, 0)
-        order = [net for net in nets if net in self.channel.straps]
-        for ring in (nmos_ring, pmos_ring):
-            if ring and ring.net in self.circuit.ports and ring.net not in self.channel.straps:
-                raise LayoutError(f"the ring net {ring.net} reaches no strap")
-        self.channel.trunks(order)
-        layout, top = draw.layout_of(self.design, self.name)
-        wells.add(self, top, nmos_ring, pmos_ring, placed)
-        return layout, top
+        return self.finish(nets, (nmos_ring, pmos_ring), placed)
 
 
 def generate(circuit, cell):
