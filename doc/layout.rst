@@ -75,7 +75,7 @@ Bias floorplan
 
 The core pair is the NMOS diode with its source on VSS (XM1) and the one NMOS on its gate whose source is off the rails (XM2). XM2 has K times the fingers of XM1 and is drawn as K PCells of XM1's size, half of them on each side of XM1, in one row under one gate bar. For K = 4 the row reads XM2 XM2 XM1 XM2 XM2, so the two devices have one centroid. The PCells share no diffusion, since the sources of XM1 and XM2 differ. The generator refuses an odd K, for which one row has no common centroid.
 
-The core row stands at the top of a ptap1 ring on VSS, with the start-up rows XM9 and XM10 below it. In an ntap1 ring on VDD above, the PMOS mirror tree (XM3, XM4 and the outputs XM5 to XM7) forms one interdigitated row nearest the core, with the start-up pull-up XM8 above it. Both rings are right-aligned on the channel.
+The core row stands at the top of a ptap1 ring on VSS, with the start-up rows XM9 and XM10 below it. In an ntap1 ring on VDD above, the PMOS mirror tree (XM3, XM4 and the outputs XM5 to XM7) forms one row nearest the core, with the start-up pull-up XM8 above it. Each mirror device has two units of two fingers, placed XM3 XM4 XM5 XM6 XM7 XM7 XM6 XM5 XM4 XM3, so all five share one centroid. Both rings are right-aligned on the channel.
 
 RB and the VCM divider are chains. The divider's two halves meet at VCM and so form one chain of 16 units, with VCM led out between XRT[8] and XRL[1]. Right of the channel the chains and XC1 stand in columns, tallest first, each no taller than the rings or the tallest of them. The divider fills the first column, and RB stands above XC1 in the second.
 
@@ -120,7 +120,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-``make netlist layout``, ``python3 -m lepsizer.layout bias build/netlist/bias.spice build/gds/bias.gds`` and ``signoff run signoff/biquad.toml --only drc,lvs,pex`` on the current xschem netlists give the table below. The bias column was run with the bias cell's layout entry of signoff/biquad.toml set to build/gds/bias.gds.
+``make netlist layout`` and ``signoff run signoff/biquad.toml --only drc,lvs,pex`` on the work tree at commit 2758154 give the table below. LVS counts the four rppd dummies among the bias devices.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,9 @@ Sign-off
      - 35 devices and 6 ports match, port order as the configuration's
    * - pex
      - 405 fF of wiring capacitance
-     - 2114 fF of wiring capacitance
+     - 2182 fF of wiring capacitance
    * - size
      - 117.87 um x 57.34 um, 6758.7 um^2
      - 441.49 um x 126.86 um, 56007 um^2
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair and of the bias core pair, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy.
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy.
