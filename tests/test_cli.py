@@ -10,6 +10,15 @@ def test_size_writes_sizing(tmp_path, capsys):
     assert set(record["devices"]) == {f"XM{number}" for number in range(1, 9)}
     assert min(record["dc_gain_db"].values()) >= 72
     assert "phase_margin_deg = " in capsys.readouterr().out
+    assert "RB[1:4]" in json.loads(output.read_text())["bias"]["instances"]
+
+
+def test_size_refuses_no_current(tmp_path, capsys):
+    output = tmp_path / "sizing.json"
+    for current in ("0", "-5"):
+        assert cli.main(["size", "--branch-ua", current, "--output", str(output)]) == 1
+        assert "branch current must be positive" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_netlist_without_kit_fails(monkeypatch, capsys):
