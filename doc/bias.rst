@@ -113,7 +113,7 @@ The sum is 0.53%, within the 0.75% budget that keeps a 30-sample estimate under 
 Inversion level
 ---------------
 
-The core is a choice between matching and tracking. ``lepsizer size`` sizes a core for each gm/ID of XM1 (5, 10, 15 and the pair's 19.6) and each pair of core and mirror lengths (4 um and 8 um, the longest table length), simulates the sensitivities of each, and predicts from the tables the spread of gm RB of the op-amp's input pair over the five corners. It keeps the cores within the budget, then the best tracking, then the least gate area.
+The core is a choice between matching and tracking. ``lepsizer size`` sizes a core for each gm/ID of XM1 (5, 10, 15 and the pair's 19.6) and each pair of core and mirror lengths (4 um and 8 um, the longest table length), simulates the sensitivities of each, and predicts from the tables the spread of gm RB of the op-amp's input pair over the five corners. Of the cores within the budget it takes the one with the least predicted spread, and of equal spreads the one with the least gate area.
 
 .. list-table:: The inversion-level study of ``lepsizer size``, L of 8 um for core and mirror
    :header-rows: 1

@@ -251,8 +251,7 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
     if not within:
         best = min(candidates, key=lambda core: core.sigma_pct)
         raise BiasError(f"no core meets {targets.budget_pct} % of branch sigma; the best gives {best.sigma_pct:.3f} %")
-    least = min(core.spread_pct for core in within)
-    chosen = min((core for core in within if core.spread_pct <= least + 0.5), key=lambda core: core.area)
+    chosen = min(within, key=lambda core: (round(core.spread_pct, 1), core.area))
     sizing = BiasSizing(chosen, candidates, targets, opamp)
 
     unit = devices.rppd_length(targets.divider / targets.divider_units, targets.divider_width)
