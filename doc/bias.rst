@@ -231,7 +231,7 @@ With both rules, a start-up circuit that is too weak gives a ratio near 0 and fa
 Sign-off results
 ----------------
 
-The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the core row. It passes DRC and LVS, and sign-off simulates its extraction with 2182 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from ``signoff run signoff/biquad.toml`` on the work tree at commit 2758154. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
+The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the core row. It passes DRC and LVS, and sign-off simulates its extraction with 2182 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from ``signoff run signoff/biquad.toml`` on the work tree at commit 2758154, and .ci/run on a clean clone at commit c30fcc9, on two cores, gave the same. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
 
 .. list-table:: Branch currents over 30 mismatch samples at tt, extracted
    :header-rows: 1
