@@ -16,12 +16,11 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from lepsizer import devices, size, spice
+from lepsizer.bench import CORNERS
 from lepsizer.gmid import Table
 
 MICRO = 1e-6
 BOLTZMANN = 1.380649e-23 / 1.602176634e-19
-CORNER_PARTS = {"tt": ("tt", "typ", 27), "ss_cold": ("ss", "wcs", -40), "ff_hot": ("ff", "bcs", 125),
-                "ss_hot_fast_rc": ("ss", "bcs", 125), "ff_cold_slow_rc": ("ff", "wcs", -40)}
 RUNS = Path(__file__).resolve().parents[1] / "build" / "runs" / "bias"
 
 
@@ -62,13 +61,12 @@ class Core:
     mirror_length: float
     unit_width: float
     mirror_width: float
+    ratio: int = 4
     rb_length: float = 0.0
     sensitivity: dict = field(default_factory=dict)
     sigma_pct: float = math.nan
     corners: dict = field(default_factory=dict)
     spread_pct: float = math.nan
-
-    ratio: int = 4
 
     @property
     def area(self):
@@ -145,7 +143,7 @@ def resistor_for(table, unit_width, length, ratio, current, temperature):
 
 def rppd_at(width, length, corner, units=1):
     """A chain of equal rppd units of total body length, each with its two heads, at a corner."""
-    _, res, temperature = CORNER_PARTS[corner]
+    _, res, _, temperature = CORNERS[corner]
     unit = devices.rppd_resistance(width, length / units, res)
     return units * unit * devices.rppd_temperature_factor(temperature)
 
@@ -161,7 +159,7 @@ def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
     resistance = resistor_for(nmos, core.unit_width, length, targets.ratio, targets.branch, 27)
     unit = devices.rppd_length(resistance / targets.rb_units, targets.rb_width)
     core.rb_length = targets.rb_units * round(unit / 0.01e-6) * 0.01e-6
-    for name, (process, _, temperature) in CORNER_PARTS.items():
+    for name, (process, _, _, temperature) in CORNERS.items():
         table = table_at("sg13_hv_nmos", process, temperature)
         resistance = rppd_at(targets.rb_width, core.rb_length, name, targets.rb_units)
         current = core_current(table, core.unit_width, length, targets.ratio, resistance, temperature)
@@ -366,9 +364,9 @@ def tracking(figures, sizing):
     side = sizing.opamp.miller_side
     found = {}
     for corner, values in figures.items():
-        _, res, _ = CORNER_PARTS[corner]
+        _, _, cap, _ = CORNERS[corner]
         resistance = rppd_at(sizing.targets.rb_width, sizing.core.rb_length, corner, sizing.targets.rb_units)
-        capacitance = devices.cmim_density(res) * side ** 2
+        capacitance = devices.cmim_density(cap) * side ** 2
         found[corner] = 2 * math.pi * values["wt_mhz"] * 1e6 * resistance * capacitance
     return found
 

@@ -50,7 +50,6 @@ def ring(cell, kind, box, net):
     return Ring(net, (x0 - t, y0 - t, x1 + t, y1 + t), (x0, y0, x1, y1))
 
 
-
 def region(cell, kind, net, placed, bottom, left, width):
     """Rows stacked upward from bottom, centred on width, and the ring around them."""
     top = rows.stack(cell, placed, bottom, left, width)
