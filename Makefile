@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 # cells with a schematic in xschem/ and a netlist in build/netlist/
-CELLS := opamp bias
+CELLS := opamp bias biquad
 LAYOUTS := opamp bias
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -23,7 +23,9 @@ $(VENV)/installed: pyproject.toml
 preflight: | $(VENV)/installed
 	$(PY) -m lepsizer.kit
 
-build/sizing.json: $(wildcard lepsizer/*.py) $(wildcard data/gmid/*.csv) | preflight
+# the biquad's sizing simulates the op-amp and bias schematics
+build/sizing.json: $(wildcard lepsizer/*.py) $(wildcard data/gmid/*.csv) $(wildcard targets/*.toml) \
+		xschem/opamp.sch xschem/opamp.sym xschem/bias.sch xschem/bias.sym | preflight
 	$(PY) -m lepsizer.cli size --output $@
 
 # one run writes the copy of every schematic and symbol

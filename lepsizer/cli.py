@@ -7,7 +7,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from lepsizer import annotate, bench, bias, gmid, kit, netlist, size, spice, target
+from lepsizer import annotate, bench, bias, biquad, devices, gmid, kit, netlist, size, spice, target
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,6 +28,9 @@ def command_derive(arguments):
 
 
 def command_size(arguments):
+    goal = target.load(arguments.target)
+    # a target the topology cannot realise fails before the long steps
+    biquad.draw(goal)
     sizing = size.size_opamp()
     print(size.report(sizing))
     targets = bias.BiasTargets(branch=arguments.branch_ua * 1e-6)
@@ -45,6 +48,10 @@ def command_size(arguments):
                   "dc_gain_db": sizing.corners, "instances": size.opamp_instances(sizing)},
         "bias": bias.record(reference),
     }
+    passives = biquad.size_passives(goal, record, workers=arguments.workers)
+    print()
+    print(biquad.report(passives))
+    record["biquad"] = biquad.record(passives)
     partial = output.with_name(f".{output.name}.partial")
     partial.write_text(json.dumps(record, indent=2) + "\n")
     partial.replace(output)
@@ -116,7 +123,8 @@ def main(argv=None):
     check.set_defaults(function=command_target)
     commands.add_parser("paper", help="the report's figures, recomputed").set_defaults(function=command_paper)
     commands.add_parser("derive", help="biquad transfer functions and sensitivities").set_defaults(function=command_derive)
-    sizing = commands.add_parser("size", help="size the op-amp and the bias from the gm/ID tables")
+    sizing = commands.add_parser("size", help="size the op-amp, the bias and the biquad's passives for a target")
+    sizing.add_argument("target", nargs="?", default=str(ROOT / "targets" / "bandpass_10k_q5.toml"))
     sizing.add_argument("--output", default=str(ROOT / "build" / "sizing.json"))
     sizing.add_argument("--workers", type=int, default=2)
     sizing.add_argument("--branch-ua", type=float, default=5.0, help="current of each bias output")
@@ -139,7 +147,7 @@ def main(argv=None):
     try:
         return arguments.function(arguments)
     except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError, target.TargetError,
-            annotate.AnnotateError, bias.BiasError) as error:
+            annotate.AnnotateError, bias.BiasError, biquad.PassiveError, devices.DeviceError) as error:
         print(f"lepsizer: {error}", file=sys.stderr)
         return 1
 

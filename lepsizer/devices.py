@@ -119,6 +119,15 @@ def rppd_body_capacitance(resistance, width, units, corner="typ"):
         raise DeviceError(f"units must be a whole number of at least 1, not {units!r}")
     if not resistance > 0 or not width > 0:
         raise DeviceError("resistance and width must be positive")
+    return rppd_chain_capacitance(width, rppd_length(resistance / units, width, corner), units)
+
+
+def rppd_chain_capacitance(width, length, units):
+    """Body capacitance of a chain of equal rppd units, each of the drawn body length."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DeviceError(f"units must be a whole number of at least 1, not {units!r}")
+    if not length > 0 or not width > 0:
+        raise DeviceError("length and width must be positive")
     _, body = rppd_subcircuit()
     found = {}
     for name in ("cax", "cpx", "lhead"):
@@ -126,7 +135,7 @@ def rppd_body_capacitance(resistance, width, units, corner="typ"):
         if value is None:
             raise DeviceError(f"rppd {name} not found in the kit")
         found[name] = float(value.group(1))
-    length = rppd_length(resistance / units, width, corner) * 1e6
+    length = length * 1e6
     head, side = found["lhead"] * 1e6, width * 1e6
     end = found["cax"] * 0.5 * (length + head) * side + found["cpx"] * (length + head + side)
     return 2 * units * end
@@ -166,3 +175,37 @@ def rppd_mismatch(width, length):
     across = 100 * values["smm_w"] / (side * math.sqrt(run))
     along = 100 * values["smm_l"] / (run * math.sqrt(side))
     return math.sqrt(sheet ** 2 + across ** 2 + along ** 2)
+
+
+def cmim_model():
+    """Perimeter capacitance (F/m) and temperature coefficients of the cap_cmim core model."""
+    text = (kit.models() / "capacitors_mod.lib").read_text()
+    card = re.search(r"^\.model cmim_core C \((.*?)\)", text, re.MULTILINE)
+    if card is None:
+        raise DeviceError("cmim_core model not found in the kit")
+    found = {}
+    for name in ("CJSW", "TC1", "TC2", "TNOM"):
+        value = re.search(rf"\b{name}=([-+0-9.eE]+)", card.group(1))
+        if value is None:
+            raise DeviceError(f"cmim_core {name} not found in the kit")
+        found[name.lower()] = float(value.group(1))
+    # CJSW is per um of perimeter, since the subcircuit draws in um with scale=1
+    found["cjsw"] *= 1e6
+    return found
+
+
+def cmim_capacitance(width, length, corner="typ", temperature=27.0):
+    """One cap_cmim: area and perimeter terms at a corner, with the model's temperature coefficients."""
+    if not width > 0 or not length > 0:
+        raise DeviceError("width and length must be positive")
+    values = cmim_model()
+    step = temperature - values["tnom"]
+    plain = cmim_density(corner) * width * length + values["cjsw"] * 2 * (width + length)
+    return plain * (1 + values["tc1"] * step + values["tc2"] * step ** 2)
+
+
+def rppd_chain(width, length, units, corner="typ", temperature=27.0):
+    """A chain of equal rppd units, each of the drawn body length with its two heads, at a corner."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise DeviceError(f"units must be a whole number of at least 1, not {units!r}")
+    return units * rppd_resistance(width, length, corner) * rppd_temperature_factor(temperature)

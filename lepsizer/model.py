@@ -24,7 +24,9 @@ from lepsizer import devices, kit
 
 RESISTORS = ("R1", "R2", "R3", "R", "R8", "R9")
 CAPACITORS = ("C1", "C2")
-OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9")
+# couplings that bypass R8 and R9: HP to A1-, BP to A2-, LP to A1-
+BYPASS = ("Chn1", "Cbn2", "Cln1")
+OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + BYPASS
 PASSIVES = RESISTORS + CAPACITORS + OPTIONAL
 GAINS = ("K0", "K1", "K2")
 UNITY = ("wt0", "wt1", "wt2")
@@ -37,7 +39,8 @@ RPPD_WIDTH = 0.5e-6
 
 # Fig. 6 with the plan's values and nothing added
 FIG6 = {"R1": 100e3, "R2": 900e3, "R3": 200e3, "R": 200e3, "R8": 796e3, "R9": 796e3,
-        "C1": 20e-12, "C2": 20e-12, "Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0}
+        "C1": 20e-12, "C2": 20e-12, "Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0,
+        "Chn1": 0.0, "Cbn2": 0.0, "Cln1": 0.0}
 PLAN_RZ = 2e3
 PLAN_CX = 0.2e-12
 PLAN_GAIN = 4000.0
@@ -68,6 +71,9 @@ def check(values, required=NAMES):
         raise ModelError(f"unknown element {unknown[0]!r}")
     checked = {}
     for name in required:
+        if name not in values and name in BYPASS:
+            checked[name] = 0.0
+            continue
         if name not in values:
             raise ModelError(f"element {name} is missing")
         value = number(name, values[name])
@@ -125,6 +131,9 @@ def netlist(drawn=OPTIONAL, units=UNITS):
              "E0 hp 0 opamp p0 n0 A0", "E1 bp 0 opamp 0 n1 A1", "E2 lp 0 opamp 0 n2 A2"]
     if "Cx" in drawn:
         lines.append("Cx lp n0 Cx")
+    for name, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1")):
+        if name in drawn:
+            lines.append(f"{name} {start} {end} {name}")
     # Integrating capacitors, with Rz in series where drawn
     for index, resistor, output in ((1, "Rz1", "bp"), (2, "Rz2", "lp")):
         if resistor in drawn:
@@ -298,6 +307,8 @@ class Response:
     centre: float
     centre_gain: float
     drawn_gain: float
+    # the centre over the -3 dB bandwidth of BP/IN, as benches/biquad_ac.sp measures Q
+    band_q: float = math.nan
 
     @property
     def bp_gain_error(self):
@@ -337,7 +348,66 @@ def analyse(values, units=UNITS):
     q, w0 = pair_figures(pole)
     centre = centre_frequency(model, row, w0)
     gain = transfer_at(model, row, "bp", 1j * centre).real
-    return Response(poles, pole, q, w0, centre, gain, -checked["R2"] / checked["R1"])
+    band_q = centre / bandwidth(model, row, w0, q)
+    return Response(poles, pole, q, w0, centre, gain, -checked["R2"] / checked["R1"], band_q)
+
+
+def bandwidth(model, row, w0, q):
+    """Width between the frequencies where |BP/IN| is 3 dB below its peak near w0."""
+    def magnitude(w):
+        return abs(transfer_at(model, row, "bp", 1j * w))
+
+    span = 4 / q
+    peak = scipy.optimize.minimize_scalar(lambda w: -magnitude(w), bounds=(w0 * (1 - 0.5 / q), w0 * (1 + 0.5 / q)),
+                                          method="bounded", options={"xatol": 1e-10 * w0})
+    level = -peak.fun / math.sqrt(2)
+    edges = []
+    for far in (w0 / (1 + span), w0 * (1 + span)):
+        if not magnitude(far) < level:
+            raise ModelError("band-pass response does not fall 3 dB on both sides of its peak")
+        edges.append(scipy.optimize.brentq(lambda w: magnitude(w) - level, far, peak.x, xtol=1e-12 * w0))
+    return edges[1] - edges[0]
+
+
+# Figures of a simulated sweep
+
+SWEEP_SPAN = 0.1
+SWEEP_DEGREE = 5
+
+
+def inverse_fit(frequency, response, centre, span=SWEEP_SPAN, degree=SWEEP_DEGREE):
+    """1/T as a polynomial in u = j (f/centre - 1) / span, fitted to a sweep."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    if len(frequency) < 2 * (degree + 1) or not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise ModelError(f"a sweep of {len(frequency)} finite, non-zero points is needed, at least {2 * (degree + 1)}")
+    u = 1j * (frequency / centre - 1) / span
+    coefficients, *_ = np.linalg.lstsq(np.vander(u, degree + 1), 1 / response, rcond=None)
+    return coefficients
+
+
+def sweep_figures(frequency, lowpass, bandpass, centre, span=SWEEP_SPAN, degree=SWEEP_DEGREE):
+    """Dominant pair, centre frequency and centre gain from a sweep of LP/IN and BP/IN around centre (Hz).
+
+    ngspice's pole-zero analysis misses or invents poles in these decks, so the
+    pair comes from the sweep instead: 1/T3 is a polynomial near the pair, and
+    its root nearest the sweep centre is the upper pole.
+    """
+    lowpass_fit = inverse_fit(frequency, lowpass, centre, span, degree)
+    roots = np.roots(lowpass_fit)
+    nearest = roots[np.argmin(np.abs(roots))]
+    pole = 2 * math.pi * centre * (1j + span * nearest)
+    bandpass_fit = inverse_fit(frequency, bandpass, centre, span, degree)
+
+    def inverse(f):
+        return np.polyval(bandpass_fit, 1j * (f / centre - 1) / span)
+
+    low, high = float(np.min(frequency)), float(np.max(frequency))
+    if inverse(low).imag * inverse(high).imag > 0:
+        raise ModelError("BP/IN is real nowhere in the sweep")
+    crossing = scipy.optimize.brentq(lambda f: inverse(f).imag, low, high, xtol=1e-12 * centre)
+    w0 = abs(pole)
+    return {"q": w0 / (-2 * pole.real), "w0": w0, "centre": 2 * math.pi * crossing,
+            "centre_gain": 1 / inverse(crossing).real, "bp_at_w0": abs(1 / inverse(w0 / (2 * math.pi)))}
 
 
 def transfer(values, output, omega, units=UNITS):

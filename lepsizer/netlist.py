@@ -140,11 +140,14 @@ def check(text, cell):
     circuit = circuits[cell]
     if not circuit.devices:
         raise NetlistError(f"{cell} holds no devices")
+    # our own cells, netlisted with the top cell, count like kit devices
+    pins = dict(MODELS)
+    pins.update({name: len(other.ports) for name, other in circuits.items() if name != cell})
     for device in circuit.devices:
-        if device.model not in MODELS:
+        if device.model not in pins:
             raise NetlistError(f"unknown device in {cell}: {device.name} {device.model}")
-        if len(device.nets) != MODELS[device.model]:
-            raise NetlistError(f"{device.name} has {len(device.nets)} nets, {device.model} needs {MODELS[device.model]}")
+        if len(device.nets) != pins[device.model]:
+            raise NetlistError(f"{device.name} has {len(device.nets)} nets, {device.model} needs {pins[device.model]}")
         for net in device.nets:
             if UNNAMED.match(net):
                 raise NetlistError(f"{device.name} has an unconnected pin ({net})")
@@ -166,7 +169,8 @@ def build(schematic, output):
         env["HOME"] = work
         Path(work, ".xschem").mkdir()
         command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                   "--tcl", "set top_is_subckt 1; set undo_type memory",
+                   # symbols of our own cells sit beside the schematic
+                   "--tcl", f"set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{schematic.parent}",
                    "-o", work, str(schematic)]
         result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
         netlist = Path(work) / f"{cell}.spice"

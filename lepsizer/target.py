@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from lepsizer.kit import KIT
+
 # Q at or below 0.5 gives real poles, which belong in first-order sections
 Q_MIN = 0.5
 # Eq. 17 at the design gain of 72 dB
@@ -114,9 +116,12 @@ def load(path):
     forms = [key for key in ("section", "transfer") if key in data]
     if len(forms) != 1:
         raise TargetError(f"{path}: give exactly one of [section] and [transfer]")
-    unknown = set(data) - {"name", "section", "gains", "transfer"}
+    unknown = set(data) - {"name", "kit", "section", "gains", "transfer"}
     if unknown:
         raise TargetError(f"{path}: unknown key {sorted(unknown)[0]}")
+    named = data.get("kit", KIT)
+    if named != KIT:
+        raise TargetError(f"{path}: the target is for kit {named!r}; lepsizer sizes for {KIT}")
     try:
         if forms[0] == "section":
             if "gains" not in data:

@@ -76,36 +76,10 @@ def bench_deck(name, values, units, centre):
     return spice.Deck(name, "\n".join(lines) + "\n", outputs=("response.txt",))
 
 
-def inverse_fit(frequency, response, centre):
-    """1/T as a polynomial in u = j (f/centre - 1) / SPAN, fitted to the sweep."""
-    u = 1j * (frequency / centre - 1) / SPAN
-    coefficients, *_ = np.linalg.lstsq(np.vander(u, DEGREE + 1), 1 / response, rcond=None)
-    return coefficients
-
-
 def bench_figures(result, centre):
-    """Dominant pair, centre frequency and centre gain from one sweep.
-
-    ngspice's pz analysis returned no poles for decks with an 8 MHz op-amp pole
-    at K = 1000 and 4000, and spurious ones at 1e8 rad/s for the plan deck, so
-    the pair comes from the sweep: 1/T3 is a polynomial near the pair, and its
-    root nearest the sweep centre is the upper pole.
-    """
     data = result.data["response.txt"]
-    frequency = data["frequency"]
-    lowpass = inverse_fit(frequency, data["lpr"] + 1j * data["lpi"], centre)
-    roots = np.roots(lowpass)
-    nearest = roots[np.argmin(np.abs(roots))]
-    pole = 2 * math.pi * centre * (1j + SPAN * nearest)
-    bandpass = inverse_fit(frequency, data["bpr"] + 1j * data["bpi"], centre)
-
-    def inverse(f):
-        return np.polyval(bandpass, 1j * (f / centre - 1) / SPAN)
-
-    crossing = scipy.optimize.brentq(lambda f: inverse(f).imag, frequency[0], frequency[-1], xtol=1e-12 * centre)
-    w0 = abs(pole)
-    return {"q": w0 / (-2 * pole.real), "w0": w0, "centre": 2 * math.pi * crossing,
-            "centre_gain": 1 / inverse(crossing).real, "bp_at_w0": abs(1 / inverse(w0 / (2 * math.pi)))}
+    return model.sweep_figures(data["frequency"], data["lpr"] + 1j * data["lpi"], data["bpr"] + 1j * data["bpi"],
+                               centre, SPAN, DEGREE)
 
 
 def simulate(named_values, root, units=model.UNITS):
