@@ -109,6 +109,8 @@ class PassiveSizing:
     corners: dict = field(default_factory=dict)
     predistortion_pct: float = 0.0
     predicted: dict = field(default_factory=dict)
+    # capacitances that bypass R8 and R9, by model name (Chn1, Cbn2, Cln1), from extraction
+    couplings: dict = field(default_factory=dict)
 
     def elements(self):
         return {**self.resistors, **self.capacitors}
@@ -228,6 +230,10 @@ def model_values(sizing, corner, responses):
     for name in ("R8", "R9"):
         resistor = sizing.resistors[name]
         values[f"Cp{name[1:]}"] = devices.rppd_chain_capacitance(resistor.width, resistor.length, resistor.units)
+    for name, value in sizing.couplings.items():
+        if name not in model.BYPASS:
+            raise PassiveError(f"{name} is not a coupling the model takes ({', '.join(model.BYPASS)})")
+        values[name] = value
     for index, opamp in enumerate(OPAMPS):
         if responses is None:
             values[f"K{index}"] = values[f"wt{index}"] = math.inf
@@ -279,6 +285,26 @@ def from_netlist(path, target, targets=None):
             kind, top, bottom = CAPACITORS[name]
             sizing.capacitors[name] = Capacitor(name, kind, len(units), width, length, top, bottom)
     return sizing
+
+
+def budget(sizing, corner="tt"):
+    """Centre-gain and Q error of the model as its terms are added one at a time, in %."""
+    values = model_values(sizing, corner, sizing.responses[corner])
+    units = sizing.resistors["R8"].units
+    steps = [("op-amp DC gain", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0,
+                                 **{name: math.inf for name in model.UNITY}}),
+             ("op-amp excess phase", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0}),
+             ("body capacitance of R8 and R9", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0}),
+             ("Rz1 and Rz2", {"Cx": 0.0}),
+             ("Cx", {})]
+    rows, previous = [], {"q": 0.0, "gain": 0.0}
+    for label, removed in steps:
+        response = model.analyse(dict(values, **removed), units)
+        total = {"q": 100 * (response.band_q / sizing.target.q - 1), "gain": response.bp_gain_error}
+        rows.append((label, total["q"] - previous["q"], total["gain"] - previous["gain"]))
+        previous = total
+    rows.append(("total", previous["q"], previous["gain"]))
+    return rows
 
 
 # Simulation of the op-amps in the biquad
@@ -495,6 +521,10 @@ def report(sizing):
     for corner, figures in sizing.corners.items():
         lines.append(f"{corner:16s} {figures['q']:8.4f} {figures['f0_hz']:10.1f} {figures['f0_error_pct']:+8.2f}% "
                      f"{figures['bp_gain_error_pct']:+10.3f}%")
+    lines.append("")
+    lines.append(f"{'term at tt':32s} {'Q (%)':>8s} {'gain (%)':>9s}")
+    for label, q, gain in budget(sizing):
+        lines.append(f"{label:32s} {q:+8.3f} {gain:+9.3f}")
     lines.append("")
     lines += [f"{name} = {value:.4g}" for name, value in sizing.predicted.items()]
     return "\n".join(lines)

@@ -205,7 +205,14 @@ def cmim_capacitance(width, length, corner="typ", temperature=27.0):
 
 
 def rppd_chain(width, length, units, corner="typ", temperature=27.0):
-    """A chain of equal rppd units, each of the drawn body length with its two heads, at a corner."""
+    """A chain of equal rppd units, each of the drawn body length with its two heads, at a corner.
+
+    The heads have their own temperature coefficient (tc1rc of the kit's model), of the other sign.
+    """
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise DeviceError(f"units must be a whole number of at least 1, not {units!r}")
-    return units * rppd_resistance(width, length, corner) * rppd_temperature_factor(temperature)
+    head, _ = rppd_model()
+    heads = 2 * head / width
+    body = rppd_resistance(width, length, corner) - heads
+    coefficient = rppd_model_values(("tc1rc",))["tc1rc"]
+    return units * (body * rppd_temperature_factor(temperature) + heads * (1 + coefficient * (temperature - 27)))

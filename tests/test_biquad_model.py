@@ -210,3 +210,30 @@ def test_netlist_without_an_element_fails(design, tmp_path):
     broken.write_text(replace_units(Path(path).read_text(), "Cx", lambda line: ""))
     with pytest.raises(biquad.PassiveError, match="no Cx"):
         biquad.from_netlist(broken, sizing.target)
+
+
+# What the model leaves out
+
+def ideal_resistors(text, sizing, names):
+    """The chains of the named resistors as ideal resistors of the same value, without body capacitance."""
+    for name in names:
+        resistor = sizing.resistors[name]
+        value = devices.rppd_resistance(resistor.width, resistor.length)
+        text = replace_units(text, name, lambda line, value=value:
+                             re.sub(r"^(\S+) (\S+) (\S+) \S+ rppd .*$", rf"R\1 \2 \3 {value:.9g}", line))
+    return text
+
+
+def test_body_capacitance_of_the_summer_resistors_makes_the_gap(design):
+    root, path, sizing = design
+    variant = root / "ideal_summer" / "biquad.spice"
+    variant.parent.mkdir(parents=True, exist_ok=True)
+    variant.write_text(ideal_resistors(Path(path).read_text(), sizing, ("R1", "R2", "R", "R3")))
+    response, measured = spice.run_all([biquad.response_deck(sizing, "tt", [variant], "response_tt"),
+                                        biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "ideal_summer")
+    predicted = biquad.predict(sizing, "tt", responses_of(response))
+    simulated = measured.measures
+    print(f"ideal R1, R2, R, R3: q model {predicted['q']:.4f} ngspice {simulated['q']:.4f}, "
+          f"f0 model {predicted['f0_error_pct']:+.3f} ngspice {simulated['f0_error_pct']:+.3f}")
+    assert predicted["q"] == pytest.approx(simulated["q"], rel=2e-4)
+    assert predicted["f0_error_pct"] == pytest.approx(simulated["f0_error_pct"], abs=0.01)
