@@ -1,5 +1,5 @@
 * bias_dc: branch currents into the op-amps' bias diodes, start-up current and VCM
-* The op-amps run from their own supply, so that idd_bias holds the bias cell alone.
+* The op-amps run from their own supply, so that idd_bias holds the bias cell and the three branch currents it delivers.
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 X1 vdd 0 b1 b2 b3 vcm bias

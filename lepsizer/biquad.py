@@ -130,7 +130,10 @@ def unit_length(resistance, width, units, targets):
         length = devices.rppd_length(resistance / units, width)
     except devices.DeviceError as error:
         raise PassiveError(f"a chain of {units} units cannot reach {resistance:g} ohm: {error}") from None
-    return step(length, targets.length_step)
+    length = step(length, targets.length_step)
+    if not length > 0:
+        raise PassiveError(f"a chain of {units} units of {resistance:g} ohm rounds to units of no length")
+    return length
 
 
 def input_counts(q, targets):
@@ -437,6 +440,8 @@ def solve_lead(sizing, goal_pct):
 
 def compensate(sizing):
     """Cx from A0's lag, then Rz with the tt centre gain set to centre the corners, at most the targets' limit."""
+    for corner, responses in sizing.responses.items():
+        model_values(sizing, corner, responses)
     tt = sizing.responses["tt"]
     unity0 = sizing.target.w0 / tt["A0"][1]
     set_summer_lead(sizing, 2 / (unity0 * sizing.resistors["R3"].at("tt")))

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import statistics
 import sys
 from dataclasses import asdict
@@ -29,8 +30,8 @@ def command_derive(arguments):
 
 def command_size(arguments):
     goal = target.load(arguments.target)
-    # a target the topology cannot realise fails before the long steps
-    biquad.draw(goal)
+    # a target the topology or the op-amp's design GBW cannot realise fails before the long steps
+    biquad.draw(goal, unity=2 * math.pi * size.Targets().gbw)
     sizing = size.size_opamp()
     print(size.report(sizing))
     targets = bias.BiasTargets(branch=arguments.branch_ua * 1e-6)

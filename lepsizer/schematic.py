@@ -110,9 +110,12 @@ def draw(record, source=ROOT / "xschem"):
         element = elements[name]
         model = "rppd" if name in biquad.RESISTORS else "cap_cmim"
         x, y = -600 + 200 * (index % 6), -250 + 300 * (index // 6)
-        first, second = element_nets(element)
-        drawing.instance(KIT_SYMBOLS[model], kit_symbols / KIT_SYMBOLS[model], x, y,
-                         properties(element, model), [first, second])
+        try:
+            first, second = element_nets(element)
+            text = properties(element, model)
+        except (KeyError, TypeError) as error:
+            raise SchematicError(f"element {name} of the sizing record has no {error}") from None
+        drawing.instance(KIT_SYMBOLS[model], kit_symbols / KIT_SYMBOLS[model], x, y, text, [first, second])
         drawing.text(name, x + 20, y - 10, 0.3)
 
     # ports

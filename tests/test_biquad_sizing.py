@@ -1,0 +1,295 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from lepsizer import biquad, cli, devices, size, target
+from lepsizer.biquad import PassiveError, PassiveTargets
+from lepsizer.target import Target
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+DESIGN = ROOT / "targets" / "bandpass_10k_q5.toml"
+UNITY = 2 * math.pi * 8e6
+# 1/A at f0 of an op-amp with 86 dB of gain and 9 MHz of unity gain
+TYPICAL = [5e-5, 1.1e-3]
+
+
+@pytest.fixture(scope="module")
+def design():
+    return target.load(DESIGN)
+
+
+@pytest.fixture
+def sizing(design):
+    return biquad.draw(design)
+
+
+def section(f0=10e3, q=5.0):
+    """A target with the gains the biquad draws at this Q."""
+    return Target("case", 2 * math.pi * f0, q, -(2 * q - 1), (2 * q - 1) / q)
+
+
+# units of R1 and R2
+
+def test_q5_takes_2_and_18_units():
+    assert biquad.input_counts(5.0, PassiveTargets()) == (2, 18)
+
+
+def test_ratio_with_r1_at_most_units():
+    # 2Q - 1 = 109/12 needs R1 of 12 units, the most allowed
+    assert biquad.input_counts((10 + 1 / 12) / 2, PassiveTargets()) == (12, 109)
+
+
+def test_ratio_past_most_units_fails():
+    with pytest.raises(PassiveError, match="not a ratio of whole units with R1 of 2 to 12 units"):
+        biquad.input_counts((10 + 1 / 13) / 2, PassiveTargets())
+
+
+def test_q_below_half_fails():
+    with pytest.raises(PassiveError, match="R2/R1 = -0.2, below zero"):
+        biquad.input_counts(0.4, PassiveTargets())
+
+
+def test_draw_q_below_half_fails():
+    with pytest.raises(PassiveError, match="below zero"):
+        biquad.draw(section(q=0.4))
+
+
+def test_loader_refuses_q_below_half():
+    with pytest.raises(target.TargetError, match="q = 0.4 gives real poles"):
+        target.load(CASES / "target_biquad_low_q.toml")
+
+
+# gains against Q
+
+@pytest.mark.parametrize("q", [5.0, 2.0, 0.75])
+def test_gains_of_q_pass(q):
+    biquad.check_target(section(q=q), PassiveTargets())
+
+
+@pytest.mark.parametrize("output", ["bandpass", "lowpass"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gain_tolerance(design, output, sign):
+    tolerance = PassiveTargets().gain_tolerance
+    drawn = getattr(design, output)
+    inside = dataclasses.replace(design, **{output: drawn * (1 + sign * 0.99 * tolerance)})
+    past = dataclasses.replace(design, **{output: drawn * (1 + sign * 1.01 * tolerance)})
+    biquad.check_target(inside, PassiveTargets())
+    with pytest.raises(PassiveError, match=f"draws a {output} gain of .* the topology cannot realise it"):
+        biquad.check_target(past, PassiveTargets())
+
+
+def test_unrealisable_gain_loads_but_fails_to_draw():
+    goal = target.load(CASES / "target_biquad_bandpass_5.toml")
+    with pytest.raises(PassiveError, match="asks -5; the topology cannot realise it"):
+        biquad.draw(goal)
+
+
+# passives of the design target
+
+def test_design_capacitors(sizing):
+    for name in ("C1", "C2"):
+        capacitor = sizing.capacitors[name]
+        assert (capacitor.units, capacitor.width, capacitor.length) == (32, 20e-6, 20e-6)
+
+
+def test_design_integrator_resistors(sizing):
+    assert sizing.resistors["R8"].units == sizing.resistors["R9"].units == 16
+
+
+def test_design_input_resistors(sizing):
+    first, second = sizing.resistors["R1"], sizing.resistors["R2"]
+    assert (first.units, second.units) == (2, 18)
+    assert first.width == second.width == 1e-6
+    assert first.length == second.length
+    assert second.units / first.units == 9
+    assert second.at("tt") / first.at("tt") == pytest.approx(9, rel=1e-12)
+
+
+def test_design_time_constant_by_hand(sizing):
+    resistor = sizing.resistors["R8"]
+    resistance = devices.rppd_chain(resistor.width, resistor.length, 16, "typ", 27)
+    capacitance = 32 * devices.cmim_capacitance(20e-6, 20e-6, "typ", 27)
+    assert resistance * capacitance == pytest.approx(1 / (2 * math.pi * 10e3), rel=1e-3)
+
+
+# limits on f0
+
+def area_f0(count):
+    """f0 at which R8 of the targets' value takes this many units in C1 before rounding."""
+    unit = devices.cmim_capacitance(20e-6, 20e-6)
+    return 1 / (2 * math.pi * count * PassiveTargets().integrator_resistance * unit)
+
+
+def test_capacitors_just_inside_area():
+    # 312 units each, 249600 um^2 of plates
+    sizing = biquad.draw(section(f0=area_f0(312)))
+    assert sizing.capacitors["C1"].units == 312
+
+
+@pytest.mark.parametrize("f0", [area_f0(313.5), 100.0])
+def test_capacitors_past_area_fail(f0):
+    with pytest.raises(PassiveError, match=r"um\^2 of plates, above the 250000 um\^2 set"):
+        biquad.draw(section(f0=f0))
+
+
+def test_f0_just_inside_opamp_unity():
+    biquad.draw(section(f0=79.9e3), unity=UNITY)
+
+
+@pytest.mark.parametrize("f0", [80.1e3, 200e3])
+def test_f0_near_opamp_unity_fails(f0):
+    with pytest.raises(PassiveError, match="within 100 times of the op-amps' 8 MHz"):
+        biquad.draw(section(f0=f0), unity=UNITY)
+
+
+def test_r8_below_heads_fails():
+    with pytest.raises(PassiveError, match="needs R8 below the heads of its units"):
+        biquad.draw(section(f0=100e6))
+
+
+# pre-distortion limit
+
+def compensated(design, responses, limit=PassiveTargets().predistortion_pct):
+    sizing = biquad.draw(design, PassiveTargets(predistortion_pct=limit))
+    sizing.responses = responses
+    biquad.compensate(sizing)
+    return sizing
+
+
+def lagging(corner, imaginary):
+    """Typical 1/A of all op-amps at tt, and another lag at one corner."""
+    return {"tt": {opamp: list(TYPICAL) for opamp in biquad.OPAMPS},
+            corner: {opamp: [TYPICAL[0], imaginary] for opamp in biquad.OPAMPS}}
+
+
+def tt_error(sizing):
+    return biquad.predict(sizing, "tt")["bp_gain_error_pct"]
+
+
+# the centring wanted is about 0.31 % with these lags
+@pytest.mark.parametrize("corner, imaginary, edge", [("ss_cold", 1.016e-3, 0.3), ("ff_hot", 1.108e-3, -0.3)])
+def test_predistortion_just_past_limit_clipped(design, corner, imaginary, edge):
+    free = compensated(design, lagging(corner, imaginary), limit=10.0)
+    assert 1 < free.predistortion_pct / edge < 1.1
+
+    sizing = compensated(design, lagging(corner, imaginary))
+    assert sizing.predistortion_pct == edge
+    assert tt_error(sizing) == pytest.approx(edge, abs=0.01)
+
+
+# the centring wanted is about 0.29 % with these lags
+@pytest.mark.parametrize("corner, imaginary, sign", [("ss_cold", 1.040e-3, 1), ("ff_hot", 1.091e-3, -1)])
+def test_predistortion_just_inside_limit_kept(design, corner, imaginary, sign):
+    sizing = compensated(design, lagging(corner, imaginary))
+    assert 0.28 < sign * sizing.predistortion_pct < 0.3
+    assert tt_error(sizing) == pytest.approx(sizing.predistortion_pct, abs=0.01)
+
+
+def test_predistortion_same_in_both_orders(design):
+    slow, fast = lagging("ss_cold", 1.03e-3), lagging("ff_hot", 1.1e-3)
+    forward = compensated(design, {**slow, **fast})
+    backward = compensated(design, {"ff_hot": fast["ff_hot"], "ss_cold": slow["ss_cold"], "tt": slow["tt"]})
+    assert backward.predistortion_pct == pytest.approx(forward.predistortion_pct, abs=1e-3)
+
+    # the slow and fast corners end equally far either side of zero
+    errors = [figures["bp_gain_error_pct"] for figures in forward.corners.values()]
+    assert max(errors) == pytest.approx(-min(errors), abs=0.01)
+
+
+@pytest.mark.parametrize("corner, opamp, response", [
+    ("tt", "A0", [-5e-5, 1.1e-3]),
+    ("tt", "A0", [5e-5, -1.1e-3]),
+    ("tt", "A0", [5e-5, math.nan]),
+    ("tt", "A1", [5e-5, -1.1e-3]),
+    ("ss_cold", "A0", [-5e-5, 1.1e-3]),
+    ("ss_cold", "A2", [5e-5, -1.1e-3]),
+    ("ss_cold", "A1", [math.nan, 1.1e-3]),
+])
+def test_response_without_gain_or_lag_fails(design, corner, opamp, response):
+    responses = lagging("ss_cold", 1.1e-3)
+    responses[corner][opamp] = response
+    with pytest.raises(PassiveError, match=f"{opamp} at {corner}: .* has no positive gain and lag"):
+        compensated(design, responses)
+
+
+# mismatch of R2/R1
+
+def test_ratio_sigma_by_hand(sizing):
+    length = sizing.resistors["R1"].length
+    unit = devices.rppd_mismatch(1e-6, length)
+    expected = math.sqrt(unit ** 2 / 2 + unit ** 2 / 18)
+    # 0.128 % a unit of 1 um by 194 um
+    assert unit == pytest.approx(0.1284, abs=0.0005)
+    assert biquad.ratio_sigma_pct(sizing) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ratio_sigma_takes_each_length(sizing):
+    sizing.resistors["R2"].length *= 2
+    first = devices.rppd_mismatch(1e-6, sizing.resistors["R1"].length) / math.sqrt(2)
+    second = devices.rppd_mismatch(1e-6, sizing.resistors["R2"].length) / math.sqrt(18)
+    assert biquad.ratio_sigma_pct(sizing) == pytest.approx(math.hypot(first, second), rel=1e-9)
+
+
+# instances and device lines
+
+def test_instance_names(sizing):
+    names = set(biquad.instances(sizing))
+    assert {"R1[1:2]", "R2[1:18]", "R[1:4]", "R8[1:16]", "C1[1:32]", "C2[1:32]", "RZ1", "RZ2", "CX"} <= names
+    assert len(names) == len(biquad.RESISTORS) + len(biquad.CAPACITORS)
+
+
+def test_instance_attributes(sizing):
+    found = biquad.instances(sizing)
+    assert found["C1[1:32]"] == {"w": "20e-6", "l": "20e-6"}
+    assert found["R1[1:2]"]["w"] == "1e-6"
+
+
+def device_words(sizing, prefix):
+    return [line.split() for line in biquad.device_lines(sizing) if line.startswith(prefix)]
+
+
+def test_r1_chain_nets(sizing):
+    assert [words[:3] for words in device_words(sizing, "XR1[")] == [["XR1[1]", "IN", "r1_1"], ["XR1[2]", "r1_1", "p0"]]
+
+
+def test_r2_chain_ends(sizing):
+    chain = device_words(sizing, "XR2[")
+    assert len(chain) == 18
+    assert (chain[0][1], chain[-1][2]) == ("BP", "p0")
+    assert all(before[2] == after[1] for before, after in zip(chain, chain[1:]))
+
+
+def test_c1_units_in_parallel(sizing):
+    units = device_words(sizing, "XC1[")
+    assert len(units) == 32
+    assert {tuple(words[1:4]) for words in units} == {("m1", "BP", "cap_cmim")}
+
+
+def test_lead_elements_single(sizing):
+    assert device_words(sizing, "XRZ1 ")[0][:5] == ["XRZ1", "n1", "m1", "VSS", "rppd"]
+    assert device_words(sizing, "XCX ")[0][:4] == ["XCX", "n0", "LP", "cap_cmim"]
+
+
+def test_one_line_a_unit(sizing):
+    units = sum(element.units for element in sizing.elements().values())
+    assert len(biquad.device_lines(sizing)) == units == 127
+
+
+# refusals of lepsizer size
+
+@pytest.mark.parametrize("case, words", [
+    ("target_garbled", "not TOML"),
+    ("target_biquad_nokit", "the target is for kit 'nokit'"),
+    ("target_biquad_low_q", "q = 0.4 gives real poles"),
+    ("target_biquad_bandpass_5", "asks -5; the topology cannot realise it"),
+    ("target_biquad_high_f0", "f0 = 200000 Hz is within 100 times of the op-amps' 8 MHz"),
+])
+def test_size_refuses_target_before_opamp(tmp_path, monkeypatch, capsys, case, words):
+    monkeypatch.setattr(size, "size_opamp", lambda *arguments, **options: pytest.fail("op-amp sized"))
+    output = tmp_path / "sizing.json"
+    assert cli.main(["size", str(CASES / f"{case}.toml"), "--output", str(output)]) == 1
+    assert words in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
