@@ -19,17 +19,17 @@ First review
      - With op-amps of K = 1000 and 8 MHz and the rppd parasitics of R8 and R9, Q is 2.8% high at tt and the band-pass centre gain 2.8% off the drawn -R2/R1. Trimming Q with R2/R1 or tau1/tau2 leaves the centre gain 2.7% off, because every non-ideal term enters the damping term of D(p) and so moves the centre gain by the fractional Q error. The report's statement at the end of Sec. VI that the gains do not affect T2(j w0) holds only for infinite K.
      - high
      - Cancel the excess phase in the circuit with Rz1 and Rz2 in series with C1 and C2 and Cx across R3, and pre-distort only a residue below 0.3%.
-     - test_centre_gain_error_follows_q_error in tests/test_model.py checks in the model that bp_gain_error equals 100 (Q/Qd - 1) for op-amps of finite K and wt within 0.15 percentage points, because the two agree only to leading order in Q/K. test_centre_gain_error_is_minus_2q_over_k checks about -2Q/K at K = 1000 with no op-amp pole. test_uncompensated_centre_gain_in_ngspice simulates the plan without Rz and Cx, with VCVS op-amps of K = 1000 and 8 MHz, and expects a centre-gain error between +2% and +3.5% that matches the model within 0.01 percentage points. biquad_ac at the five corners, schematic and extracted, does not exist yet, because the biquad is not built.
+     - test_centre_gain_error_follows_q_error in tests/test_model.py checks in the model that bp_gain_error equals 100 (Q/Qd - 1) for op-amps of finite K and wt within 0.15 percentage points, because the two agree only to leading order in Q/K. test_centre_gain_error_is_minus_2q_over_k checks about -2Q/K at K = 1000 with no op-amp pole. test_uncompensated_centre_gain_in_ngspice simulates the plan without Rz and Cx, with VCVS op-amps of K = 1000 and 8 MHz, and expects a centre-gain error between +2% and +3.5% that matches the model within 0.01 percentage points. On the transistor-level biquad, test_uncompensated_centre_gain in tests/test_biquad_model.py removes Rz and Cx from a copy of the schematic and gives +3.73% in ngspice against +3.71% in the model. With them, biquad_ac gives -0.21% to +0.25% over the five corners on the schematic in sign-off (doc/biquad.rst). The extracted biquad does not exist yet, because the biquad is not laid out.
    * - 2
      - The specification's 60 dB alone gives a centre-gain error of -2Q/K = -1%, the whole window, before R2/R1 mismatch.
      - high
      - The op-amp is designed for 72 dB at every corner with the 160 kOhm load, with L of 2 um on the input pair. The sizing takes the 72 dB from the model, as the gain at which the gain term reaches -0.25%.
-     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). The biquad_ac mismatch rows with VCVS op-amps at K = 1000 and 4000 do not exist yet.
+     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). The biquad_ac mismatch runs with VCVS op-amps at K = 1000 and 4000 that the plan named are not built. The sign-off row bp_gain_mismatch runs the transistor-level biquad instead, with a largest error of 0.235% over 30 samples on the schematic.
    * - 3
      - R1/R2 mismatch at 0.5 um is 0.23% at 1 sigma, because the kit's width term is as large as its sheet term there.
      - medium
      - R1 and R2 are drawn 1 um wide, and the tool reads both mismatch terms from the kit.
-     - None yet. The resistor sizing and the 40-sample run of the two resistors are not built.
+     - ``lepsizer size`` predicts a sigma of R2/R1 of 0.096% for the drawn 2 and 18 units of 1 um by 194 um. test_ratio_sigma_as_predicted in tests/test_biquad_benches.py runs the two drawn chains over 40 mismatch samples and gets 0.082%, within its 35% tolerance.
    * - 4
      - The bias budget assumed I RB = 0.25 V, but 5 uA in 10 to 20 kOhm is 60 to 80 mV, in moderate inversion, and a 40-sample run of the plan's sizes gave a branch sigma/mean of 1.18% to 1.27%.
      - high
@@ -74,8 +74,8 @@ Review of the bias and biquad step
    * - 6
      - A few femtofarads that bypass R8 or R9 move the centre gain by about 0.025% per fF, and an interleaved capacitor array can put 28 fF of such coupling in place.
      - medium
-     - Not handled yet, because the biquad is not laid out.
-     - None yet.
+     - The model takes the three couplings as inputs (Chn1, Cbn2 and Cln1, doc/model.rst), and ``biquad.model_values`` adds them to the model of the drawn biquad. The layout side, the coupling script and the bound are not built yet, because the biquad is not laid out.
+     - test_bypass_couplings_against_ngspice in tests/test_model.py holds the model's -0.247, -0.247 and +0.249 points per 10 fF within 0.005 points of a VCVS bench. No check of the extracted couplings exists yet.
    * - 7
      - bias_tran failing a running current more than 10% off the prediction would fail a working cell on body effect or table error.
      - medium
@@ -94,10 +94,10 @@ Review of the bias and biquad step
    * - 10
      - The model-against-ngspice tolerances of the plan cannot see a sign error in the compensation terms.
      - medium
-     - Not handled yet, because the biquad is not built.
-     - None yet.
+     - The model takes each op-amp as its inverse gain at f0, simulated in the biquad. Q is compared within 0.1%, the centre-gain error within 0.1 points and each sensitivity within 10% of its magnitude or 0.002. biquad_ac resolves q and the gain error by sweeping 2001 points from 6 kHz to 16 kHz.
+     - tests/test_biquad_model.py: the five corners (largest differences 0.06% of Q and 0.017 points of gain error), central differences of 1% on R1, R2, R, R3, R8, R9, C1 and C2 at tt, and the uncompensated biquad. test_biquad_ac_agrees_with_a_finer_sweep in tests/test_biquad_benches.py compares the bench with a sweep ten times finer (1e-5 on q, 0.0005 points on the gain error).
    * - 11
      - With a fixed bias current the compensated biquad's centre gain moves from +0.03% at tt to +0.66% at ss and 125 C and -0.34% at ff and -40 C, because wt falls when hot.
      - high
      - The op-amps take their bias from the constant-gm cell, whose unit device runs at the input pair's gm/ID, so wt RB Cc holds within the 10% design target.
-     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.2% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners does not exist yet.
+     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.2% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners on the schematic gives centre-gain errors from -0.21% at ff_cold_slow_rc to +0.25% at ss_hot_fast_rc (doc/biquad.rst).

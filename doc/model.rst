@@ -8,7 +8,9 @@ Circuit and element models
 
 The netlist is our biquad's: R1 from IN and R2 from BP to A0+, R3 from LP and R from HP to A0-, Cx across R3, R8 from HP to A1-, C1 in series with Rz1 from A1- to BP, R9 from BP to A2-, C2 in series with Rz2 from A2- to LP. Signal ground stands for VCM. The output summer of Eq. 6a (R4 to R7, T1) is not modelled. T2, T3 and T4 are BP, LP and HP over IN.
 
-Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt0 for the summer and K1, wt1 and K2, wt2 for the integrators. K or wt may be infinite.
+Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt0 for the summer and K1, wt1 and K2, wt2 for the integrators. K or wt may be infinite. Since the op-amp rows are solved as 1/A = 1/K + s/wt, a simulated op-amp enters through its inverse gain at f0: the real part is 1/K and the imaginary part w0/wt. Every pole and zero of the real op-amp then counts at f0, and a linear 1/A is exact enough over the band.
+
+Three capacitances that bypass the integrating resistors are optional inputs: Chn1 from HP to A1-, Cbn2 from BP to A2- and Cln1 from LP to A1-. They are zero in the schematic and come from extraction in the layout. At the plan values 10 fF of each moves the centre gain by -0.247, -0.247 and +0.249 percentage points, and test_bypass_couplings_against_ngspice holds these within 0.005 points of the VCVS bench described below.
 
 R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ.
 
@@ -35,6 +37,8 @@ Definitions
      - T2(j wc), real at wc
    * - bp_gain_error
      - 100 (H / (-R2/R1) - 1), the specification's bp_gain row
+   * - Band Q
+     - wc over the width between the frequencies where \|T2\| is 3 dB below its peak, the q of benches/biquad_ac.sp
    * - S_x^y
      - (x/y) dy/dx, with wc moving with x for H, and the frequency held for ``transfer_sensitivities``
 
@@ -61,6 +65,8 @@ With ideal op-amps the symbolic sensitivities are those of Sec. VI. The centre g
 At K = 1500 with R2/R1 set for a realised Q of 500, S of |T3(j w0)| to K1 and to K2 is 0.334, Eq. 15's 1/3, with the frequency held at the realised w0. Held at the drawn w0 instead, it is 0.28, because at Q = 500 the 1/K shift of w0 already matters.
 
 The full model at the design values of ``model.plan()`` (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 150.2 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9873 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.27%. The closed form gives Q = 4.9873 too.
+
+The couplings Chn1, Cbn2 and Cln1 are zero at these values, so their rows of the printout are zero and are left out here.
 
 .. list-table:: Sensitivities at the design values, from ``lepsizer derive``
    :header-rows: 1
@@ -191,3 +197,102 @@ Tests and fault
 tests/test_model.py also checks the ideal forms against Eqs. 6b and 6c, the finite-gain coefficients against the closed form, Eq. 17 with unequal gains in both orders, Eq. 15, the analytic sensitivities against differences of the model itself, the refusal of the inputs in tests/cases/model_garbled.toml, the kit's absence (nokit), and the derive printout. The whole file runs in about 10 s.
 
 tests/faults/q_gain_term.patch swaps the K1 and K2 weighting of the gain term of beta. Equal gains and equal integrators do not show it, so the low-gain cases include unequal ones. Applied to a copy of the repository with ``patch -p1``, it makes ``python -m pytest tests/test_model.py::test_q_formula_against_ngspice_at_low_gain``, run from the copy's root, fail with "Q formula disagrees with ngspice in case slow_first_low_second: formula 4.3846, ngspice 4.1737". The clean copy passes.
+
+The transistor-level biquad
+---------------------------
+
+tests/test_biquad_model.py compares the model with ngspice on the netlisted schematic xschem/biquad.sch, with the kit's devices and our op-amp and bias cells. ``biquad.from_netlist`` reads the drawn units back from the netlist, and ``biquad.model_values`` turns them into model elements at a corner with the kit's own numbers: the rppd body and heads with their separate temperature coefficients, the cap_cmim area and perimeter terms, and the body capacitance of the R8 and R9 chains. Each op-amp's 1/A at 10 kHz is read in the same circuit from its own input and output nodes (``biquad.response_deck``), so the model sees the op-amps with their real loads and their bias from the bias cell.
+
+.. list-table:: Model against biquad_ac at the corners, from test_model_against_biquad_ac_at_corners
+   :header-rows: 1
+
+   * - Corner
+     - Band Q, model
+     - q, ngspice
+     - Gain error, model (%)
+     - Gain error, ngspice (%)
+     - f0 error, model (%)
+     - f0 error, ngspice (%)
+   * - tt
+     - 4.9976
+     - 4.9951
+     - -0.031
+     - -0.015
+     - -0.132
+     - -0.086
+   * - ss_cold
+     - 4.9914
+     - 4.9893
+     - -0.155
+     - -0.139
+     - -16.599
+     - -16.564
+   * - ff_hot
+     - 5.0068
+     - 5.0038
+     - +0.155
+     - +0.170
+     - +20.699
+     - +20.762
+   * - ss_hot_fast_rc
+     - 5.0105
+     - 5.0075
+     - +0.230
+     - +0.246
+     - +20.695
+     - +20.757
+   * - ff_cold_slow_rc
+     - 4.9878
+     - 4.9857
+     - -0.229
+     - -0.213
+     - -16.595
+     - -16.561
+
+The test holds Q and f0 within 0.1% and the gain error within 0.1 points. Every corner is inside, but the model is 0.05% high in Q and 0.05% low in f0 throughout, and 0.015 points low in the centre gain. The model leaves out the body capacitance of R1, R2, R and R3. R2 alone is 18 units of 1 um width. test_body_capacitance_of_the_summer_resistors_makes_the_gap replaces these four chains by ideal resistors of the same value in a copy, and then the model and ngspice agree to 0.012% in Q (4.9975 against 4.9981) and to 0.001 points of f0 error.
+
+Sensitivities at tt come from central differences of 1% in ngspice. A resistor step lengthens every unit of its chain so that the chain moves by exactly 1%, and a capacitor step resizes every unit. The ngspice figures are taken from a 41-point sweep over w0 plus and minus 10% with ``model.sweep_figures``. Lengthening R8 or R9 adds body capacitance as well, 0.99% for a 1% step, so the model's figure for those two is S of R plus that share of S of Cp. The test holds each figure within 10% of its magnitude or 0.002, whichever is larger.
+
+.. list-table:: Sensitivities at tt, model against ngspice, from test_sensitivities_against_central_differences
+   :header-rows: 1
+
+   * - x
+     - S of Q
+     - S of w0
+     - S of centre gain
+   * - R1
+     - -0.8998 / -0.9006
+     - +0.0001 / +0.0008
+     - -0.9997 / -0.9998
+   * - R2
+     - +0.8998 / +0.8995
+     - -0.0001 / +0.0005
+     - +0.9997 / +1.0000
+   * - R
+     - +0.0059 / +0.0049
+     - +0.5001 / +0.5003
+     - +0.0060 / +0.0052
+   * - R3
+     - -0.0172 / -0.0161
+     - -0.5002 / -0.5005
+     - -0.0174 / -0.0167
+   * - R8
+     - +0.5123 / +0.5127
+     - -0.4993 / -0.4998
+     - +0.0130 / +0.0129
+   * - R9
+     - -0.4859 / -0.4861
+     - -0.4994 / -0.4994
+     - +0.0135 / +0.0133
+   * - C1
+     - +0.4871 / +0.4876
+     - -0.4998 / -0.5003
+     - -0.0127 / -0.0127
+   * - C2
+     - -0.5116 / -0.5118
+     - -0.4994 / -0.4994
+     - -0.0122 / -0.0124
+
+The centre-gain sensitivities to R1 and R2 are equal and opposite in both, within 3e-4 in the model and 2e-4 in ngspice. A sign error in a compensation term would show in the small centre-gain figures of R, R3, R8, R9, C1 and C2, which are 0.005 to 0.017 against a tolerance of 0.002.
+
+Without Rz1, Rz2 and Cx (test_uncompensated_centre_gain), the centre gain of the transistor-level biquad is +3.73% off in ngspice and +3.71% in the model, and Q is 5.1787 against 5.1811.

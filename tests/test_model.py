@@ -43,6 +43,9 @@ def bench_deck(name, values, units, centre):
              f"r3 lp n0 {n(v['R3'])}", f"rf hp n0 {n(v['R'])}"]
     if v["Cx"]:
         lines.append(f"cx lp n0 {n(v['Cx'])}")
+    for coupling, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1")):
+        if v[coupling]:
+            lines.append(f"c{coupling.lower()} {start} {end} {n(v[coupling])}")
     for k, capacitor, resistor, output in ((1, "C1", "Rz1", "bp"), (2, "C2", "Rz2", "lp")):
         if v[resistor]:
             lines += [f"c{k} n{k} m{k} {n(v[capacitor])}", f"rz{k} m{k} {output} {n(v[resistor])}"]
@@ -357,6 +360,19 @@ def test_uncompensated_centre_gain_in_ngspice(plan, tmp_path):
     assert bp_gain_error == pytest.approx(model.analyse(values).bp_gain_error, abs=0.01)
     assert bp_gain_error == pytest.approx(q_error, abs=0.15)
     assert 2.0 < bp_gain_error < 3.5
+
+
+def test_bypass_couplings_against_ngspice(plan, tmp_path):
+    # Design-review finding 6: about 0.025% of centre gain per fF, negative across R8 and R9, positive from LP
+    runs = [("nominal", plan)] + [(name, dict(plan, **{name: 10e-15})) for name in model.BYPASS]
+    figures = simulate(runs, tmp_path)
+    drawn = -plan["R2"] / plan["R1"]
+    nominal = model.analyse(plan).bp_gain_error
+    for (name, values), simulated in zip(runs[1:], figures[1:]):
+        moved = 100 * (simulated["centre_gain"] / drawn - 1) - 100 * (figures[0]["centre_gain"] / drawn - 1)
+        predicted = model.analyse(values).bp_gain_error - nominal
+        assert predicted == pytest.approx(moved, abs=0.005), name
+        assert (moved > 0) == (name == "Cln1") and 0.2 < abs(moved) < 0.3, f"{name} moves {moved:+.3f} points"
 
 
 @pytest.mark.parametrize("finite_gain", [False, True])

@@ -1,0 +1,253 @@
+Biquad
+======
+
+The biquad is the three-op-amp state-variable circuit of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions, with the single-resistor integrators of its Fig. 3a. The summer A0 drives the integrators A1 and A2 in a loop. The band-pass output BP is A1's output and the low-pass output LP is A2's. Three instances of our op-amp (doc/opamp.rst) and one bias cell (doc/bias.rst) are used, and the bias cell also provides VCM, the signal ground at mid-supply. The schematic is xschem/biquad.sch. It is drawn from the sizing by ``python -m lepsizer.schematic`` and carries the sized values through ``lepsizer annotate``, like the other cells.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.3 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IN
+     - input
+     - signal input, biased at mid-supply
+   * - HP
+     - output
+     - summer output
+   * - BP
+     - output
+     - band-pass output, centre gain -R2/R1
+   * - LP
+     - output
+     - low-pass output
+
+Circuit
+-------
+
+R1 from IN and R2 from BP feed A0's non-inverting input p0. R3 from LP and R from HP meet at its inverting input n0, and Cx lies across R3. Each integrator has R8 (or R9) into its inverting input n1 (n2), and Rz1 (Rz2) in series with C1 (C2) back to its output. The capacitors' bottom plates sit on the op-amp outputs BP and LP and their top plates on the nodes m1 and m2 between the capacitor and Rz, so that the large bottom-plate parasitic only loads an output. The integrators' non-inverting inputs sit on VCM. IB1, IB2 and IB3 of the bias cell bias A0, A1 and A2.
+
+With R = R3 and equal integrators, w0 = 1/(R8 C1) and Q = (1 + R2/R1)/2, so R2/R1 = 2Q - 1 = 9. The band-pass centre gain is -R2/R1 and the low-pass DC gain (1 + R/R3) R2/(R1 + R2) = 1.8, which are the target's gains.
+
+Every resistor is a series chain of one rppd unit per kind, and every capacitor a set of parallel cap_cmim units, so that the layout can draw matched arrays and LVS merges the units. The schematic shows each as an xschem instance array.
+
+.. list-table:: Elements, from ``lepsizer size``
+   :header-rows: 1
+
+   * - Element
+     - Units
+     - Unit (um)
+     - Value at tt
+   * - R1
+     - 2
+     - 1 x 194.34
+     - 100 kOhm
+   * - R2
+     - 18
+     - 1 x 194.34
+     - 900 kOhm
+   * - R, R3
+     - 4 each
+     - 0.5 x 98.19
+     - 200 kOhm
+   * - R8, R9
+     - 16 each
+     - 0.5 x 101.21
+     - 824.6 kOhm
+   * - Rz1, Rz2
+     - 1 each
+     - 2 x 15.52
+     - 2.041 kOhm
+   * - C1, C2
+     - 32 each
+     - 20 x 20
+     - 19.302 pF
+   * - Cx
+     - 1
+     - 10.95 x 10.95
+     - 0.1816 pF
+
+Sizing
+------
+
+``lepsizer size TARGET`` sizes the op-amp and the bias first, then the passives (lepsizer/biquad.py). The target is refused before any of this if the topology cannot realise it: a Q that needs R2/R1 below zero, gains other than -(2Q - 1) and (2Q - 1)/Q, capacitors above 0.25 mm^2 of plates, an f0 within a hundred times of the op-amp's 8 MHz design GBW, or a kit other than ihp-sg13g2.
+
+1. **Capacitors.** A 20 um x 20 um cap_cmim is 603.2 fF at tt (area and perimeter terms of the kit's model). For R8 near 800 kOhm, tau = 1/w0 = 15.92 us needs 32.98 units, rounded to an even 32, so C1 = C2 = 19.302 pF. One unit is 3.1% of C1.
+2. **Integrator resistors.** R8 = tau/C1 = 824.6 kOhm in 16 units of 0.5 um width. A unit is 101.21 um long, with the kit's heads of 70 Ohm at either end.
+3. **Input resistors.** R1 is 100 kOhm in 2 units of 1 um width, and R2 is 18 of the same units, so the drawn R2/R1 is exactly 9 by count. The kit's sheet, width and length mismatch terms give R2/R1 a sigma of 0.096%.
+4. **Summer resistors.** R and R3 are 200 kOhm each, 4 units of 0.5 um.
+5. **Op-amps in the circuit.** The op-amp and bias schematics are annotated with the sizes just found and netlisted, and the biquad is simulated at each corner with a first guess of Rz and Cx. Each op-amp's inverse gain 1/A at f0 is read from its own input and output nodes, so that its real load, its bias from the bias cell and every pole and zero of the op-amp count. Its real part stands for 1/K and its imaginary part for w0/wt in the model.
+6. **Cx.** Cx = 2/(wt0 R3) with A0's wt at tt, 0.1816 pF.
+7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.041 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
+
+.. list-table:: 1/A of each op-amp at 10 kHz in the biquad, as K and wt
+   :header-rows: 1
+
+   * - Corner
+     - K0
+     - K1
+     - K2
+     - wt0 (MHz)
+     - wt1 (MHz)
+     - wt2 (MHz)
+   * - tt
+     - 12000
+     - 37900
+     - 15500
+     - 8.77
+     - 8.77
+     - 8.65
+   * - ss_cold
+     - 14500
+     - 47600
+     - 14000
+     - 7.36
+     - 7.33
+     - 7.21
+   * - ff_hot
+     - 8850
+     - 29100
+     - 15400
+     - 10.37
+     - 10.44
+     - 10.30
+   * - ss_hot_fast_rc
+     - 8850
+     - 29300
+     - 15500
+     - 10.05
+     - 10.12
+     - 9.98
+   * - ff_cold_slow_rc
+     - 14800
+     - 48300
+     - 14300
+     - 7.61
+     - 7.58
+     - 7.46
+
+A0 drives R, R8 and R2, the heaviest load, and has the lowest gain. wt follows 1/(RB Cc) of the bias cell, so it falls at the hot corners while Rz C falls with it through the bcs resistors and capacitors.
+
+Error budget
+------------
+
+Every non-ideal term acts on the damping of D(p), so each moves Q and the centre gain alike (design-review finding 1). The sizing's budget at tt adds the terms to the model one at a time. The uncompensated sum is simulated as well: test_uncompensated_centre_gain in tests/test_biquad_model.py removes Rz1, Rz2 and Cx from a copy of the schematic and gives +3.73% in ngspice against +3.71% predicted.
+
+.. list-table:: Terms of the error at tt, from ``lepsizer size``
+   :header-rows: 1
+
+   * - Term
+     - Q (%)
+     - Centre gain (%)
+   * - op-amp DC gain
+     - -0.039
+     - -0.045
+   * - op-amp excess phase
+     - +2.267
+     - +2.335
+   * - body capacitance of R8 and R9
+     - +1.395
+     - +1.421
+   * - Rz1 and Rz2
+     - -2.541
+     - -2.589
+   * - Cx
+     - -1.130
+     - -1.152
+   * - total
+     - -0.049
+     - -0.031
+
+Over the corners the cancellation leaves a residue that follows the spread of wt RB Cc (doc/bias.rst), from -0.23% to +0.23% of centre gain. Mismatch adds the R2/R1 ratio (0.096% sigma) and the mismatch of the op-amps and the bias cell, which together give 0.112% of sigma in the sign-off samples below. The samples run at tt only. Added to the worst corner, the largest sample would reach about 0.48%, half of the 1% window.
+
+Results on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/biquad.toml`` on the schematic netlist, in the sign-off run of the clean clone named at the end of this page. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Q predicted
+     - Q
+     - Centre gain error predicted (%)
+     - Centre gain error (%)
+     - f0 error (%)
+     - Supply (uA)
+   * - tt
+     - 4.9976
+     - 4.9951
+     - -0.031
+     - -0.016
+     - -0.09
+     - 139.3
+   * - ss_cold
+     - 4.9914
+     - 4.9893
+     - -0.155
+     - -0.139
+     - -16.56
+     - 103.6
+   * - ff_hot
+     - 5.0068
+     - 5.0038
+     - +0.155
+     - +0.170
+     - +20.76
+     - 197.3
+   * - ss_hot_fast_rc
+     - 5.0105
+     - 5.0075
+     - +0.230
+     - +0.246
+     - +20.76
+     - 199.3
+   * - ff_cold_slow_rc
+     - 4.9878
+     - 4.9857
+     - -0.229
+     - -0.213
+     - -16.56
+     - 102.9
+
+Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.235% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic. They stay on the pending list until the layout is extracted.
+
+The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists.
+
+The highest supply current is 199.3 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.3 uA).
+
+Checks of the sizing
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Simulated
+     - Test
+   * - Sigma of R2/R1 over 40 mismatch samples
+     - 0.096%
+     - 0.082%
+     - test_ratio_sigma_as_predicted, tests/test_biquad_benches.py, within 35%
+   * - R8 chain at bcs and 125 C
+     - 757.30 kOhm
+     - 757.30 kOhm
+     - test_rppd_chain_agrees_with_ngspice
+   * - 20 um cap_cmim at wcs and -40 C
+     - 663.05 fF
+     - 663.05 fF
+     - test_cmim_capacitance_agrees_with_ngspice
+   * - biquad_ac against a sweep ten times finer, tt
+     - q 4.99509, gain error -0.0150%
+     - q 4.99508, gain error -0.0155%
+     - test_biquad_ac_agrees_with_a_finer_sweep, within 0.005 on q and 0.02 points
+
+The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.

@@ -10,6 +10,8 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 | `make test` | sets up the Python venv and runs pytest |
 | `make schematics` | copies the sized schematics of build/xschem/ into xschem/ at design time, and CI never runs it |
 
+A change of unit counts in the biquad's sizing needs a new drawing: `python3 -m lepsizer.schematic build/sizing.json xschem/biquad.sch`, then `make schematics`.
+
 All three work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
 
 | Command | Result |
@@ -17,7 +19,7 @@ All three work on a fresh clone. After `make test`, the package's own commands r
 | `lepsizer target [FILE]` | checks a target and prints w0, Q and the output gains |
 | `lepsizer paper` | the figures of the Kerwin, Huelsman and Newcomb report, recomputed beside the printed values |
 | `lepsizer derive` | the biquad's transfer functions, D(p) and sensitivity table |
-| `lepsizer size` | op-amp and bias sizes and predicted figures from the gm/ID tables, with the bias core's inversion-level study, into build/sizing.json |
+| `lepsizer size [TARGET]` | op-amp and bias sizes from the gm/ID tables, with the bias core's inversion-level study, and the biquad's passives for the target, with Rz and Cx from the op-amps simulated in the biquad, into build/sizing.json |
 | `lepsizer annotate` | a copy of every schematic and symbol in xschem/ with the values of build/sizing.json written in, into build/xschem/ |
 | `lepsizer compare [opamp\|bias]` | the predicted op-amp figures against ngspice at tt, or the bias cell's over the five corners and 30 mismatch samples |
 | `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ |
