@@ -141,7 +141,7 @@ The core is a choice between matching and tracking. ``lepsizer size`` sizes a co
 
 A core in strong inversion has a larger I RB and so a smaller sensitivity per millivolt, but at a fixed length its W/L, and with it its area, shrinks with gm/ID, so at L = 8 um only gm/ID of 15 and 19.6 meet the budget. The pair's level is chosen. With 4 um lengths no level meets the budget.
 
-The predicted spreads hardly separate the levels, and the simulation does not bear them out. The chosen core gives 8.2% of wt RB Cc over the corners in ngspice (below), and the strong-inversion core of the first row, with XM1 8 um / 8 um and RB 27 kOhm, gives 2.8% with benches/bias_gbw.sp and 0.85% of branch sigma over 29 of 30 mismatch samples (seed 17 needed gmin stepping, which our runner refuses). Those two figures come from a one-off run of that netlist, which is not kept in the repository. A strong-inversion core of L = 16 um or more would likely meet both aims, but the tables stop at 8 um, and a table generation with 16 um failed on a gds that is not positive for sg13_hv_nmos at ff and -40 C.
+The predicted spreads hardly separate the levels, and the simulation does not bear them out. The chosen core gives 8.3% of wt RB Cc over the corners in ngspice (below), and the strong-inversion core of the first row, with XM1 8 um / 8 um and RB 27 kOhm, gives 2.8% with benches/bias_gbw.sp and 0.85% of branch sigma over 29 of 30 mismatch samples (seed 17 needed gmin stepping, which our runner refuses). Those two figures come from a one-off run of that netlist, which is not kept in the repository. A strong-inversion core of L = 16 um or more would likely meet both aims, but the tables stop at 8 um, and a table generation with 16 um failed on a gds that is not positive for sg13_hv_nmos at ff and -40 C.
 
 Prediction against ngspice
 --------------------------
@@ -165,24 +165,24 @@ Prediction against ngspice
      - 3.74
      - 3.82
      - 0.909
-     - 0.922
+     - 0.923
    * - ff_hot
-     - 6.96
+     - 6.97
      - 7.37
      - 0.851
-     - 0.907
+     - 0.906
    * - ss_hot_fast_rc
-     - 7.08
+     - 7.09
      - 7.47
-     - 0.837
-     - 0.879
+     - 0.836
+     - 0.878
    * - ff_cold_slow_rc
-     - 3.68
+     - 3.67
      - 3.77
      - 0.927
      - 0.954
 
-The branch sigma is 0.53% predicted against 0.54% in the 30 samples (the largest of the three branches). The spread of wt RB Cc, its largest less its smallest over its mean, is 10.3% predicted and 8.2% simulated, within the 10% design target. The prediction leaves out the channel-length modulation of the PMOS copies, whose output sits 1.3 V lower than the diode's drain, and that is most of its 2% to 6% shortfall.
+The branch sigma is 0.53% predicted against 0.54% in the 30 samples (the largest of the three branches). The spread of wt RB Cc, its largest less its smallest over its mean, is 10.3% predicted and 8.3% simulated, within the 10% design target. Both take RB with the separate temperature coefficient of the rppd heads. The prediction leaves out the channel-length modulation of the PMOS copies, whose output sits 1.3 V lower than the diode's drain, and that is most of its 2% to 6% shortfall.
 
 Here wt is the open-loop gain at 100 kHz times 100 kHz, the dominant-pole asymptote that the integrators see near f0. The unity-gain frequency itself is pulled up by the nulling zero at the cold corners and gives a spread of 15%. RB and Cc are taken at each corner's res and cap corner and temperature.
 

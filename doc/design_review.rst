@@ -100,4 +100,4 @@ Review of the bias and biquad step
      - With a fixed bias current the compensated biquad's centre gain moves from +0.03% at tt to +0.66% at ss and 125 C and -0.34% at ff and -40 C, because wt falls when hot.
      - high
      - The op-amps take their bias from the constant-gm cell, whose unit device runs at the input pair's gm/ID, so wt RB Cc holds within the 10% design target.
-     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.2% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners on the schematic gives centre-gain errors from -0.21% at ff_cold_slow_rc to +0.25% at ss_hot_fast_rc (doc/biquad.rst).
+     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.3% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners on the schematic gives centre-gain errors from -0.21% at ff_cold_slow_rc to +0.25% at ss_hot_fast_rc (doc/biquad.rst).

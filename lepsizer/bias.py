@@ -144,8 +144,7 @@ def resistor_for(table, unit_width, length, ratio, current, temperature):
 def rppd_at(width, length, corner, units=1):
     """A chain of equal rppd units of total body length, each with its two heads, at a corner."""
     _, res, _, temperature = CORNERS[corner]
-    unit = devices.rppd_resistance(width, length / units, res)
-    return units * unit * devices.rppd_temperature_factor(temperature)
+    return devices.rppd_chain(width, length / units, units, res, temperature)
 
 
 def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):

@@ -208,9 +208,12 @@ def draw(target, targets=None, unity=None):
     return sizing
 
 
-def set_lead(sizing, resistance):
+def set_lead(sizing, resistance, rounded=True):
     targets = sizing.targets
-    length = unit_length(resistance, targets.lead_width, targets.lead_units, targets)
+    if rounded:
+        length = unit_length(resistance, targets.lead_width, targets.lead_units, targets)
+    else:
+        length = devices.rppd_length(resistance / targets.lead_units, targets.lead_width)
     for name in ("Rz1", "Rz2"):
         sizing.resistors[name].length = length
 
@@ -420,20 +423,16 @@ def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2
 
 def solve_lead(sizing, goal_pct):
     """Rz1 = Rz2 for which the model's centre-gain error at tt equals goal_pct."""
+    # continuous in Rz, so solve without the length step, then round once
     def error(resistance):
-        set_lead(sizing, resistance)
+        set_lead(sizing, resistance, rounded=False)
         return predict(sizing, "tt")["bp_gain_error_pct"] - goal_pct
 
-    # continuous in Rz, so solve without the length step, then round once
     targets = sizing.targets
-    step_size, targets.length_step = targets.length_step, 1e-12
-    try:
-        low, high = 2 * 2 * devices.rppd_model()[0] / targets.lead_width * targets.lead_units, 50e3
-        if error(low) * error(high) > 0:
-            raise PassiveError(f"no Rz between {low:g} and {high:g} ohm sets the centre gain to {goal_pct:+.3f} %")
-        resistance = brentq(error, low, high, xtol=1e-3)
-    finally:
-        targets.length_step = step_size
+    low, high = 2 * 2 * devices.rppd_model()[0] / targets.lead_width * targets.lead_units, 50e3
+    if error(low) * error(high) > 0:
+        raise PassiveError(f"no Rz between {low:g} and {high:g} ohm sets the centre gain to {goal_pct:+.3f} %")
+    resistance = brentq(error, low, high, xtol=1e-3)
     set_lead(sizing, resistance)
     return resistance
 

@@ -105,3 +105,23 @@ def test_number(text, number):
 def test_number_garbled(text):
     with pytest.raises(netlist.NetlistError):
         netlist.number(text)
+
+
+# cells of ours inside a top cell
+
+def hierarchy(old="", new=""):
+    return (CASES / "netlist_hierarchy.spice").read_text().replace(old, new)
+
+
+def test_own_cell_counts_as_device():
+    assert netlist.check(hierarchy(), "top") == ["xA", "xB", "XR1"]
+
+
+def test_own_cell_with_wrong_pins_fails():
+    with pytest.raises(netlist.NetlistError, match="xB has 3 nets, buffer needs 4"):
+        netlist.check(hierarchy("xB VDD VSS mid OUT buffer", "xB VDD mid OUT buffer"), "top")
+
+
+def test_undefined_cell_fails():
+    with pytest.raises(netlist.NetlistError, match="unknown device in top: xB inverter"):
+        netlist.check(hierarchy("xB VDD VSS mid OUT buffer", "xB VDD VSS mid OUT inverter"), "top")
