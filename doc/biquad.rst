@@ -164,6 +164,8 @@ Every non-ideal term acts on the damping of D(p), so each moves Q and the centre
      - -0.049
      - -0.031
 
+With single-pole op-amps of 8.77 MHz in place of ours, the mean error over 30 mismatch samples is -0.997% at K = 1000 and -0.254% at K = 4000, which is -2Q/K in both cases, so the lead elements leave exactly the gain term (test_centre_gain_over_mismatch_with_60_and_72_db). At K = 1000 single samples leave the 1% window, which is why the op-amp is designed for 72 dB.
+
 Over the corners the cancellation leaves a residue that follows the spread of wt RB Cc (doc/bias.rst), from -0.23% to +0.23% of centre gain. Mismatch adds the R2/R1 ratio (0.096% sigma) and the mismatch of the op-amps and the bias cell, which together give 0.112% of sigma in the sign-off samples below. The samples run at tt only. Added to the worst corner, the largest sample would reach about 0.48%, half of the 1% window.
 
 Results on the schematic

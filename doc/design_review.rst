@@ -24,7 +24,7 @@ First review
      - The specification's 60 dB alone gives a centre-gain error of -2Q/K = -1%, the whole window, before R2/R1 mismatch.
      - high
      - The op-amp is designed for 72 dB at every corner with the 160 kOhm load, with L of 2 um on the input pair. The sizing takes the 72 dB from the model, as the gain at which the gain term reaches -0.25%.
-     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). The biquad_ac mismatch runs with VCVS op-amps at K = 1000 and 4000 that the plan named are not built. The sign-off row bp_gain_mismatch runs the transistor-level biquad instead, with a largest error of 0.235% over 30 samples on the schematic.
+     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). test_centre_gain_over_mismatch_with_60_and_72_db in tests/test_biquad_model.py runs biquad_ac over 30 mismatch samples on the drawn biquad with single-pole op-amps of 8.77 MHz: at K = 1000 the error runs from -1.140% to -0.803% (mean -0.997%, so samples leave the window), at K = 4000 from -0.398% to -0.057% (mean -0.254%). The sign-off row bp_gain_mismatch runs the transistor-level biquad, with a largest error of 0.235% over 30 samples on the schematic.
    * - 3
      - R1/R2 mismatch at 0.5 um is 0.23% at 1 sigma, because the kit's width term is as large as its sheet term there.
      - medium

@@ -237,3 +237,43 @@ def test_body_capacitance_of_the_summer_resistors_makes_the_gap(design):
           f"f0 model {predicted['f0_error_pct']:+.3f} ngspice {simulated['f0_error_pct']:+.3f}")
     assert predicted["q"] == pytest.approx(simulated["q"], rel=2e-4)
     assert predicted["f0_error_pct"] == pytest.approx(simulated["f0_error_pct"], abs=0.01)
+
+
+# Op-amp gain against the centre-gain window
+
+def macromodel_opamps(text, gain, unity):
+    """The netlist with each op-amp a single-pole VCCS and buffer of DC gain K, as plain elements."""
+    macromodel = "\n".join([
+        ".subckt opamp VDD VSS INP INN OUT IBIAS",
+        "G1 VSS x INP INN 1", f"R1 x VSS {gain:.9g}", f"C1 x VSS {1 / unity:.9g}",
+        "E1 OUT VSS x VSS 1",
+        "* the bias output needs a load",
+        "R2 IBIAS VSS 100k",
+        ".ends"])
+    body = re.search(r"^\.subckt opamp .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert body, "no opamp subcircuit in the netlist"
+    return text[:body.start()] + macromodel + text[body.end():]
+
+
+def test_centre_gain_over_mismatch_with_60_and_72_db(design):
+    # Design-review finding 2: 60 dB alone takes the whole 1% window, 72 dB leaves most of it
+    root, path, sizing = design
+    folder = root / "gain"
+    folder.mkdir(exist_ok=True)
+    unity = 2 * math.pi * 8.77e6
+    decks, gains = [], (1000.0, 4000.0)
+    for gain in gains:
+        variant = folder / f"biquad_{gain:.0f}.spice"
+        variant.write_text(macromodel_opamps(Path(path).read_text(), gain, unity))
+        decks += [bench.deck(f"biquad_ac_{gain:.0f}_seed_{seed}", ROOT / "benches" / "biquad_ac.sp", variant,
+                             BIQUAD_AC, seed=seed) for seed in range(1, 31)]
+    results = spice.run_all(decks, WORKERS, folder)
+    errors = {gain: [result.measures["bp_gain_error_pct"] for result in results[30 * index:30 * (index + 1)]]
+              for index, gain in enumerate(gains)}
+    for gain, values in errors.items():
+        print(f"K = {gain:.0f}: centre-gain error {min(values):+.3f} % to {max(values):+.3f} %, "
+              f"mean {sum(values) / len(values):+.3f} %, -2Q/K = {-200 * sizing.target.q / gain:+.3f} %")
+    for gain, values in errors.items():
+        assert sum(values) / len(values) == pytest.approx(-200 * sizing.target.q / gain, abs=0.02)
+    assert min(errors[1000.0]) < -1.0
+    assert all(-1.0 < value < 1.0 for value in errors[4000.0])
