@@ -12,7 +12,6 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 from lepsizer import annotate, devices, model, netlist, spice
@@ -23,7 +22,7 @@ RUNS = ROOT / "build" / "runs" / "size_biquad"
 MICRO = 1e-6
 OPAMPS = ("A0", "A1", "A2")
 
-# element: kind, first net, second net; a capacitor's first net is its top plate
+# element: kind and nets, a capacitor's top plate first
 RESISTORS = {"R1": ("input", "IN", "p0"), "R2": ("input", "BP", "p0"),
              "R3": ("summer", "LP", "n0"), "R": ("summer", "HP", "n0"),
              "R8": ("integrator", "HP", "n1"), "R9": ("integrator", "BP", "n2"),
@@ -47,7 +46,7 @@ class PassiveTargets:
     summer_resistance: float = 200e3
     summer_units: int = 4
     summer_width: float = 0.5e-6
-    # R1 in this many units; R2 has 2Q - 1 times as many
+    # R1 in this many units, R2 in 2Q - 1 times as many
     input_resistance: float = 100e3
     input_units: int = 2
     input_width: float = 1e-6
