@@ -253,3 +253,5 @@ Checks of the sizing
      - test_biquad_ac_agrees_with_a_finer_sweep, within 0.005 on q and 0.02 points
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
+
+The sign-off figures on this page come from .ci/run on a clean clone of cd34a5b with an empty HOME, which passed in 194 s on 8 cores with 332 tests passed and one listed miss, and whose ``signoff run`` ended SIGNOFF OPEN with only the five biquad rows open, each met on the schematic.
