@@ -26,7 +26,9 @@ RESISTORS = ("R1", "R2", "R3", "R", "R8", "R9")
 CAPACITORS = ("C1", "C2")
 # couplings that bypass R8 and R9: HP to A1-, BP to A2-, LP to A1-
 BYPASS = ("Chn1", "Cbn2", "Cln1")
-OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + BYPASS
+# wiring of a laid-out biquad: HP to A0- across R, and the virtual grounds to ground
+WIRING = ("Chn0", "Cgp", "Cg0", "Cg1", "Cg2")
+OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + BYPASS + WIRING
 PASSIVES = RESISTORS + CAPACITORS + OPTIONAL
 GAINS = ("K0", "K1", "K2")
 UNITY = ("wt0", "wt1", "wt2")
@@ -40,7 +42,7 @@ RPPD_WIDTH = 0.5e-6
 # Fig. 6 with the plan's values and nothing added
 FIG6 = {"R1": 100e3, "R2": 900e3, "R3": 200e3, "R": 200e3, "R8": 796e3, "R9": 796e3,
         "C1": 20e-12, "C2": 20e-12, "Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0,
-        "Chn1": 0.0, "Cbn2": 0.0, "Cln1": 0.0}
+        "Chn1": 0.0, "Cbn2": 0.0, "Cln1": 0.0, "Chn0": 0.0, "Cgp": 0.0, "Cg0": 0.0, "Cg1": 0.0, "Cg2": 0.0}
 PLAN_RZ = 2e3
 PLAN_CX = 0.2e-12
 PLAN_GAIN = 4000.0
@@ -71,7 +73,7 @@ def check(values, required=NAMES):
         raise ModelError(f"unknown element {unknown[0]!r}")
     checked = {}
     for name in required:
-        if name not in values and name in BYPASS:
+        if name not in values and name in BYPASS + WIRING:
             checked[name] = 0.0
             continue
         if name not in values:
@@ -131,7 +133,8 @@ def netlist(drawn=OPTIONAL, units=UNITS):
              "E0 hp 0 opamp p0 n0 A0", "E1 bp 0 opamp 0 n1 A1", "E2 lp 0 opamp 0 n2 A2"]
     if "Cx" in drawn:
         lines.append("Cx lp n0 Cx")
-    for name, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1")):
+    for name, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1"), ("Chn0", "hp", "n0"),
+                             ("Cgp", "p0", "0"), ("Cg0", "n0", "0"), ("Cg1", "n1", "0"), ("Cg2", "n2", "0")):
         if name in drawn:
             lines.append(f"{name} {start} {end} {name}")
     # Integrating capacitors, with Rz in series where drawn

@@ -43,7 +43,8 @@ def bench_deck(name, values, units, centre):
              f"r3 lp n0 {n(v['R3'])}", f"rf hp n0 {n(v['R'])}"]
     if v["Cx"]:
         lines.append(f"cx lp n0 {n(v['Cx'])}")
-    for coupling, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1")):
+    for coupling, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1"), ("Chn0", "hp", "n0"),
+                                 ("Cgp", "p0", "0"), ("Cg0", "n0", "0"), ("Cg1", "n1", "0"), ("Cg2", "n2", "0")):
         if v[coupling]:
             lines.append(f"c{coupling.lower()} {start} {end} {n(v[coupling])}")
     for k, capacitor, resistor, output in ((1, "C1", "Rz1", "bp"), (2, "C2", "Rz2", "lp")):
@@ -362,17 +363,31 @@ def test_uncompensated_centre_gain_in_ngspice(plan, tmp_path):
     assert 2.0 < bp_gain_error < 3.5
 
 
-def test_bypass_couplings_against_ngspice(plan, tmp_path):
-    # Design-review finding 6: about 0.025% of centre gain per fF, negative across R8 and R9, positive from LP
-    runs = [("nominal", plan)] + [(name, dict(plan, **{name: 10e-15})) for name in model.BYPASS]
-    figures = simulate(runs, tmp_path)
+def centre_gain_moves(plan, sizes, folder):
+    """(name, predicted, simulated) change of the centre-gain error, in points, for each element added alone."""
+    runs = [("nominal", plan)] + [(name, dict(plan, **{name: value})) for name, value in sizes.items()]
+    figures = simulate(runs, folder)
     drawn = -plan["R2"] / plan["R1"]
     nominal = model.analyse(plan).bp_gain_error
+    moves = []
     for (name, values), simulated in zip(runs[1:], figures[1:]):
         moved = 100 * (simulated["centre_gain"] / drawn - 1) - 100 * (figures[0]["centre_gain"] / drawn - 1)
-        predicted = model.analyse(values).bp_gain_error - nominal
+        moves.append((name, model.analyse(values).bp_gain_error - nominal, moved))
+    return moves
+
+
+def test_bypass_couplings_against_ngspice(plan, tmp_path):
+    # Design-review finding 6: about 0.025% of centre gain per fF, negative across R8 and R9, positive from LP
+    for name, predicted, moved in centre_gain_moves(plan, dict.fromkeys(model.BYPASS, 10e-15), tmp_path):
         assert predicted == pytest.approx(moved, abs=0.005), name
         assert (moved > 0) == (name == "Cln1") and 0.2 < abs(moved) < 0.3, f"{name} moves {moved:+.3f} points"
+
+
+def test_wiring_against_ngspice(plan, tmp_path):
+    # HP across R to A0-, and each virtual ground to ground, as an extracted layout gives them
+    sizes = {"Chn0": 20e-15, "Cgp": 300e-15, "Cg0": 300e-15, "Cg1": 300e-15, "Cg2": 300e-15}
+    for name, predicted, moved in centre_gain_moves(plan, sizes, tmp_path):
+        assert predicted == pytest.approx(moved, abs=0.005), name
 
 
 @pytest.mark.parametrize("finite_gain", [False, True])

@@ -1,0 +1,14 @@
+* Hand-written stand-in for an extracted biquad, for lepsizer.coupling.
+* net = 9.05 - 3.0 - 2.0 = +4.05 fF, just past +4 fF
+.subckt biquad VDD VSS IN HP BP LP
+X0 xA0_n1 n0 xA0_tail VSS sg13_hv_nmos w=5u l=2u
+X1 xA0_out1 p0 xA0_tail VSS sg13_hv_nmos w=5u l=2u
+X2 HP n1 VSS rppd l=0.10121m w=0.5u b=0
+X3 BP n2 VSS rppd l=0.10121m w=0.5u b=0
+X4 n1 m1 VSS rppd l=15.52u w=2u b=0
+X5 n2 m2 VSS rppd l=15.52u w=2u b=0
+Cw0 LP n1 6.05f
+Cw1 m1 LP 3f
+Cw2 HP n1 3f
+Cw3 BP n2 2f
+.ends biquad
