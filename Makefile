@@ -5,12 +5,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # cells with a schematic in xschem/ and a netlist in build/netlist/
 CELLS := opamp bias biquad
-LAYOUTS := opamp bias
+LAYOUTS := opamp bias biquad
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all preflight schematics netlist layout signoff test clean
+.PHONY: all preflight schematics netlist layout rules signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -46,7 +46,11 @@ layout: $(GDS)
 build/gds/%.gds: build/netlist/%.spice $(wildcard lepsizer/layout/*.py) | preflight
 	$(PY) -m lepsizer.layout $* $< $@
 
-signoff: netlist layout
+# own layout rules on every built layout
+rules: $(GDS)
+	$(PY) -m lepsizer.rules guard_ring $(GDS)
+
+signoff: netlist layout rules
 	signoff run signoff/biquad.toml
 
 test: $(VENV)/installed

@@ -35,7 +35,7 @@ R1 from IN and R2 from BP feed A0's non-inverting input p0. R3 from LP and R fro
 
 With R = R3 and equal integrators, w0 = 1/(R8 C1) and Q = (1 + R2/R1)/2, so R2/R1 = 2Q - 1 = 9. The band-pass centre gain is -R2/R1 and the low-pass DC gain (1 + R/R3) R2/(R1 + R2) = 1.8, which are the target's gains.
 
-Every resistor is a series chain of one rppd unit per kind, and every capacitor a set of parallel cap_cmim units, so that the layout can draw matched arrays and LVS merges the units. The schematic shows each as an xschem instance array.
+Every resistor is a series chain of one rppd unit per kind, and every capacitor a set of parallel cap_cmim units, so that the layout can draw matched arrays and LVS merges the units. The schematic shows each as an xschem instance array. It also holds the dummy units of the layout with both terminals on VSS: two for each resistor row (RD1, RD3, RD8 and RDZ, copies of R1, R3, R8 and Rz1) and 36 capacitor units (CD) for the ring around the 8 x 8 grid of C1 and C2.
 
 .. list-table:: Elements, from ``lepsizer size``
    :header-rows: 1
@@ -219,11 +219,116 @@ The figures below come from ``signoff run signoff/biquad.toml`` on the schematic
      - -16.56
      - 102.9
 
-Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.235% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic. They stay on the pending list until the layout is extracted.
+Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.235% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
 
 The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists.
 
 The highest supply current is 199.3 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.3 uA).
+
+Results after extraction
+------------------------
+
+The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (0.251 mm^2) with 6402 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
+
+.. list-table:: Corners, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Q model
+     - Q model with wiring
+     - Q
+     - Gain error model (%)
+     - Gain error model with wiring (%)
+     - Gain error (%)
+     - f0 error (%)
+     - Supply (uA)
+   * - tt
+     - 4.9969
+     - 5.0028
+     - 4.9962
+     - -0.045
+     - +0.075
+     - +0.082
+     - -0.53
+     - 139.3
+   * - ss_cold
+     - 4.9913
+     - 4.9967
+     - 4.9903
+     - -0.157
+     - -0.047
+     - -0.048
+     - -16.90
+     - 103.6
+   * - ff_hot
+     - 5.0056
+     - 5.0121
+     - 5.0050
+     - +0.129
+     - +0.262
+     - +0.278
+     - +20.17
+     - 197.3
+   * - ss_hot_fast_rc
+     - 5.0093
+     - 5.0158
+     - 5.0087
+     - +0.206
+     - +0.339
+     - +0.355
+     - +20.17
+     - 199.3
+   * - ff_cold_slow_rc
+     - 4.9877
+     - 4.9930
+     - 4.9867
+     - -0.232
+     - -0.123
+     - -0.124
+     - -16.90
+     - 102.9
+
+Over the 30 mismatch samples at tt, Q runs from 4.9836 (sample 4) to 5.0094 (sample 10), and the centre-gain error from -0.113% (sample 4) to +0.325% (sample 10) with a sigma of 0.086%. The widest centre-gain error over corners and samples is +0.355%, at ss_hot_fast_rc.
+
+Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.017 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The wiring enters the model as follows:
+
+- the three couplings that bypass R8 and R9, as Chn1, Cbn2 and Cln1;
+- HP to n0, across R, as Chn0;
+- the wiring of BP to n1 and m1 added to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx;
+- the wiring of the inner nodes of R8 and R9 added to their body capacitance;
+- what is left of each virtual ground's wiring, as capacitance to ground.
+
+The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
+
+.. list-table:: Wiring read by ``python -m lepsizer.coupling`` from the extracted netlist
+   :header-rows: 1
+
+   * - Figure
+     - fF
+   * - HP to A1- (n1 and m1)
+     - 0.733
+   * - BP to A2- (n2 and m2)
+     - 2.969
+   * - LP to A1-
+     - 0.917
+   * - net, C(LP, A1-) - C(HP, A1-) - C(BP, A2-)
+     - -2.785
+   * - BP to A1-, in parallel with C1
+     - 92.1
+   * - LP to A2-, in parallel with C2
+     - 91.8
+   * - HP to n0, across R
+     - 18.7
+   * - LP to n0, in parallel with Cx
+     - 4.6
+   * - n0, p0, A1- and A2- to everything
+     - 155.0, 145.2, 324.5, 363.2
+   * - inner nodes of R8 and of R9
+     - 12.4, 10.9
+
+In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.1 fF from BP to n2, comes from straps and trunks. The net of -2.785 fF moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 145 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
+
+Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.124% to +0.355% over the corners and reaches +0.325% in the samples, so the widest error leaves 0.645 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
 
 Checks of the sizing
 --------------------

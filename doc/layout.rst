@@ -10,7 +10,7 @@ Each cell has a floorplan module, named in ``CELLS`` of lepsizer/layout/__init__
 
    * - Module
      - Contents
-   * - opamp.py, bias.py
+   * - opamp.py, bias.py, biquad.py
      - the floorplans
    * - cell.py
      - the laygo2 design of a cell, the checks of its netlist, the substrate and well nets
@@ -22,6 +22,8 @@ Each cell has a floorplan module, named in ``CELLS`` of lepsizer/layout/__init__
      - Metal3 trunks, the Metal2 straps into them, and the port labels
    * - passives.py
      - rppd resistors and chains, cap_cmim capacitors, and their Metal2 connections
+   * - arrays.py
+     - the biquad's matched arrays, interleaved resistor rows and the capacitor array with its ring of dummies
    * - wells.py
      - the merged NWell, ThickGateOx and pSD
    * - tech.py, draw.py
@@ -93,6 +95,68 @@ RB and the VCM divider are chains. The divider's two halves meet at VCM and so f
    * - VCM
      - the divider's middle, top plate of XC1, gate of XM8
 
+Biquad floorplan
+----------------
+
+``python3 -m lepsizer.layout biquad build/netlist/biquad.spice build/gds/biquad.gds`` writes the biquad. It reads the op-amp and the bias subcircuits from the same netlist, generates their layouts as above, and places them as instances of the cells opamp and bias. Their labels are taken off, because LVS flattens the biquad and the port names of three op-amps would repeat. Every other shape of the two cells is kept as generated.
+
+The bias stands at the bottom of the west column and A0, A1 and A2 above it, right-aligned. Each port of a placed cell leads up past its cell on a Metal3 extension of its trunk, to a Metal2 strap of its own into the biquad's channel.
+
+The channel holds the trunks in groups, west to east: the outputs IN, HP, BP and LP, then VDD, VSS, the bias currents and VCM, then each op-amp's virtual grounds (p0 and n0 of A0, n1 and m1 of A1, n2 and m2 of A2). Two empty pitches lie between groups, so that no output trunk runs beside a virtual ground. A trunk spans only its own straps. Those of n1 and n2 run 138 um and 203 um, from their op-amp's port down to the ends of R8 and R9 and to Rz1 and Rz2, and those of m1 and m2 131 um and 133 um, from Rz1 and Rz2 to the buses of C1 north of the capacitor array and of C2 south of it. The height of the column of op-amps and of the capacitor array sets these lengths, and the spacing keeps them from the outputs. East of the channel stand the resistor arrays and Cx in columns, tallest first, and the capacitor array last, so that its buses reach the channel over the resistors and not under the capacitor plates.
+
+Resistor arrays
+^^^^^^^^^^^^^^^
+
+Chains of equal units form one row, and the generator interleaves the two chains of each row so that they share one centroid. Equal even counts stand in ABBA blocks, and otherwise the smaller chain stands in the middle of the larger. Two single units stand side by side.
+
+.. list-table:: Resistor rows
+   :header-rows: 1
+
+   * - Row
+     - Pattern
+   * - R1 with R2
+     - nine R2, two R1, nine R2
+   * - R with R3
+     - ABBA twice
+   * - R8 with R9
+     - ABBA eight times
+   * - Rz1 with Rz2
+     - side by side
+
+Every unit is drawn straight and in the same orientation, with a dummy unit at each end of the row whose heads go to VSS. Units of one chain that stand side by side are joined head to head on Metal1. Units of one chain that stand apart are joined by a Metal2 jumper on a track above or below the row, with Metal1 from each head to it. Jumpers whose spans overlap take different tracks. Each row stands in a ptap1 ring on VSS with eight Metal2 tracks kept inside it above and below the heads, so that every jumper and lead stays inside the ring. A Via1 joins the ring to the strap of each dummy's head where the strap crosses it.
+
+Capacitor array
+^^^^^^^^^^^^^^^
+
+C1 and C2 fill an 8 x 8 grid of 20 um units in whole columns, ABBA twice, so both centroids fall on the centre of the array. A ring of 36 dummy units surrounds the grid, with both plates on VSS, joined to their neighbours on Metal5 and TopMetal1 and led to the VSS trunk from the west side. The units stand 3 um apart across columns and 4 um along them.
+
+In each column the bottom plates are joined on Metal5. C1's columns leave north and C2's south, each past its end dummy on a Metal4 strip to a Metal4 bus, which goes to the output (BP or LP). The top plates of a column take a TopVia2 each onto a TopMetal2 strip, which runs past the end dummy to a TopMetal2 bus on m1 or m2. So C1's buses lie north of the array and C2's south, and no bus of one capacitor crosses a column of the other. Neighbouring columns of C1 and C2 put a C1 bottom plate beside a C2 top plate and a C2 bottom plate beside a C1 top plate, two couplings of opposite effect on the centre gain that the symmetry of the array balances (doc/biquad.rst gives their extracted values).
+
+Cx stands alone beside the resistor rows.
+
+.. list-table:: Biquad ports, labelled on the top end of their Metal3 trunks
+   :header-rows: 1
+
+   * - Port
+     - Reaches
+   * - VDD
+     - VDD of the four placed cells
+   * - VSS
+     - VSS of the four placed cells, the resistor rings, the resistor and capacitor dummies
+   * - IN
+     - the end of R1
+   * - HP
+     - A0's output, the ends of R and R8
+   * - BP
+     - A1's output, the ends of R2 and R9, C1's bottom plates
+   * - LP
+     - A2's output, the end of R3, C2's and Cx's bottom plates
+
+Guard-ring rule
+---------------
+
+``python3 -m lepsizer.rules guard_ring GDS ...`` checks the project's own rule on each file's flattened top cell. Every MOS device, an Activ island with GatPoly on it, must lie in a hole of a closed ring of ties of its own kind: ptap1 (Activ with pSD, outside NWell) for an NMOS, and ntap1 (Activ in NWell without pSD) in the device's own NWell for a PMOS. A ring with a gap has no hole, so it fails like no ring. For each cell the rule prints the device counts and the device farthest from its ring. ``make rules`` runs it on every built layout, and .ci/run runs ``make rules`` before the sign-off. A missing or unreadable GDS fails.
+
 What laygo2 does
 ----------------
 
@@ -120,7 +184,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-``make netlist layout`` and ``signoff run signoff/biquad.toml --only drc,lvs,pex`` on the work tree at commit 2758154 give the table below. LVS counts the four rppd dummies among the bias devices.
+The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of the clean-clone CI run named at the end of doc/biquad.rst. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
 
 .. list-table::
    :header-rows: 1
@@ -128,17 +192,28 @@ Sign-off
    * - Check
      - opamp
      - bias
+     - biquad
    * - drc
      - no violation
      - no violation
+     - no violation
    * - lvs
-     - 10 devices and 6 ports match, port order as the configuration's
-     - 35 devices and 6 ports match, port order as the configuration's
+     - 10 devices and 6 ports match
+     - 35 devices and 6 ports match
+     - 236 devices and 6 ports match
    * - pex
      - 405 fF of wiring capacitance
      - 2182 fF of wiring capacitance
+     - 6402 fF of wiring capacitance
    * - size
      - 117.87 um x 57.34 um, 6758.7 um^2
      - 441.49 um x 126.86 um, 56007 um^2
+     - 775.13 um x 323.52 um, 250770 um^2
+   * - guard-ring rule
+     - 15 NMOS, 6 PMOS in closed rings, the farthest 10.79 um from its ring
+     - 13 NMOS, 6 PMOS in closed rings, the farthest 5.46 um from its ring
+     - 58 NMOS, 24 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy.
+The port order of each cell is the configuration's. The integrator_capacitor fault of the sign-off configuration applies tests/faults/integrator_capacitor.patch, which leaves the first unit of C1 out, and LVS then fails the biquad on C1's area (12400 um^2 against 12800 um^2).
+
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule on the biquad, and the refusals of a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files.

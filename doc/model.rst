@@ -12,6 +12,8 @@ Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt
 
 Three capacitances that bypass the integrating resistors are optional inputs: Chn1 from HP to A1-, Cbn2 from BP to A2- and Cln1 from LP to A1-. They are zero in the schematic and come from extraction in the layout. At the plan values 10 fF of each moves the centre gain by -0.247, -0.247 and +0.249 percentage points, and test_bypass_couplings_against_ngspice holds these within 0.005 points of the VCVS bench described below.
 
+The rest of an extracted layout's wiring enters through five more optional inputs: Chn0 from HP to A0- across R, and Cgp, Cg0, Cg1 and Cg2 from p0, n0, n1 and n2 to ground. test_wiring_against_ngspice holds the model's change of centre gain for 20 fF of Chn0 and 300 fF of each of the others within 0.005 points of the same bench. ``biquad.wiring`` maps the figures of ``python -m lepsizer.coupling`` onto these inputs (doc/biquad.rst).
+
 R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ.
 
 The chain length matters to the design. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
@@ -66,7 +68,7 @@ At K = 1500 with R2/R1 set for a realised Q of 500, S of |T3(j w0)| to K1 and to
 
 The full model at the design values of ``model.plan()`` (Fig. 6, Rz1 = Rz2 = 2 kOhm, Cx = 0.2 pF, Cp8 = Cp9 = 150.2 fF in 16 units) with K = 4000 and wt = 2 pi 8 MHz gives Q = 4.9873 against the drawn 5, f0 = 9981.2 Hz against the drawn 9997.2 Hz, the centre at 9979.7 Hz and a bp_gain_error of -0.27%. The closed form gives Q = 4.9873 too.
 
-The couplings Chn1, Cbn2 and Cln1 are zero at these values, so their rows of the printout are zero and are left out here.
+The couplings and the wiring are zero at these values, so their rows of the printout are zero and are left out here.
 
 .. list-table:: Sensitivities at the design values, from ``lepsizer derive``
    :header-rows: 1

@@ -31,6 +31,10 @@ CAPACITORS = {"C1": ("integrator", "m1", "BP"), "C2": ("integrator", "m2", "LP")
 # op-amp: non-inverting input, inverting input, output, bias output
 CONNECTIONS = {"A0": ("p0", "n0", "HP", "ib1"), "A1": ("vcm", "n1", "BP", "ib2"), "A2": ("vcm", "n2", "LP", "ib3")}
 PORTS = ("VDD", "VSS", "IN", "HP", "BP", "LP")
+# elements that extracted wiring adds to
+ADDED = ("C1", "C2", "Cx", "Cp8", "Cp9")
+# dummy units on VSS: the element whose unit they copy, one pair for each resistor array
+DUMMIES = {"RD1": "R1", "RD3": "R3", "RD8": "R8", "RDZ": "Rz1", "CD": "C1"}
 
 
 class PassiveError(ValueError):
@@ -113,6 +117,28 @@ class PassiveSizing:
 
     def elements(self):
         return {**self.resistors, **self.capacitors}
+
+
+def capacitor_grid(units):
+    """(rows, columns) of C1 and C2 together, columns a multiple of four and the grid nearest a square."""
+    total = 2 * units
+    shapes = [(total // columns, columns) for columns in range(4, total + 1, 4) if total % columns == 0]
+    if not shapes:
+        raise PassiveError(f"{units} units each of C1 and C2 fill no grid of columns in fours")
+    return min(shapes, key=lambda shape: (abs(shape[0] - shape[1]), -shape[1]))
+
+
+def dummies(elements):
+    """Dummy units by name: (the element they copy, count). A ring around the capacitor grid, two per resistor row."""
+    found = {}
+    for name, copied in DUMMIES.items():
+        element = elements[copied]
+        if copied in CAPACITORS:
+            rows, columns = capacitor_grid(element.units)
+            found[name] = (element, 2 * (rows + columns) + 4)
+        else:
+            found[name] = (element, 2)
+    return found
 
 
 def even(value):
@@ -236,9 +262,13 @@ def model_values(sizing, corner, responses):
         resistor = sizing.resistors[name]
         values[f"Cp{name[1:]}"] = devices.rppd_chain_capacitance(resistor.width, resistor.length, resistor.units)
     for name, value in sizing.couplings.items():
-        if name not in model.BYPASS:
-            raise PassiveError(f"{name} is not a coupling the model takes ({', '.join(model.BYPASS)})")
-        values[name] = value
+        if name in ADDED:
+            values[name] += value
+        elif name in model.BYPASS + model.WIRING:
+            values[name] = value
+        else:
+            known = ", ".join((*model.BYPASS, *model.WIRING, *ADDED))
+            raise PassiveError(f"{name} is not a coupling the model takes ({known})")
     for index, opamp in enumerate(OPAMPS):
         if responses is None:
             values[f"K{index}"] = values[f"wt{index}"] = math.inf
@@ -250,6 +280,24 @@ def model_values(sizing, corner, responses):
         values[f"K{index}"] = 1 / real
         values[f"wt{index}"] = sizing.target.w0 / imaginary
     return values
+
+
+def wiring(found):
+    """Model elements in farads from the wiring of an extracted biquad (a lepsizer.coupling.Couplings).
+
+    Wiring in parallel with C1, C2 and Cx adds to them, and the wiring of the
+    inner nodes of R8 and R9 to their body capacitance. What is left of each
+    virtual ground's wiring counts as capacitance to ground."""
+    femto = 1e-15
+    elements = {"Chn1": found.hp_n1_ff, "Cbn2": found.bp_n2_ff, "Cln1": found.lp_n1_ff, "Chn0": found.hp_n0_ff,
+                "C1": found.bp_n1_ff, "C2": found.lp_n2_ff, "Cx": found.lp_n0_ff,
+                "Cp8": found.wiring_r8_ff, "Cp9": found.wiring_r9_ff,
+                "Cgp": found.wiring_p0_ff, "Cg0": found.wiring_n0_ff - found.lp_n0_ff - found.hp_n0_ff,
+                "Cg1": found.wiring_n1_ff - found.hp_n1_ff - found.lp_n1_ff - found.bp_n1_ff,
+                "Cg2": found.wiring_n2_ff - found.bp_n2_ff - found.lp_n2_ff}
+    if any(value < 0 for value in elements.values()):
+        raise PassiveError("the extracted wiring gives a negative element")
+    return {name: value * femto for name, value in elements.items()}
 
 
 def predict(sizing, corner, responses=None):
@@ -271,6 +319,8 @@ def from_netlist(path, target, targets=None):
         if device.model not in ("rppd", "cap_cmim"):
             continue
         base = device.name[1:].split("[")[0].upper()
+        if base in DUMMIES:
+            continue
         if base not in names:
             raise PassiveError(f"{path}: {device.name} belongs to no element of the biquad")
         found.setdefault(names[base], []).append(device)
@@ -343,6 +393,13 @@ def device_lines(sizing):
             else:
                 lines.append(f"X{name} {first} {second} cap_cmim w={element.width / MICRO:g}e-6 "
                              f"l={element.length / MICRO:g}e-6 m=1")
+    for name, (element, count) in dummies(sizing.elements()).items():
+        for index in range(1, count + 1):
+            size = f"w={element.width / MICRO:g}e-6 l={element.length / MICRO:g}e-6 m=1"
+            if element.name in RESISTORS:
+                lines.append(f"X{name}[{index}] VSS VSS VSS rppd {size} b=0")
+            else:
+                lines.append(f"X{name}[{index}] VSS VSS cap_cmim {size}")
     return lines
 
 
@@ -405,10 +462,15 @@ def cell_netlists(record, root):
     return [netlist.build(root / "xschem" / f"{cell}.sch", root / f"{cell}.spice") for cell in ("opamp", "bias")]
 
 
-def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2):
+def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2, extracted=None):
+    """1/A of each op-amp at f0 and each corner, in the sized biquad or in an extracted one."""
     root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
     path = root / "biquad.spice"
-    path.write_text(subcircuit(sizing))
+    if extracted:
+        netlists, path = [], Path(extracted)
+    else:
+        path.write_text(subcircuit(sizing))
     decks = [response_deck(sizing, corner, [*netlists, path]) for corner in corners]
     results = spice.run_all(decks, workers, root=root)
     responses = {}
@@ -491,6 +553,8 @@ def instances(sizing):
     found = {}
     for element in sizing.elements().values():
         found[instance_name(element)] = {"w": f"{element.width / MICRO:g}e-6", "l": f"{element.length / MICRO:g}e-6"}
+    for name, (element, count) in dummies(sizing.elements()).items():
+        found[f"{name}[1:{count}]"] = {"w": f"{element.width / MICRO:g}e-6", "l": f"{element.length / MICRO:g}e-6"}
     return found
 
 
@@ -531,3 +595,51 @@ def report(sizing):
     lines.append("")
     lines += [f"{name} = {value:.4g}" for name, value in sizing.predicted.items()]
     return "\n".join(lines)
+
+
+# Model against the extracted biquad
+
+SIGNED_OFF = {"q": "q", "bp_gain": "bp_gain_error_pct", "f0_untrimmed": "f0_error_pct"}
+
+
+def signed_off(path):
+    """{corner: {figure: value}} of the biquad rows at the corners, from sign-off's values.csv."""
+    import csv
+    path = Path(path)
+    if not path.is_file():
+        raise PassiveError(f"sign-off values {path} not found")
+    found = {}
+    with path.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in SIGNED_OFF and row.get("where") in CORNERS:
+                try:
+                    found.setdefault(row["where"], {})[SIGNED_OFF[row["row"]]] = float(row["value"])
+                except (TypeError, ValueError):
+                    raise PassiveError(f"{path}: cannot read the value of {row['row']} at {row['where']}") from None
+    for corner in CORNERS:
+        if set(found.get(corner, {})) != set(SIGNED_OFF.values()):
+            raise PassiveError(f"{path} lacks the biquad rows at {corner}")
+    return found
+
+
+def compare_extracted(sizing, extracted, values, root, workers=2):
+    """Model without and with the extracted wiring, both with the op-amps as extracted, against sign-off.
+
+    Rows of (corner, figure, model, model with wiring, extracted)."""
+    from lepsizer import coupling
+    measured = signed_off(values)
+    try:
+        found = coupling.read(extracted)
+    except coupling.CouplingError as error:
+        raise PassiveError(str(error)) from None
+    sizing.responses = simulate_responses(sizing, [], root, workers=workers, extracted=extracted)
+    rows = []
+    for corner in CORNERS:
+        sizing.couplings = {}
+        plain = predict(sizing, corner)
+        sizing.couplings = wiring(found)
+        wired = predict(sizing, corner)
+        for figure in SIGNED_OFF.values():
+            rows.append((corner, figure, plain[figure], wired[figure], measured[corner][figure]))
+    sizing.couplings = {}
+    return rows

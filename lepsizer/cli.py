@@ -89,6 +89,14 @@ def compare_bias(root, samples=30, workers=3):
 
 
 def command_compare(arguments):
+    if arguments.cell == "biquad":
+        sizing = biquad.from_netlist(ROOT / "build" / "netlist" / "biquad.spice", target.load(arguments.target))
+        rows = biquad.compare_extracted(sizing, Path(arguments.extracted), Path(arguments.values),
+                                        Path(arguments.runs), arguments.workers)
+        print(f"{'corner':16s} {'figure':20s} {'model':>9s} {'+ wiring':>9s} {'extracted':>9s}")
+        for corner, figure, plain, wired, measured in rows:
+            print(f"{corner:16s} {figure:20s} {plain:9.4f} {wired:9.4f} {measured:9.4f}")
+        return 0
     if arguments.cell == "bias":
         rows = compare_bias(Path(arguments.runs), arguments.samples, arguments.workers)
     else:
@@ -134,8 +142,11 @@ def main(argv=None):
     annotation.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
     annotation.add_argument("--output", default=str(ROOT / "build" / "xschem"))
     annotation.set_defaults(function=command_annotate)
-    compare = commands.add_parser("compare", help="predicted op-amp or bias figures against ngspice")
-    compare.add_argument("cell", nargs="?", choices=("opamp", "bias"), default="opamp")
+    compare = commands.add_parser("compare", help="predicted op-amp, bias or extracted biquad figures against ngspice")
+    compare.add_argument("cell", nargs="?", choices=("opamp", "bias", "biquad"), default="opamp")
+    compare.add_argument("--target", default=str(ROOT / "targets" / "bandpass_10k_q5.toml"))
+    compare.add_argument("--extracted", default=str(ROOT / "build" / "signoff" / "biquad" / "netlists" / "biquad.spice"))
+    compare.add_argument("--values", default=str(ROOT / "build" / "signoff" / "biquad" / "spec" / "values.csv"))
     compare.add_argument("--runs", default=str(ROOT / "build" / "runs" / "compare"))
     compare.add_argument("--samples", type=int, default=30)
     compare.add_argument("--workers", type=int, default=3)

@@ -9,6 +9,7 @@ import json
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 from lepsizer import biquad, kit
 
@@ -117,6 +118,19 @@ def draw(record, source=ROOT / "xschem"):
             raise SchematicError(f"element {name} of the sizing record has no {error}") from None
         drawing.instance(KIT_SYMBOLS[model], kit_symbols / KIT_SYMBOLS[model], x, y, text, [first, second])
         drawing.text(name, x + 20, y - 10, 0.3)
+
+    # dummy units, both terminals on VSS
+    units = {name: SimpleNamespace(**element) for name, element in elements.items()}
+    try:
+        found = biquad.dummies(units)
+    except (KeyError, TypeError, biquad.PassiveError) as error:
+        raise SchematicError(f"no dummies for the sizing record: {error}") from None
+    for index, (name, (element, count)) in enumerate(found.items()):
+        model = "rppd" if element.name in biquad.RESISTORS else "cap_cmim"
+        text = properties({"name": name, "units": count, "width": element.width, "length": element.length}, model)
+        x, y = -600 + 200 * index, 350
+        drawing.instance(KIT_SYMBOLS[model], kit_symbols / KIT_SYMBOLS[model], x, y, text, ["VSS", "VSS"])
+        drawing.text(f"{name}, dummies of {element.name}", x + 20, y - 10, 0.3)
 
     # ports
     for index, port in enumerate(biquad.PORTS):

@@ -238,7 +238,8 @@ def test_ratio_sigma_takes_each_length(sizing):
 def test_instance_names(sizing):
     names = set(biquad.instances(sizing))
     assert {"R1[1:2]", "R2[1:18]", "R[1:4]", "R8[1:16]", "C1[1:32]", "C2[1:32]", "RZ1", "RZ2", "CX"} <= names
-    assert len(names) == len(biquad.RESISTORS) + len(biquad.CAPACITORS)
+    assert {"RD1[1:2]", "RD3[1:2]", "RD8[1:2]", "RDZ[1:2]", "CD[1:36]"} <= names
+    assert len(names) == len(biquad.RESISTORS) + len(biquad.CAPACITORS) + len(biquad.DUMMIES)
 
 
 def test_instance_attributes(sizing):
@@ -275,7 +276,31 @@ def test_lead_elements_single(sizing):
 
 def test_one_line_a_unit(sizing):
     units = sum(element.units for element in sizing.elements().values())
-    assert len(biquad.device_lines(sizing)) == units == 127
+    dummies = sum(count for _, count in biquad.dummies(sizing.elements()).values())
+    assert (units, dummies) == (127, 44)
+    assert len(biquad.device_lines(sizing)) == units + dummies
+
+
+def test_dummies_on_vss(sizing):
+    lines = [line.split() for line in biquad.device_lines(sizing) if line.startswith(("XRD", "XCD"))]
+    assert len(lines) == 44
+    assert all(words[1] == words[2] == "VSS" for words in lines)
+    assert {tuple(words[5:7]) for words in lines if words[0].startswith("XRD8")} == {("w=0.5e-6", "l=101.21e-6")}
+
+
+# capacitor grid
+
+@pytest.mark.parametrize("units, grid", [(32, (8, 8)), (8, (4, 4)), (6, (3, 4)), (2, (1, 4)), (18, (9, 4))])
+def test_capacitor_grid(units, grid):
+    rows, columns = biquad.capacitor_grid(units)
+    assert (rows, columns) == grid
+    assert rows * columns == 2 * units and columns % 4 == 0
+
+
+@pytest.mark.parametrize("units", [3, 1, 5])
+def test_capacitor_grid_refused(units):
+    with pytest.raises(PassiveError, match="no grid"):
+        biquad.capacitor_grid(units)
 
 
 # refusals of lepsizer size
@@ -293,3 +318,65 @@ def test_size_refuses_target_before_opamp(tmp_path, monkeypatch, capsys, case, w
     assert cli.main(["size", str(CASES / f"{case}.toml"), "--output", str(output)]) == 1
     assert words in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+# wiring of an extracted biquad
+
+def extracted(**changes):
+    from lepsizer.coupling import Couplings
+    values = dict(hp_n1_ff=0.7, bp_n2_ff=3.0, lp_n1_ff=0.9, wiring_n0_ff=155.0, wiring_p0_ff=145.0,
+                  wiring_n1_ff=325.0, wiring_n2_ff=363.0, bp_n1_ff=92.0, lp_n2_ff=91.5, lp_n0_ff=4.5,
+                  hp_n0_ff=18.5, wiring_r8_ff=12.0, wiring_r9_ff=11.0)
+    return Couplings(**dict(values, **changes))
+
+
+def test_wiring_elements_by_hand():
+    found = {name: value * 1e15 for name, value in biquad.wiring(extracted()).items()}
+    expected = {"Chn1": 0.7, "Cbn2": 3.0, "Cln1": 0.9, "Chn0": 18.5, "C1": 92.0, "C2": 91.5, "Cx": 4.5,
+                "Cp8": 12.0, "Cp9": 11.0, "Cgp": 145.0, "Cg0": 155.0 - 4.5 - 18.5,
+                "Cg1": 325.0 - 0.7 - 0.9 - 92.0, "Cg2": 363.0 - 3.0 - 91.5}
+    assert found == pytest.approx(expected)
+
+
+def test_wiring_short_of_its_parts_fails():
+    with pytest.raises(PassiveError, match="negative"):
+        biquad.wiring(extracted(wiring_n2_ff=90.0))
+
+
+def test_wiring_adds_to_drawn_elements(sizing):
+    base = biquad.model_values(sizing, "tt", None)
+    sizing.couplings = biquad.wiring(extracted())
+    wired = biquad.model_values(sizing, "tt", None)
+    assert wired["C1"] - base["C1"] == pytest.approx(92.0e-15)
+    assert wired["Cp8"] - base["Cp8"] == pytest.approx(12.0e-15)
+    assert wired["Cg1"] == pytest.approx((325.0 - 0.7 - 0.9 - 92.0) * 1e-15)
+
+
+def test_unknown_coupling_fails(sizing):
+    sizing.couplings = {"Cq7": 1e-15}
+    with pytest.raises(PassiveError, match="Cq7 is not a coupling"):
+        biquad.model_values(sizing, "tt", None)
+
+
+def test_signed_off_values():
+    found = biquad.signed_off(CASES / "biquad_values.csv")
+    assert set(found) == set(biquad.CORNERS)
+    assert found["ss_hot_fast_rc"] == {"q": 5.00874, "bp_gain_error_pct": 0.355111, "f0_error_pct": 20.1662}
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("bp_gain,ff_hot,0.277711", "bp_gain,ff_hot,0.27x7711", "cannot read the value of bp_gain at ff_hot"),
+    ("q,ss_cold,4.99034,,layout\n", "", "lacks the biquad rows at ss_cold"),
+])
+def test_signed_off_garbled_fails(tmp_path, old, new, says):
+    text = (CASES / "biquad_values.csv").read_text()
+    assert old in text
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(PassiveError, match=says):
+        biquad.signed_off(path)
+
+
+def test_signed_off_missing_fails(tmp_path):
+    with pytest.raises(PassiveError, match="not found"):
+        biquad.signed_off(tmp_path / "values.csv")

@@ -6,7 +6,7 @@ from .. import kit
 from ..netlist import NetlistError
 from .tech import LayoutError
 
-CELLS = {"opamp": "opamp", "bias": "bias"}  # cell, floorplan module
+CELLS = {"opamp": "opamp", "bias": "bias", "biquad": "biquad"}  # cell, floorplan module
 
 
 def main(cell, netlist, gds):
@@ -18,8 +18,8 @@ def main(cell, netlist, gds):
     kit.tech()
     circuit = reader.read(netlist, cell)
     floorplan = importlib.import_module(f"{__name__}.{CELLS[cell]}")
-    layout, top = floorplan.generate(circuit, cell)
-    draw.save(layout, top, gds)
+    layout, top, keep = floorplan.generate(circuit, cell, netlist)
+    draw.save(layout, top, gds, keep)
     box = top.dbbox()
     return top.name, box.width(), box.height()
 

@@ -70,5 +70,5 @@ class Generator(Cell):
         return self.finish(nets, (nmos_ring, pmos_ring), placed)
 
 
-def generate(circuit, cell):
-    return Generator(circuit, cell).build()
+def generate(circuit, cell, netlist=None):
+    return (*Generator(circuit, cell).build(), ())

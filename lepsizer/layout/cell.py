@@ -36,7 +36,7 @@ def rails(circuit):
 
 
 class Cell:
-    def __init__(self, circuit, name):
+    def __init__(self, circuit, name, instances=()):
         from laygo2.object.database import Design
         if name != circuit.name:
             raise LayoutError(f"the netlist's subcircuit is {circuit.name}, not {name}")
@@ -47,7 +47,7 @@ class Cell:
         self.channel = channel.Channel(self)
         self.p2, self.p3 = tech.m2_pitch(), tech.m3_pitch()
         self.substrate, self.well = rails(circuit)
-        missing = [port for port in circuit.ports if not any(port in device.nets for device in circuit.devices)]
+        missing = [port for port in circuit.ports if not any(port in device.nets for device in [*circuit.devices, *instances])]
         if missing:
             raise LayoutError(f"ports {', '.join(missing)} reach no device")
 

@@ -47,7 +47,9 @@ class Channel:
         raise LayoutError(f"no free Metal2 track for {net}")
 
     def trunks(self, order):
-        """One trunk per net in order, a Via2 on each of its straps; a port's trunk runs to the top and carries its label."""
+        """One trunk per net in order, a Via2 on each of its straps; a port's trunk runs to the top and carries its label.
+
+        None in order leaves a pitch empty, as a space between groups of trunks."""
         from laygo2.object.physical import Pin
         cell = self.cell
         p2, p3 = cell.p2, cell.p3
@@ -55,6 +57,8 @@ class Channel:
         top = max(y for pieces in self.straps.values() for y, _ in pieces)
         self.trunk_x = {}
         for k, net in enumerate(order):
+            if net is None:
+                continue
             pieces = self.straps.get(net, [])
             if not pieces:
                 raise LayoutError(f"net {net} has nothing to connect")

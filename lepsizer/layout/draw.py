@@ -55,17 +55,26 @@ def index(layout, name, purpose="drawing"):
     return layout.layer(*tech.layer(name, purpose))
 
 
-def plain_names(layout, top, prefix):
-    """Subcells named PREFIX_PCELL_N. Library variants carry names such as nmosHV$3."""
+def plain_names(layout, top, prefix, keep=()):
+    """Subcells named PREFIX_PCELL_N. Library variants carry names such as nmosHV$3.
+
+    Cells named in keep, and every cell under them, keep their names."""
+    kept = set()
+    for name in keep:
+        cell = layout.cell(name)
+        if cell is not None:
+            kept |= {cell.cell_index(), *cell.called_cells()}
     counts = {}
     for index_ in sorted(top.called_cells()):
+        if index_ in kept:
+            continue
         cell = layout.cell(index_)
         base = cell.name.split("$")[0]
         counts[base] = counts.get(base, 0) + 1
         cell.name = f"{prefix}_{base}_{counts[base]}"
 
 
-def save(layout, top, path):
+def save(layout, top, path, keep=()):
     """Write to a temporary name beside the target and rename, so a failed run leaves no GDS."""
     import klayout.db as db
     path = Path(path)
@@ -80,7 +89,7 @@ def save(layout, top, path):
         plain = db.Layout()
         plain.read(str(partial))
         cell = plain.cell(top.name)
-        plain_names(plain, cell, top.name)
+        plain_names(plain, cell, top.name, keep)
         options.clear_cells()
         options.add_cell(cell.cell_index())
         plain.write(str(partial), options)

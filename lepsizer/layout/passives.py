@@ -64,6 +64,7 @@ def lead(cell, head, net, direction):
     cell.rect("Metal1", (x0, min(y - 105, y0), x1, max(y + 105, y1)))
     cell.via("Metal1", "Metal2", x, y)
     cell.channel.strap(net, y, x, 1)
+    return y
 
 
 def capacitor_params(device):
@@ -122,14 +123,29 @@ class Chain:
 
 def chains(cell):
     """Every rppd of the cell in chains, each with its two dummies. A unit's neighbours share a net that is no rail."""
-    supplies = {cell.substrate, cell.well}
     resistors = [device for device in cell.circuit.devices if kind_of(device) == "rppd"]
     dummies = [device for device in resistors if device.nets[0] == device.nets[1]]
-    units = [device for device in resistors if device not in dummies]
+    result = series(cell, [device for device in resistors if device not in dummies])
+    for dummy in dummies:
+        fits = [chain for chain in result if resistor_params(chain.units[0]) == resistor_params(dummy)]
+        if not fits:
+            raise LayoutError(f"dummy {dummy.name} matches no chain in w, l, b and ps")
+        max(fits, key=lambda chain: len(common(chain.units[0].name, dummy.name))).dummies.append(dummy)
+    for chain in result:
+        if len(chain.dummies) != 2:
+            raise LayoutError(f"chain {chain.name} needs a dummy unit at each end, the netlist gives {len(chain.dummies)}")
+    return result
+
+
+def series(cell, units, stops=(), outside=()):
+    """Resistors in chains of equal straight units, with the nets that leave each chain.
+
+    No chain runs through a net of stops. Nets of outside leave a chain as the nets of other devices do."""
+    supplies = {cell.substrate, cell.well}
     by_net = defaultdict(list)
     for unit in units:
         for net in unit.nets[:2]:
-            if net not in supplies:
+            if net not in supplies and net not in stops:
                 by_net[net].append(unit)
     for net, members in by_net.items():
         if len(members) > 2:
@@ -154,23 +170,19 @@ def chains(cell):
         found.append((order, entries))
 
     result = [Chain(order, entries, [], []) for order, entries in found]
-    for dummy in dummies:
-        fits = [chain for chain in result if resistor_params(chain.units[0]) == resistor_params(dummy)]
-        if not fits:
-            raise LayoutError(f"dummy {dummy.name} matches no chain in w, l, b and ps")
-        max(fits, key=lambda chain: len(common(chain.units[0].name, dummy.name))).dummies.append(dummy)
+    members = {id(unit) for unit in units}
     for chain in result:
-        if len(chain.dummies) != 2:
-            raise LayoutError(f"chain {chain.name} needs a dummy unit at each end, the netlist gives {len(chain.dummies)}")
         for unit in chain.units:
             if resistor_params(unit) != resistor_params(chain.units[0]):
                 raise LayoutError(f"{unit.name} differs from {chain.units[0].name} in w, l, b or ps; a chain is of equal units")
         if resistor_params(chain.units[0])["b"] != "0":
             raise LayoutError(f"chain {chain.name}: units are drawn straight, with b=0")
-        inside = {id(device) for device in [*chain.units, *chain.dummies]}
-        outside = {net for device in cell.circuit.devices if id(device) not in inside for net in device.nets}
+        inside = {id(unit) for unit in chain.units}
+        others = {net for device in cell.circuit.devices if id(device) not in inside
+                  and (id(device) in members or device.nets[0] != device.nets[1]) for net in device.nets}
         nets = dict.fromkeys(net for unit in chain.units for net in unit.nets[:2])
-        chain.leads = [net for net in nets if net in supplies or net in cell.circuit.ports or net in outside]
+        chain.leads = [net for net in nets if net in supplies or net in cell.circuit.ports or net in others
+                       or net in outside]
     return result
 
 

@@ -29,7 +29,7 @@ class Ring:
         return self.inner[2] + TAP_WIDTH // 2
 
 
-def ring(cell, kind, box, net):
+def ring(cell, kind, box, net, name=None):
     """A tap ring of four PCell pieces around box (x0, y0, x1, y1), the inner opening."""
     pitch = rule("Cnt.a") + rule("Cnt.b")
     x0, y0, x1, y1 = box
@@ -42,7 +42,7 @@ def ring(cell, kind, box, net):
     width = x1 - x0 + 2 * t
     pieces = [(x0 - t, y0 - t, width, t), (x0 - t, y1, width, t), (x0 - t, y0, t, height), (x1, y0, t, height)]
     for k, (x, y, w, l) in enumerate(pieces):
-        cell.place(kind, {"w": tech.microns(w), "l": tech.microns(l)}, x, y, f"{kind}_{net}_{k}")
+        cell.place(kind, {"w": tech.microns(w), "l": tech.microns(l)}, x, y, f"{name or kind + '_' + net}_{k}")
     inset = 80
     for x in (x0 - t, x1):
         cell.rect("Metal1", (x + inset, y0 - t + 500, x + t - inset, y0 + 500))

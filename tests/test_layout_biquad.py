@@ -1,0 +1,182 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lepsizer import kit
+from lepsizer.layout.arrays import interleave
+from lepsizer.layout.tech import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {"VDD", "VSS", "IN", "HP", "BP", "LP"}
+
+try:
+    kit.klayout_python()
+    kit.tool("xschem")
+    HAVE_KIT = True
+except kit.KitError:
+    HAVE_KIT = False
+needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit or xschem is not installed")
+
+
+# patterns
+
+@pytest.mark.parametrize("counts, pattern", [
+    ((4, 4), [0, 1, 1, 0, 0, 1, 1, 0]),
+    ((2, 6), [1, 1, 1, 0, 0, 1, 1, 1]),
+    ((6, 2), [0, 0, 0, 1, 1, 0, 0, 0]),
+    ((1, 1), [0, 1]),
+    ((3,), [0, 0, 0]),
+])
+def test_interleave(counts, pattern):
+    assert interleave(counts) == pattern
+
+
+@pytest.mark.parametrize("counts", [(4, 4), (2, 18), (18, 2), (16, 16), (8, 8)])
+def test_interleave_shares_centroid(counts):
+    pattern = interleave(counts)
+    centres = [sum(k for k, index in enumerate(pattern) if index == chain) / counts[chain] for chain in (0, 1)]
+    assert centres[0] == centres[1] == (len(pattern) - 1) / 2
+    assert [pattern.count(chain) for chain in (0, 1)] == list(counts)
+
+
+@pytest.mark.parametrize("counts, says", [
+    ((3, 5), "no common centroid"),
+    ((3, 3), "no common centroid"),
+    ((2, 2, 2), "3 chains"),
+])
+def test_interleave_refuses(counts, says):
+    with pytest.raises(LayoutError, match=says):
+        interleave(counts)
+
+
+# the biquad drawn from the committed schematic
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from lepsizer import netlist
+    folder = tmp_path_factory.mktemp("biquad")
+    path = netlist.build(ROOT / "xschem" / "biquad.sch", folder / "biquad.spice")
+    return folder, path
+
+
+@pytest.fixture(scope="module")
+def generator(built):
+    from lepsizer import netlist
+    from lepsizer.layout import biquad
+    _, path = built
+    cell = biquad.Generator(netlist.read(path, "biquad"), "biquad", path)
+    cell.build()
+    return cell
+
+
+@pytest.fixture(scope="module")
+def gds(built):
+    folder, path = built
+    target = folder / "biquad.gds"
+    run = subprocess.run([sys.executable, "-m", "lepsizer.layout", "biquad", str(path), str(target)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return target
+
+
+@needs_kit
+def test_biquad_labels_only_its_ports(gds):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    texts = {}
+    for cell in [top, layout.cell("opamp"), layout.cell("bias")]:
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                texts.setdefault(cell.name, set()).add(shape.text.string)
+    assert texts == {"biquad": PORTS}
+    placed = sorted(layout.cell(instance.cell_index).name for instance in top.each_inst())
+    assert [name for name in placed if name in ("opamp", "bias")] == ["bias", "opamp", "opamp", "opamp"]
+
+
+@needs_kit
+def test_capacitor_array_common_centroid(generator):
+    array = generator.capacitor_array
+    pitch_x, pitch_y = array.pitch
+    centre_x, centre_y = array.centre
+    assert set(array.centres) == {"XC1", "XC2"}
+    for x, y in array.centres.values():
+        assert abs(x - centre_x) <= pitch_x / 10
+        assert abs(y - centre_y) <= pitch_y / 10
+    assert (array.rows, array.columns) == (8, 8)
+    assert len(array.first) == len(array.second) == 32
+
+
+@needs_kit
+def test_capacitor_array_ring_of_dummies(generator):
+    array = generator.capacitor_array
+    pitch_x, pitch_y = array.pitch
+    units = {instance.name: instance.xy for instance in generator.design.instances.values()
+             if instance.cellname == "cmim" and instance.name.startswith(("XC1", "XC2", "XCD"))}
+    xs = sorted({int(xy[0]) for xy in units.values()})
+    ys = sorted({int(xy[1]) for xy in units.values()})
+    assert len(xs) == len(ys) == 10
+    assert {b - a for a, b in zip(xs, xs[1:])} == {pitch_x}
+    assert {b - a for a, b in zip(ys, ys[1:])} == {pitch_y}
+    ring = {name for name, (x, y) in units.items() if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])}
+    assert ring == {name for name in units if name.startswith("XCD")}
+    assert len(ring) == 36
+
+
+@needs_kit
+def test_resistor_arrays_share_centroids(generator):
+    found = {array.name: array for array in generator.resistor_arrays}
+    assert len(found) == 4
+    for name, array in found.items():
+        centres = list(array.centres.values())
+        counts = [len(chain.units) for chain in array.chains]
+        if counts == [1, 1]:
+            assert abs(centres[0] - centres[1]) == array.pitch
+            continue
+        assert abs(centres[0] - centres[1]) <= array.pitch / 10, name
+
+
+@needs_kit
+def test_resistor_rows_end_in_dummies(generator):
+    for array in generator.resistor_arrays:
+        names = {id(device): device for chain in array.chains for device in chain.units}
+        instances = sorted((instance for instance in generator.design.instances.values()
+                            if instance.cellname == "rppd" and instance.name in
+                            {device.name for device in [*names.values(), *array.dummies]}),
+                           key=lambda instance: instance.xy[0])
+        dummies = {device.name for device in array.dummies}
+        assert [instance.name in dummies for instance in instances] == [True] + [False] * (len(instances) - 2) + [True]
+        assert {instance.transform for instance in instances} == {"R0"}
+        assert len({int(instance.xy[1]) for instance in instances}) == 1
+
+
+@needs_kit
+def test_guard_ring_rule_passes_biquad(gds):
+    from lepsizer import rules
+    result = rules.guard_ring(gds)
+    assert result.passed
+    assert (result.nmos, result.pmos) == (58, 24)
+
+
+@needs_kit
+@pytest.mark.parametrize("drop, says", [
+    ("XCD[36]", "takes 36 dummies"),
+    ("XRD8[2]", "needs a dummy unit at each end"),
+    ("XC2[32]", "fill no 8 x 8 grid"),
+])
+def test_biquad_refusals_write_no_gds(built, tmp_path, drop, says):
+    folder, path = built
+    text = path.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith(drop + " ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    netlist = tmp_path / "biquad.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    gds = tmp_path / "biquad.gds"
+    run = subprocess.run([sys.executable, "-m", "lepsizer.layout", "biquad", str(netlist), str(gds)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert says in run.stderr
+    assert not gds.exists()

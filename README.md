@@ -8,11 +8,12 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 |---|---|
 | `make` | sets up the Python venv, sizes the cells into build/sizing.json, writes the sized schematics into build/xschem/ and netlists them into build/netlist/, draws every layout into build/gds/, then runs `signoff run signoff/biquad.toml` |
 | `make test` | sets up the Python venv and runs pytest |
+| `make rules` | builds every layout and checks the project's own guard-ring rule on each |
 | `make schematics` | copies the sized schematics of build/xschem/ into xschem/ at design time, and CI never runs it |
 
 A change of unit counts in the biquad's sizing needs a new drawing: `python3 -m lepsizer.schematic build/sizing.json xschem/biquad.sch`, then `make schematics`.
 
-All three work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
+All four work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
 
 | Command | Result |
 |---|---|
@@ -21,10 +22,10 @@ All three work on a fresh clone. After `make test`, the package's own commands r
 | `lepsizer derive` | the biquad's transfer functions, D(p) and sensitivity table |
 | `lepsizer size [TARGET]` | op-amp and bias sizes from the gm/ID tables, with the bias core's inversion-level study, and the biquad's passives for the target, with Rz and Cx from the op-amps simulated in the biquad, into build/sizing.json |
 | `lepsizer annotate` | a copy of every schematic and symbol in xschem/ with the values of build/sizing.json written in, into build/xschem/ |
-| `lepsizer compare [opamp\|bias]` | the predicted op-amp figures against ngspice at tt, or the bias cell's over the five corners and 30 mismatch samples |
+| `lepsizer compare [opamp\|bias\|biquad]` | the predicted op-amp figures against ngspice at tt, the bias cell's over the five corners and 30 mismatch samples, or the model of the biquad with and without its extracted wiring against the last sign-off run |
 | `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ |
 
-.ci/run installs what CI needs and runs `make test`, builds every view and runs the sign-off.
+.ci/run installs what CI needs and runs `make test`, builds every view, runs `make rules` and runs the sign-off.
 
 ## Tools
 
