@@ -123,7 +123,7 @@ Chains of equal units form one row, and the generator interleaves the two chains
    * - Rz1 with Rz2
      - side by side
 
-Every unit is drawn straight and in the same orientation, with a dummy unit at each end of the row whose heads go to VSS. Units of one chain that stand side by side are joined head to head on Metal1. Units of one chain that stand apart are joined by a Metal2 jumper on a track above or below the row, with Metal1 from each head to it. Jumpers whose spans overlap take different tracks. Each row stands in a ptap1 ring on VSS with eight Metal2 tracks kept inside it above and below the heads, so that every jumper and lead stays inside the ring. A Via1 joins the ring to the strap of each dummy's head where the strap crosses it.
+Every unit is drawn straight and in the same orientation, with a dummy unit at each end of the row whose heads go to VSS. Units of one chain that stand side by side are joined head to head on Metal1. Units of one chain that stand apart are joined by a Metal2 jumper on a track above or below the row, with Metal1 from each head to it. Jumpers whose spans overlap take different tracks. Each row stands in a ptap1 ring on VSS with eight Metal2 tracks kept inside it above and below the heads, so that every jumper and lead stays inside the ring, and the generator refuses a lead that would leave it. A Via1 joins the ring to the strap of each dummy's head where the strap crosses it.
 
 Capacitor array
 ^^^^^^^^^^^^^^^
@@ -216,4 +216,4 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
 
 The port order of each cell is the configuration's. The integrator_capacitor fault of the sign-off configuration applies tests/faults/integrator_capacitor.patch, which leaves the first unit of C1 out, and LVS then fails the biquad on C1's area (12400 um^2 against 12800 um^2).
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule on the biquad, and the refusals of a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files.
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule on the biquad, each resistor ring's Via1 to the four dummy straps, and the refusals of a lead outside its ring, a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files.

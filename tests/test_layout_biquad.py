@@ -180,3 +180,23 @@ def test_biquad_refusals_write_no_gds(built, tmp_path, drop, says):
     assert run.returncode == 1
     assert says in run.stderr
     assert not gds.exists()
+
+
+@needs_kit
+def test_resistor_rings_tied_to_dummy_straps(generator):
+    from lepsizer.layout.rings import TAP_WIDTH
+    vias = [instance for instance in generator.design.instances.values() if instance.cellname.startswith("via_Metal1_Metal2")]
+    for array in generator.resistor_arrays:
+        x = array.ring.inner[0] - TAP_WIDTH // 2
+        tied = [via for via in vias if int(via.xy[0]) == x and array.ring.inner[1] < via.xy[1] < array.ring.inner[3]]
+        assert len(tied) == 4, array.name
+
+
+@needs_kit
+def test_lead_outside_its_ring_refused(built, monkeypatch):
+    from lepsizer import netlist
+    from lepsizer.layout import arrays, biquad
+    _, path = built
+    monkeypatch.setattr(arrays, "LEAD_TRACKS", 1)
+    with pytest.raises(LayoutError, match="leaves its ring"):
+        biquad.Generator(netlist.read(path, "biquad"), "biquad", path).build()

@@ -136,22 +136,30 @@ def resistor_row(cell, array, x0, y0):
             jumper(cell, first, second, net, side, level + 1)
 
     # leads and dummies
+    first, last = cell.outline(instances[0]), cell.outline(instances[-1])
+    opening = (first[0] - RING_SPACE, first[1] - RING_SPACE - zone, last[2] + RING_SPACE, last[3] + RING_SPACE + zone)
+    ends = []
     for index, chain in enumerate(array.chains):
         for k, (unit, entry, instance) in enumerate(zip(chain.units, chain.entries, chain.instances)):
             far = unit.nets[1] if unit.nets[0] == entry else unit.nets[0]
             bottom, top = heads(instance)
-            ends = [(bottom, entry, -1), (top, far, 1)] if k % 2 == 0 else [(bottom, far, -1), (top, entry, 1)]
-            for head, net, direction in ends:
-                if net in chain.leads and not (net == entry and k > 0):
-                    lead(cell, head, net, direction)
+            sides = [(bottom, entry, -1), (top, far, 1)] if k % 2 == 0 else [(bottom, far, -1), (top, entry, 1)]
+            ends += [(head, net, direction) for head, net, direction in sides
+                     if net in chain.leads and not (net == entry and k > 0)]
     for dummy, instance in zip(array.dummies, (instances[0], instances[-1])):
-        for head, net, direction in zip(heads(instance), dummy.nets[:2], (-1, 1)):
-            lead(cell, head, net, direction)
+        ends += list(zip(heads(instance), dummy.nets[:2], (-1, 1)))
+    ties = []
+    for head, net, direction in ends:
+        y = lead(cell, head, net, direction)
+        if not opening[1] + 300 <= y <= opening[3] - 300:
+            raise LayoutError(f"the lead of {net} in the row {array.name} leaves its ring at y = {y} nm")
+        if net == cell.substrate:
+            ties.append(y)
 
-    # ring
-    first, last = cell.outline(instances[0]), cell.outline(instances[-1])
-    opening = (first[0] - RING_SPACE, first[1] - RING_SPACE - zone, last[2] + RING_SPACE, last[3] + RING_SPACE + zone)
+    # ring, tied to the dummies' straps where they cross it
     array.ring = rings.ring(cell, "ptap1", opening, cell.substrate, f"ring_{array.name}")
+    for y in ties:
+        cell.via("Metal1", "Metal2", array.ring.inner[0] - rings.TAP_WIDTH // 2, y)
     return array.ring.outer
 
 
