@@ -171,7 +171,7 @@ Over the corners the cancellation leaves a residue that follows the spread of wt
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/biquad.toml`` on the schematic netlist, in the sign-off run of the clean clone named at the end of this page. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
+The figures below come from ``signoff run signoff/biquad.toml`` on the schematic netlist, in the sign-off run of the clean clone of cd34a5b named at the end of this page, before the biquad was laid out. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -359,4 +359,6 @@ Checks of the sizing
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The sign-off figures on this page come from .ci/run on a clean clone of cd34a5b with an empty HOME, which passed in 194 s on 8 cores with 332 tests passed and one listed miss, and whose ``signoff run`` ended SIGNOFF OPEN with only the five biquad rows open, each met on the schematic.
+The schematic figures on this page come from .ci/run on a clean clone of cd34a5b with an empty HOME, which passed in 194 s on 8 cores with 332 tests passed and one listed miss, and whose ``signoff run`` ended SIGNOFF OPEN with only the five biquad rows open, each met on the schematic.
+
+The figures after extraction, here and in doc/layout.rst, come from .ci/run on a clean clone of 18d8fa6 with an empty HOME on two cores (``taskset -c 0,1``). It passed in 8 min 44 s, of which 524 s were tests, build and sign-off, with 413 tests passed and one listed miss, and its ``signoff run`` ended SIGNOFF PASS. The model columns come from ``lepsizer compare biquad`` on the extracted netlist of a sign-off run in the work tree before 18d8fa6 tied the resistor rings to VSS. That change left the extracted wiring and every sign-off figure as they were.
