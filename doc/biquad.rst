@@ -290,13 +290,7 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
 
 Over the 30 mismatch samples at tt, Q runs from 4.9836 (sample 4) to 5.0094 (sample 10), and the centre-gain error from -0.113% (sample 4) to +0.325% (sample 10) with a sigma of 0.086%. The widest centre-gain error over corners and samples is +0.355%, at ss_hot_fast_rc.
 
-Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.017 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The wiring enters the model as follows:
-
-- the three couplings that bypass R8 and R9, as Chn1, Cbn2 and Cln1;
-- HP to n0, across R, as Chn0;
-- the wiring of BP to n1 and m1 added to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx;
-- the wiring of the inner nodes of R8 and R9 added to their body capacitance;
-- what is left of each virtual ground's wiring, as capacitance to ground.
+Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.017 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1, and HP to n0, across R, as Chn0. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground.
 
 The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
 
