@@ -46,9 +46,9 @@ layout: $(GDS)
 build/gds/%.gds: build/netlist/%.spice $(wildcard lepsizer/layout/*.py) | preflight
 	$(PY) -m lepsizer.layout $* $< $@
 
-# own layout rules on every built layout
+# own layout rules and kit-rule margins on every built layout
 rules: $(GDS)
-	$(PY) -m lepsizer.rules guard_ring $(GDS)
+	$(PY) -m lepsizer.rules all $(GDS)
 
 signoff: netlist layout rules
 	signoff run signoff/biquad.toml

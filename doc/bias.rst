@@ -30,10 +30,10 @@ The bias cell holds a constant-gm (beta-multiplier) reference, a start-up circui
      - Size
    * - XM1
      - core unit device, diode
-     - sg13_hv_nmos, 296 um / 8 um, 8 fingers
+     - sg13_hv_nmos, 296 um / 8 um, 16 fingers
    * - XM2
      - core 4x device, RB in its source
-     - sg13_hv_nmos, 1184 um / 8 um, 32 fingers
+     - sg13_hv_nmos, 1184 um / 8 um, 64 fingers
    * - XRB[1] to XRB[4]
      - RB, a chain of four units, with a dummy unit XRBD at each end
      - rppd 4 um x 34.9 um each, 9.12 kOhm in all
@@ -64,7 +64,7 @@ Sizing
 
 ``lepsizer size`` sizes the cell after the op-amp, from the gm/ID tables in data/gmid/ and the kit's mismatch and rppd parameters. The numbers below are its output at tt.
 
-**Unit device.** XM1 runs at the gm/ID of the op-amp's input pair, 19.6, so that the pair's gm follows 1/RB. At L = 8 um the table gives W = 290 um for 5 uA, rounded to eight fingers of 37 um (296 um). XM2 runs at a quarter of that current density, where the table gives gm/ID = 25.0.
+**Unit device.** XM1 runs at the gm/ID of the op-amp's input pair, 19.6, so that the pair's gm follows 1/RB. At L = 8 um the table gives W = 290 um for 5 uA, rounded to sixteen fingers of 18.5 um (296 um). A finger under 20 um lets the ties above and below a row keep every point of the device within LU.b's 20 um (doc/layout.rst). Eight fingers of 37 um, as first sized, left a point of XM2 29.1 um from the nearest tie. XM2 runs at a quarter of that current density, where the table gives gm/ID = 25.0.
 
 **RB.** The loop sets VGS1 = VGS2 + I RB, with the source of XM2 above the substrate. For a small source voltage the body effect raises VGS2 by (n - 1) I RB, so VGS1 - VGS2 = n I RB, with n = 1 / (VT (gm/ID)max) from the weak-inversion limit of the table. At tt VGS1 - VGS2 = 567 mV - 504 mV = 63 mV and n = 1.37, so I RB = 46 mV and RB = 9.12 kOhm with the heads of its four 4 um wide units. Without the body effect the same tables would put I RB at 63 mV and the current 27% too low.
 

@@ -75,9 +75,9 @@ Bias floorplan
 
 ``python3 -m lepsizer.layout bias build/netlist/bias.spice build/gds/bias.gds`` writes the layout of the bias cell.
 
-The core pair is the NMOS diode with its source on VSS (XM1) and the one NMOS on its gate whose source is off the rails (XM2). XM2 has K times the fingers of XM1 and is drawn as K PCells of XM1's size, half of them on each side of XM1, in one row under one gate bar. For K = 4 the row reads XM2 XM2 XM1 XM2 XM2, so the two devices have one centroid. The PCells share no diffusion, since the sources of XM1 and XM2 differ. The generator refuses an odd K, for which one row has no common centroid.
+The core pair is the NMOS diode with its source on VSS (XM1) and the one NMOS on its gate whose source is off the rails (XM2). XM2 has K times the fingers of XM1. A core row holds one PCell of XM1 and K PCells of XM2 with as many fingers, half of them on each side of XM1, under one gate bar. For K = 4 the row reads XM2 XM2 XM1 XM2 XM2, so the two devices have one centroid. A PCell of a core row takes at most eight fingers (CENTROID_FINGERS in rows.py), so XM1's sixteen fold into two equal rows, each with eight fingers of XM1 and 32 of XM2. The PCells share no diffusion, since the sources of XM1 and XM2 differ. The generator refuses an odd K, for which a row has no common centroid, and a finger count that does not fold into rows of an even count.
 
-The core row stands at the top of a ptap1 ring on VSS, with the start-up rows XM9 and XM10 below it. In an ntap1 ring on VDD above, the PMOS mirror tree (XM3, XM4 and the outputs XM5 to XM7) forms one row nearest the core, with the start-up pull-up XM8 above it. Each mirror device has two units of two fingers, placed XM3 XM4 XM5 XM6 XM7 XM7 XM6 XM5 XM4 XM3, so all five share one centroid. Both rings are right-aligned on the channel.
+The two core rows stand at the top of a ptap1 ring on VSS, with the start-up rows XM9 and XM10 below them. A ptap1 rung crosses the ring between every two NMOS rows, so that each row stands in an opening of its own and every point of N+ has a tie within 20 um (LU.b, below). In an ntap1 ring on VDD above, the PMOS mirror tree (XM3, XM4 and the outputs XM5 to XM7) forms one row nearest the core, with the start-up pull-up XM8 above it. Each mirror device has two units of two fingers, placed XM3 XM4 XM5 XM6 XM7 XM7 XM6 XM5 XM4 XM3, so all five share one centroid. Both rings are right-aligned on the channel.
 
 RB and the VCM divider are chains. The divider's two halves meet at VCM and so form one chain of 16 units, with VCM led out between XRT[8] and XRL[1]. Right of the channel the chains and XC1 stand in columns, tallest first, each no taller than the rings or the tallest of them. The divider fills the first column, and RB stands above XC1 in the second.
 
@@ -152,10 +152,47 @@ Cx stands alone beside the resistor rows.
    * - LP
      - A2's output, the end of R3, C2's and Cx's bottom plates
 
-Guard-ring rule
----------------
+Own layout rules
+----------------
 
-``python3 -m lepsizer.rules guard_ring GDS ...`` checks the project's own rule on each file's flattened top cell. Every MOS device, an Activ island with GatPoly on it, must lie in a hole of a closed ring of ties of its own kind: ptap1 (Activ with pSD, outside NWell) for an NMOS, and ntap1 (Activ in NWell without pSD) in the device's own NWell for a PMOS. A ring with a gap has no hole, so it fails like no ring. For each cell the rule prints the device counts and the device farthest from its ring. ``make rules`` runs it on every built layout, and .ci/run runs ``make rules`` before the sign-off. A missing or unreadable GDS fails.
+``lepsizer rules CELL`` checks build/gds/CELL.gds against the project's own guard-ring rule and measures how close the cell comes to two of the kit's rules, LU.b and the wide-metal spacing rules. ``python3 -m lepsizer.rules RULE GDS ...`` does the same for any files, with RULE one of guard_ring, latchup_tie_distance, wide_metal_spacing or all, and ``--cell`` to name a cell other than the file's only top cell. ``make rules`` runs all three on every built layout, and .ci/run runs ``make rules`` before the sign-off. Each rule exits with status 1 when it is broken. A missing, empty or unreadable GDS, a cell name that the file does not hold and a cell without shapes fail as well, and so does a cell without a substrate tie for LU.b. The kit's DRC deck, which the sign-off runs, checks the same rules only as pass or fail. The margins below show how far each layout is from failing.
+
+**Guard rings.** Every MOS device, an Activ island with GatPoly on it, must lie in a hole of a closed ring of ties of its own kind. An NMOS needs ptap1 (Activ with pSD, outside NWell) and a PMOS needs ntap1 (Activ in NWell without pSD) in the device's own NWell. A ring with a gap has no hole, so it fails like no ring. The rule prints the device counts and the device farthest from its ring.
+
+**LU.b.** Every point of N+ Activ outside NWell must lie within 20 um of a substrate tie. N+ is Activ under neither pSD nor nSD.block, and a tie is Activ under pSD, both taken outside NWell and PWell.block as the kit's deck derives them. The deck passes an N+ area when any part of it reaches a tie, while the rule's text asks it of every part. We therefore measure every point, and report the point of any N+ area farthest from its nearest tie, with its place and the margin to 20 um. The search splits each area into convex pieces and quarters a piece until no point of it can lie more than 5 nm farther than the best point found, so the figure is exact to 5 nm, the kit's grid.
+
+**Wide-metal spacing.** A line is wide where the metal survives shrinking by half the rule's width and growing back, so only lines wider than the width count. A space counts when the two edges overlap by more than the run, measured as their projection onto each other, as in the kit's deck. For each rule the script reports the least space found within 2 um beyond the rule's space, with its place and margin. The deck compares the whole metal with its wide part, and there the edge of a wide line shields the line itself, so it sees no space between two wide lines. We measure those spaces on the wide part alone. On two 0.4 um lines on Metal2 0.235 um apart, which tests/test_rules.py draws, the deck's check with the deck's arguments, run through KLayout's Python API, flags nothing, and the script reports the 0.235 um.
+
+.. list-table:: Wide-metal rules, as the kit's deck states them
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Line wider than
+     - Run longer than
+     - Space at least
+   * - M1.e
+     - Metal1
+     - 0.3 um
+     - 1 um
+     - 0.22 um
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+   * - M1.f, Mn.f
+     - Metal1 to Metal5
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - TM2.bR
+     - TopMetal2
+     - 5 um
+     - 50 um
+     - 5 um
+
+The first bias layout broke LU.b by our measure. Its core row held fingers of 37 um with the ring above it and the start-up rows below, and a point of XM2 lay 29.1 um from the nearest tie. The sizing now gives the core sixteen fingers of 18.5 um for XM1 (doc/bias.rst), the core folds into two rows, and a ptap1 rung crosses the NMOS ring between every two rows.
 
 What laygo2 does
 ----------------

@@ -37,7 +37,9 @@ class BiasTargets:
     # gm/ID of the core unit device; None takes the input pair's
     levels: tuple = (5.0, 10.0, 15.0, None)
     lengths: tuple = (4e-6, 8e-6)
-    unit_fingers: int = 8
+    # fingers under 20 um, so no point of the core lies farther than LU.b's 20 um from a tie
+    unit_fingers: int = 16
+    unit_finger_step: float = 0.5e-6
     mirror_gm_id: float = 5.0
     # two units of two fingers each, so the five mirror devices share one centroid
     mirror_fingers: int = 4
@@ -150,7 +152,7 @@ def rppd_at(width, length, corner, units=1):
 def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
     pair = opamp.devices["XM1"]
     gm_id = opamp.predicted["gm1_id"] if level is None else level
-    finger = size.round_up(targets.branch / nmos.id_w(length, gm_id, 0.4) / targets.unit_fingers, MICRO)
+    finger = size.round_up(targets.branch / nmos.id_w(length, gm_id, 0.4) / targets.unit_fingers, targets.unit_finger_step)
     mirror_finger = size.round_up(
         targets.branch / pmos.id_w(mirror_length, targets.mirror_gm_id, 1.6) / targets.mirror_fingers, 0.5 * MICRO)
     core = Core(level or round(gm_id, 1), length, mirror_length,

@@ -124,6 +124,12 @@ def command_layout(arguments):
     return 0
 
 
+def command_rules(arguments):
+    from lepsizer import rules
+    path = Path(arguments.gds) if arguments.gds else ROOT / "build" / "gds" / f"{arguments.cell}.gds"
+    return 0 if rules.run(list(rules.RULES), [path], arguments.cell) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lepsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -155,6 +161,10 @@ def main(argv=None):
         command = commands.add_parser(name, help=f"build/{name}/CELL from its source")
         command.add_argument("cell")
         command.set_defaults(function=function)
+    rule = commands.add_parser("rules", help="the project's own layout rules and the margins to LU.b and wide-metal spacing")
+    rule.add_argument("cell")
+    rule.add_argument("--gds", help="the layout, by default build/gds/CELL.gds")
+    rule.set_defaults(function=command_rules)
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)

@@ -113,10 +113,14 @@ def test_stand_in_gives_labelled_bias(tmp_path):
 @needs_kit
 def test_bias_core_shares_centroid(bias_cell):
     from lepsizer.layout import rows
-    row = next(row for row in bias_cell.rows if {one.name for one in row.devices} == {"XM1", "XM2"})
-    centre = rows.centroids(row)
-    assert abs(centre["XM1"] - centre["XM2"]) <= 5
-    assert [row.owners[sum(row.segments[:k])] for k in range(len(row.segments))] == ["XM2", "XM2", "XM1", "XM2", "XM2"]
+    core = [row for row in bias_cell.rows if {one.name for one in row.devices} == {"XM1", "XM2"}]
+    assert len(core) == 2
+    for row in core:
+        centre = rows.centroids(row)
+        assert abs(centre["XM1"] - centre["XM2"]) <= 5
+        assert [row.owners[sum(row.segments[:k])] for k in range(len(row.segments))] == ["XM2", "XM2", "XM1", "XM2", "XM2"]
+        assert row.counts == {"XM1": 8, "XM2": 32}
+    assert core[0].x == core[1].x
 
 
 @needs_kit
@@ -143,7 +147,9 @@ def test_bias_chains_end_in_dummies(bias_cell):
 
 @needs_kit
 @pytest.mark.parametrize("old, new, says", [
-    ("w=1184u l=8u ng=32", "w=888u l=8u ng=24", "no common centroid"),
+    ("w=1184u l=8u ng=64", "w=888u l=8u ng=48", "no common centroid"),
+    ("w=296u l=8u ng=16 m=1\nXM2 pb nb rs VSS sg13_hv_nmos w=1184u l=8u ng=64",
+     "w=185u l=8u ng=10 m=1\nXM2 pb nb rs VSS sg13_hv_nmos w=740u l=8u ng=40", "do not fold"),
     ("XRBD[2] VSS VSS VSS rppd", "* VSS VSS VSS rppd", "needs a dummy unit at each end"),
 ])
 def test_bias_refusals_write_no_gds(tmp_path, old, new, says):

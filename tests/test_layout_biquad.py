@@ -158,7 +158,15 @@ def test_guard_ring_rule_passes_biquad(gds):
     from lepsizer import rules
     result = rules.guard_ring(gds)
     assert result.passed
-    assert (result.nmos, result.pmos) == (58, 24)
+    assert (result.nmos, result.pmos) == (65, 24)
+
+
+@needs_kit
+def test_kit_rule_margins_on_biquad(gds):
+    from lepsizer import rules
+    latchup = rules.latchup_tie_distance(gds)
+    assert latchup.passed and latchup.areas == 65
+    assert rules.wide_metal_spacing(gds).passed
 
 
 @needs_kit

@@ -76,7 +76,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=M1
 l=8u
 w=296u
-ng=8
+ng=16
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -84,7 +84,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -300 0 0 {name=M2
 l=8u
 w=1184u
-ng=32
+ng=64
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -1,7 +1,8 @@
 """Floorplan of the constant-gm bias.
 
-The NMOS rows stand in a ptap1 ring, the start-up devices below the core pair,
-whose K-times device stands as K PCells around the unit device. The PMOS mirror
+The NMOS rows stand in a ptap1 ring with a rung between rows, the start-up
+devices below the core pair, whose K-times device stands as K PCells around the
+unit device, folded into rows of CENTROID_FINGERS fingers a PCell. The PMOS mirror
 tree and the start-up pull-up stand above in an ntap1 ring. Right of the rings
 runs the channel, and right of it stand the rppd chains and the capacitor."""
 
@@ -33,19 +34,20 @@ class Generator(Cell):
         unit, partner = core_pair(self.circuit, supplies)
         core = rows.centroid(unit, partner)
         others = rows.rows_of([device for device in self.circuit.devices if device not in (unit, partner)], supplies)
-        self.rows = placed = [core, *others]
+        self.rows = placed = [*core, *others]
         for row in placed:
             rows.measure(self, row)
-        nrows = sorted((row for row in others if row.kind == "nmosHV"), key=lambda row: row.name) + [core]
+        nrows = sorted((row for row in others if row.kind == "nmosHV"), key=lambda row: row.name) + core
         prows = [row for row in others if row.kind == "pmosHV"]
-        prows.sort(key=lambda row: (not set(row.columns) & set(core.columns), row.name))
+        prows.sort(key=lambda row: (not set(row.columns) & set(core[0].columns), row.name))
         width = max(row.width for row in placed)
         left = RING_MARGIN + TAP_WIDTH
 
         # regions, right-aligned on the channel
         nwidth = max(row.width for row in nrows)
+        # a rung between NMOS rows keeps every point of N+ within LU.b's reach of a tie
         nmos_ring = rings.region(self, "ptap1", self.substrate, nrows, TAP_WIDTH + RING_MARGIN,
-                                 left + width - nwidth, nwidth)
+                                 left + width - nwidth, nwidth, rungs=True)
         pmos_ring = None
         if prows:
             pwidth = max(row.width for row in prows)

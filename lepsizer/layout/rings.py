@@ -50,8 +50,26 @@ def ring(cell, kind, box, net, name=None):
     return Ring(net, (x0 - t, y0 - t, x1 + t, y1 + t), (x0, y0, x1, y1))
 
 
-def region(cell, kind, net, placed, bottom, left, width):
-    """Rows stacked upward from bottom, centred on width, and the ring around them."""
-    top = rows.stack(cell, placed, bottom, left, width)
+def region(cell, kind, net, placed, bottom, left, width, rungs=False):
+    """Rows stacked upward from bottom, centred on width, and the ring around them.
+
+    With rungs, a tap strip joins the two sides between every two rows, so that
+    each row sits in an opening of its own."""
+    spacing = 2 * RING_MARGIN + TAP_WIDTH if rungs else None
+    top = rows.stack(cell, placed, bottom, left, width, spacing)
     box = (left - RING_MARGIN, bottom - RING_MARGIN, left + width + RING_MARGIN, top + RING_MARGIN)
-    return ring(cell, kind, box, net)
+    found = ring(cell, kind, box, net)
+    if rungs:
+        for k, row in enumerate(placed[:-1]):
+            rung(cell, kind, found, tech.snap(row.top + RING_MARGIN), f"{kind}_{net}_rung{k}")
+    return found
+
+
+def rung(cell, kind, ring, y, name):
+    """A tap strip across the opening of ring at y, its Metal1 joined to both sides."""
+    x0, _, x1, _ = ring.inner
+    t = TAP_WIDTH
+    cell.place(kind, {"w": tech.microns(x1 - x0), "l": tech.microns(t)}, x0, y, name)
+    inset, reach = 80, 300
+    cell.rect("Metal1", (x0 - t + inset, y + inset, x0 + reach, y + t - inset))
+    cell.rect("Metal1", (x1 - reach, y + inset, x1 + t - inset, y + t - inset))

@@ -14,6 +14,7 @@ from .tech import LayoutError, down, nm, rule, up
 GAP = 500  # Activ to Activ between the PCells of a row
 DUMMY_FINGERS = 1
 MAX_ROW = 40000
+CENTROID_FINGERS = 8  # of one PCell in a common-centroid row
 
 
 @dataclasses.dataclass
@@ -149,9 +150,11 @@ def arrange(row):
 
 
 def centroid(unit, partner):
-    """The K units of partner around unit in one row, one PCell of unit's fingers each, as K / 2, unit, K / 2.
+    """The K units of partner around unit, one PCell of unit's fingers each, as K / 2, unit, K / 2.
 
-    The PCells share no diffusion, since the sources of unit and partner differ."""
+    A unit of more than CENTROID_FINGERS fingers is folded into equal rows of that
+    pattern, each with an even share of the fingers. The PCells share no diffusion,
+    since the sources of unit and partner differ."""
     def shape(device):
         return kind_of(device), nm(device.value("l") * 1e6), finger_width(device), device.nets[1]
 
@@ -163,17 +166,24 @@ def centroid(unit, partner):
     if rest or ratio < 2 or ratio % 2:
         raise LayoutError(f"{partner.name}: {fingers(partner)} fingers are no even multiple of the {count} of {unit.name}, "
                           "so the two have no common centroid in one row")
+    parts = -(-count // CENTROID_FINGERS)
+    share, rest = divmod(count, parts)
+    if rest or share % 2:
+        raise LayoutError(f"{unit.name}: {count} fingers do not fold into {parts} rows of an even count")
     order = [partner] * (ratio // 2) + [unit] + [partner] * (ratio // 2)
-    row = Row(kind, [unit, partner], unit.nets[2], length, finger)
-    row.counts = {unit.name: count, partner.name: fingers(partner)}
-    row.segments = [count] * len(order)
-    for k, device in enumerate(order):
-        drain, gate, source, _ = device.nets
-        columns = [drain if j % 2 else source for j in range(count + 1)]
-        row.columns += columns[::-1] if k > len(order) // 2 else columns  # mirrored right half
-        row.gates += [gate] * count
-        row.owners += [device.name] * count
-    return row
+    rows = []
+    for part in range(parts):
+        row = Row(kind, [unit, partner], unit.nets[2], length, finger, part=part + 1 if parts > 1 else 0)
+        row.counts = {unit.name: share, partner.name: ratio * share}
+        row.segments = [share] * len(order)
+        for k, device in enumerate(order):
+            drain, gate, source, _ = device.nets
+            columns = [drain if j % 2 else source for j in range(share + 1)]
+            row.columns += columns[::-1] if k > len(order) // 2 else columns  # mirrored right half
+            row.gates += [gate] * share
+            row.owners += [device.name] * share
+        rows.append(row)
+    return rows
 
 
 def pcell_params(kind, finger, length, count):
@@ -213,14 +223,14 @@ def active_width(kind, params):
     return max(b[2] for b in box) - min(b[0] for b in box)
 
 
-def stack(cell, rows, bottom, x0, width):
-    """Place rows upward from bottom, each centred on width; returns the top of the last one."""
+def stack(cell, rows, bottom, x0, width, spacing=None):
+    """Place rows upward from bottom, each centred on width and spacing apart; returns the top of the stack."""
     y = bottom
     for row in rows:
         row.x = tech.snap(x0 + (width - row.width) // 2 + GAP + row.dummy_width)
         row.y = fit(cell, row, y)
-        y = row.top + 2 * cell.p2
-    return y
+        y = row.top + (2 * cell.p2 if spacing is None else spacing)
+    return rows[-1].top + 2 * cell.p2
 
 
 def fit(cell, row, floor):

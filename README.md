@@ -8,7 +8,7 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 |---|---|
 | `make` | sets up the Python venv, sizes the cells into build/sizing.json, writes the sized schematics into build/xschem/ and netlists them into build/netlist/, draws every layout into build/gds/, then runs `signoff run signoff/biquad.toml` |
 | `make test` | sets up the Python venv and runs pytest |
-| `make rules` | builds every layout and checks the project's own guard-ring rule on each |
+| `make rules` | builds every layout and checks the project's own guard-ring rule on each, with the margins to the kit's LU.b and wide-metal spacing rules |
 | `make schematics` | copies the sized schematics of build/xschem/ into xschem/ at design time, and CI never runs it |
 
 A change of unit counts in the biquad's sizing needs a new drawing: `python3 -m lepsizer.schematic build/sizing.json xschem/biquad.sch`, then `make schematics`.
@@ -24,6 +24,7 @@ All four work on a fresh clone. After `make test`, the package's own commands ru
 | `lepsizer annotate` | a copy of every schematic and symbol in xschem/ with the values of build/sizing.json written in, into build/xschem/ |
 | `lepsizer compare [opamp\|bias\|biquad]` | the predicted op-amp figures against ngspice at tt, the bias cell's over the five corners and 30 mismatch samples, or the model of the biquad with and without its extracted wiring against the last sign-off run |
 | `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ |
+| `lepsizer rules CELL` | the guard-ring rule on build/gds/CELL.gds and its margins to LU.b and the wide-metal spacing rules, exit status 1 when one is broken |
 
 .ci/run installs what CI needs and runs `make test`, builds every view, runs `make rules` and runs the sign-off.
 
