@@ -146,7 +146,7 @@ The predicted spreads hardly separate the levels, and the simulation does not be
 Prediction against ngspice
 --------------------------
 
-``lepsizer compare bias`` sizes the cell, netlists xschem/bias.sch and xschem/opamp.sch, and runs benches/bias_dc.sp and benches/bias_gbw.sp at each corner and bias_dc.sp over mismatch seeds 1 to 30 at tt, on the schematic. tests/test_bias.py repeats it and fails when a branch current at tt or at either 125 C corner differs from the prediction by more than 10%, when the branch sigma differs by more than 35%, when the spread differs by more than a factor of 2, or when the lowest or highest corner of the spread differs.
+``lepsizer compare bias`` sizes the cell, netlists xschem/bias.sch and xschem/opamp.sch, and runs benches/bias_dc.sp and benches/bias_gbw.sp at each corner and bias_dc.sp over mismatch seeds 1 to 30 at tt, on the schematic. tests/test_bias.py repeats it and fails when a branch current at tt or at either 125 C corner differs from the prediction by more than 10%, when the branch sigma differs by more than 35%, when the spread differs by more than a factor of 2, or when the lowest or highest corner of the spread differs. The figures of this section come from ``lepsizer compare bias`` in the clean clone of 6b49b37 that doc/biquad.rst names.
 
 .. list-table:: Branch current and wt RB Cc, predicted and simulated, from ``lepsizer compare bias``
    :header-rows: 1
@@ -158,29 +158,29 @@ Prediction against ngspice
      - wt RB Cc ngspice
    * - tt
      - 5.00
-     - 5.17
+     - 5.18
      - 0.894
-     - 0.922
+     - 0.923
    * - ss_cold
      - 3.74
-     - 3.82
+     - 3.83
      - 0.909
-     - 0.923
+     - 0.924
    * - ff_hot
      - 6.97
-     - 7.37
+     - 7.38
      - 0.851
-     - 0.906
+     - 0.908
    * - ss_hot_fast_rc
      - 7.09
-     - 7.47
+     - 7.49
      - 0.836
-     - 0.878
+     - 0.879
    * - ff_cold_slow_rc
      - 3.67
-     - 3.77
+     - 3.78
      - 0.927
-     - 0.954
+     - 0.956
 
 The branch sigma is 0.53% predicted against 0.54% in the 30 samples (the largest of the three branches). The spread of wt RB Cc, its largest less its smallest over its mean, is 10.3% predicted and 8.3% simulated, within the 10% design target. Both take RB with the separate temperature coefficient of the rppd heads. The prediction leaves out the channel-length modulation of the PMOS copies, whose output sits 1.3 V lower than the diode's drain, and that is most of its 2% to 6% shortfall.
 
@@ -195,28 +195,28 @@ Here wt is the open-loop gain at 100 kHz times 100 kHz, the dominant-pole asympt
      - wt / 2 pi, biased (MHz)
    * - tt
      - 8.67
-     - 9.01
-     - 8.76
+     - 9.02
+     - 8.77
    * - ss_cold
      - 10.04
-     - 7.68
-     - 7.32
+     - 7.70
+     - 7.33
    * - ff_hot
      - 7.31
-     - 10.39
-     - 10.42
+     - 10.41
+     - 10.43
    * - ss_hot_fast_rc
      - 7.00
-     - 10.00
-     - 10.09
+     - 10.01
+     - 10.11
    * - ff_cold_slow_rc
      - 10.81
-     - 8.03
-     - 7.57
+     - 8.04
+     - 7.58
 
 With a fixed bias the GBW falls when hot and rises when cold. From this cell the current rises with temperature, roughly as T over RB, and the GBW follows 1/(RB Cc) instead.
 
-The same run gives the start-up circuit's running current as 0.21 uA to 0.36 uA over the corners, the cell's own supply current as up to 41.1 uA at ss_hot_fast_rc, and VCM within 1 mV of 1.65 V at every corner. benches/bias_dc.sp finds the start-up current without a device probe, which the extracted netlist does not allow. It repeats the operating point with VCM forced to VDD, which turns XM8 off, and subtracts the change of the upper divider half. tests/test_bias.py holds it within 5% of the drain current of XM8 on the schematic.
+The same run gives the start-up circuit's running current as 0.21 uA to 0.36 uA over the corners, the cell's own supply current as up to 41.2 uA at ss_hot_fast_rc, and VCM within 1 mV of 1.65 V at every corner. benches/bias_dc.sp finds the start-up current without a device probe, which the extracted netlist does not allow. It repeats the operating point with VCM forced to VDD, which turns XM8 off, and subtracts the change of the upper divider half. tests/test_bias.py holds it within 5% of the drain current of XM8 on the schematic.
 
 Start-up measurement
 --------------------
@@ -231,7 +231,7 @@ With both rules, a start-up circuit that is too weak gives a ratio near 0 and fa
 Sign-off results
 ----------------
 
-The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the core row. It passes DRC and LVS, and sign-off simulates its extraction with 2182 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from ``signoff run signoff/biquad.toml`` on the work tree at commit 2758154, and .ci/run on a clean clone at commit c30fcc9, on two cores, gave the same. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
+The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the two core rows. It passes DRC and LVS, and sign-off simulates its extraction with 2337 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from the ``signoff run signoff/biquad.toml`` of .ci/run on the clean clone of 6b49b37 that doc/biquad.rst names. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
 
 .. list-table:: Branch currents over 30 mismatch samples at tt, extracted
    :header-rows: 1
@@ -241,17 +241,17 @@ The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it i
      - Sigma/mean (%)
      - Range (uA)
    * - IB1
-     - 5.157
-     - 0.51
-     - 5.086 to 5.201
-   * - IB2
-     - 5.156
+     - 5.171
      - 0.60
-     - 5.089 to 5.209
+     - 5.090 to 5.235
+   * - IB2
+     - 5.169
+     - 0.56
+     - 5.105 to 5.228
    * - IB3
-     - 5.158
-     - 0.51
-     - 5.092 to 5.200
+     - 5.170
+     - 0.57
+     - 5.114 to 5.246
 
 .. list-table:: Start-up after a 10 us ramp, extracted
    :header-rows: 1
@@ -261,24 +261,24 @@ The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it i
      - Running over predicted
      - Start-up ratio
    * - tt
-     - 5.166
-     - 1.033
+     - 5.176
+     - 1.035
      - 1.000
    * - ss_cold
-     - 3.818
-     - 1.020
+     - 3.826
+     - 1.023
      - 1.000
    * - ff_hot
-     - 7.369
-     - 1.059
+     - 7.384
+     - 1.060
      - 1.000
    * - ss_hot_fast_rc
-     - 7.469
-     - 1.055
+     - 7.485
+     - 1.056
      - 1.000
    * - ff_cold_slow_rc
-     - 3.769
-     - 1.025
+     - 3.777
+     - 1.028
      - 1.000
 
-All four bias rows are met, with the largest sigma/mean at 0.60% against the specification's 1%. At tt the start-up circuit draws 0.27 uA once the core runs, VCM sits at 1.650 V with 1.2 mV of sigma, and the cell draws 29.3 uA, the 15.5 uA of its three outputs included. The startup_removed fault is caught at tt, ss_cold and ff_cold_slow_rc, where the ratio falls to 1e-4 or less.
+All four bias rows are met, with the largest sigma/mean at 0.60% against the specification's 1%. At tt the start-up circuit draws 0.27 uA once the core runs, VCM sits at 1.650 V with 1.1 mV of sigma, and the cell draws 29.4 uA, the 15.5 uA of its three outputs included. The startup_removed fault is caught at tt, ss_cold and ff_cold_slow_rc, where the ratio falls to 1e-4 or less.

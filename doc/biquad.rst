@@ -62,8 +62,8 @@ Every resistor is a series chain of one rppd unit per kind, and every capacitor 
      - 824.6 kOhm
    * - Rz1, Rz2
      - 1 each
-     - 2 x 15.52
-     - 2.041 kOhm
+     - 2 x 15.5
+     - 2.038 kOhm
    * - C1, C2
      - 32 each
      - 20 x 20
@@ -84,7 +84,7 @@ Sizing
 4. **Summer resistors.** R and R3 are 200 kOhm each, 4 units of 0.5 um.
 5. **Op-amps in the circuit.** The op-amp and bias schematics are annotated with the sizes just found and netlisted, and the biquad is simulated at each corner with a first guess of Rz and Cx. Each op-amp's inverse gain 1/A at f0 is read from its own input and output nodes, so that its real load, its bias from the bias cell and every pole and zero of the op-amp count. Its real part stands for 1/K and its imaginary part for w0/wt in the model.
 6. **Cx.** Cx = 2/(wt0 R3) with A0's wt at tt, 0.1816 pF.
-7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.041 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
+7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.038 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
 
 .. list-table:: 1/A of each op-amp at 10 kHz in the biquad, as K and wt
    :header-rows: 1
@@ -97,40 +97,40 @@ Sizing
      - wt1 (MHz)
      - wt2 (MHz)
    * - tt
-     - 12000
-     - 37900
-     - 15500
-     - 8.77
-     - 8.77
-     - 8.65
+     - 12100
+     - 37800
+     - 15600
+     - 8.78
+     - 8.79
+     - 8.66
    * - ss_cold
      - 14500
-     - 47600
+     - 47500
      - 14000
-     - 7.36
-     - 7.33
-     - 7.21
+     - 7.37
+     - 7.34
+     - 7.22
    * - ff_hot
-     - 8850
+     - 8870
      - 29100
      - 15400
-     - 10.37
-     - 10.44
-     - 10.30
+     - 10.39
+     - 10.46
+     - 10.31
    * - ss_hot_fast_rc
-     - 8850
+     - 8880
      - 29300
      - 15500
-     - 10.05
-     - 10.12
-     - 9.98
+     - 10.06
+     - 10.14
+     - 9.99
    * - ff_cold_slow_rc
      - 14800
      - 48300
      - 14300
-     - 7.61
-     - 7.58
-     - 7.46
+     - 7.62
+     - 7.59
+     - 7.47
 
 A0 drives R, R8 and R2, the heaviest load, and has the lowest gain. wt follows 1/(RB Cc) of the bias cell, so it falls at the hot corners while Rz C falls with it through the bcs resistors and capacitors.
 
@@ -149,14 +149,14 @@ Every non-ideal term acts on the damping of D(p), so each moves Q and the centre
      - -0.039
      - -0.045
    * - op-amp excess phase
-     - +2.267
-     - +2.335
+     - +2.263
+     - +2.331
    * - body capacitance of R8 and R9
-     - +1.395
+     - +1.394
      - +1.421
    * - Rz1 and Rz2
-     - -2.541
-     - -2.589
+     - -2.538
+     - -2.586
    * - Cx
      - -1.130
      - -1.152
@@ -171,7 +171,7 @@ Over the corners the cancellation leaves a residue that follows the spread of wt
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/biquad.toml`` on the schematic netlist, in the sign-off run of the clean clone of cd34a5b named at the end of this page, before the biquad was laid out. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
+The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic``, which runs the sign-off benches on the schematic netlist, in the clean clone named at the end of this page. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -184,51 +184,51 @@ The figures below come from ``signoff run signoff/biquad.toml`` on the schematic
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9976
+     - 4.9975
      - 4.9951
      - -0.031
      - -0.016
      - -0.09
-     - 139.3
+     - 139.6
    * - ss_cold
      - 4.9914
      - 4.9893
      - -0.155
-     - -0.139
+     - -0.140
      - -16.56
-     - 103.6
+     - 103.9
    * - ff_hot
      - 5.0068
      - 5.0038
      - +0.155
      - +0.170
      - +20.76
-     - 197.3
+     - 197.7
    * - ss_hot_fast_rc
      - 5.0105
      - 5.0075
      - +0.230
-     - +0.246
+     - +0.245
      - +20.76
-     - 199.3
+     - 199.7
    * - ff_cold_slow_rc
      - 4.9878
      - 4.9857
      - -0.229
      - -0.213
      - -16.56
-     - 102.9
+     - 103.1
 
-Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.235% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
+Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.234% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
 
 The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists.
 
-The highest supply current is 199.3 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.3 uA).
+The highest supply current is 199.7 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (138.1 uA against 139.6 uA).
 
 Results after extraction
 ------------------------
 
-The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (0.251 mm^2) with 6402 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
+The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (0.251 mm^2) with 6557 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
 
 .. list-table:: Corners, extracted
    :header-rows: 1
@@ -250,25 +250,25 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
      - +0.075
      - +0.082
      - -0.53
-     - 139.3
+     - 139.6
    * - ss_cold
      - 4.9913
-     - 4.9967
+     - 4.9966
      - 4.9903
      - -0.157
-     - -0.047
      - -0.048
+     - -0.049
      - -16.90
-     - 103.6
+     - 103.9
    * - ff_hot
      - 5.0056
      - 5.0121
      - 5.0050
      - +0.129
-     - +0.262
+     - +0.261
      - +0.278
      - +20.17
-     - 197.3
+     - 197.7
    * - ss_hot_fast_rc
      - 5.0093
      - 5.0158
@@ -277,7 +277,7 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
      - +0.339
      - +0.355
      - +20.17
-     - 199.3
+     - 199.7
    * - ff_cold_slow_rc
      - 4.9877
      - 4.9930
@@ -286,11 +286,11 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
      - -0.123
      - -0.124
      - -16.90
-     - 102.9
+     - 103.1
 
-Over the 30 mismatch samples at tt, Q runs from 4.9836 (sample 4) to 5.0094 (sample 10), and the centre-gain error from -0.113% (sample 4) to +0.325% (sample 10) with a sigma of 0.086%. The widest centre-gain error over corners and samples is +0.355%, at ss_hot_fast_rc.
+Over the 30 mismatch samples at tt, Q runs from 4.9830 (sample 30) to 5.0123 (sample 18), and the centre-gain error from -0.120% (sample 5) to +0.365% (sample 18) with a sigma of 0.119%. The widest centre-gain error over corners and samples is +0.365%, in sample 18.
 
-Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.017 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1, and HP to n0, across R, as Chn0. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground.
+Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.016 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1, and HP to n0, across R, as Chn0. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground.
 
 The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
 
@@ -322,7 +322,7 @@ The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own bo
 
 In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.1 fF from BP to n2, comes from straps and trunks. The net of -2.785 fF moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 145 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
 
-Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.124% to +0.355% over the corners and reaches +0.325% in the samples, so the widest error leaves 0.645 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
+Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.124% to +0.355% over the corners and reaches +0.365% in the samples, so the widest error leaves 0.635 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
 
 Checks of the sizing
 --------------------
@@ -353,6 +353,4 @@ Checks of the sizing
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The schematic figures on this page come from .ci/run on a clean clone of cd34a5b with an empty HOME, which passed in 194 s on 8 cores with 332 tests passed and one listed miss, and whose ``signoff run`` ended SIGNOFF OPEN with only the five biquad rows open, each met on the schematic.
-
-The figures after extraction, here and in doc/layout.rst, come from .ci/run on a clean clone of 18d8fa6 with an empty HOME on two cores (``taskset -c 0,1``). It passed in 8 min 44 s, of which 524 s were tests, build and sign-off, with 413 tests passed and one listed miss, and its ``signoff run`` ended SIGNOFF PASS. The model columns come from ``lepsizer compare biquad`` on the extracted netlist of a sign-off run in the work tree before 18d8fa6 tied the resistor rings to VSS. That change left the extracted wiring and every sign-off figure as they were.
+The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 6b49b37 with an empty HOME on 8 cores, which passed in 5 min 24 s, of which 324 s were tests, build and sign-off, with 454 tests passed and one listed miss. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic`` and the model columns after extraction from ``lepsizer compare biquad``, both run in that clone after .ci/run. The checks of the sizing come from the tests they name. The figures of doc/layout.rst come from the same run.

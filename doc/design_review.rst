@@ -24,7 +24,7 @@ First review
      - The specification's 60 dB alone gives a centre-gain error of -2Q/K = -1%, the whole window, before R2/R1 mismatch.
      - high
      - The op-amp is designed for 72 dB at every corner with the 160 kOhm load, with L of 2 um on the input pair. The sizing takes the 72 dB from the model, as the gain at which the gain term reaches -0.25%.
-     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). test_centre_gain_over_mismatch_with_60_and_72_db in tests/test_biquad_model.py runs biquad_ac over 30 mismatch samples on the drawn biquad with single-pole op-amps of 8.77 MHz: at K = 1000 the error runs from -1.140% to -0.803% (mean -0.997%, so samples leave the window), at K = 4000 from -0.398% to -0.057% (mean -0.254%). The sign-off row bp_gain_mismatch runs the extracted transistor-level biquad, with a largest error of 0.325% over 30 samples (0.235% on the schematic).
+     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). test_centre_gain_over_mismatch_with_60_and_72_db in tests/test_biquad_model.py runs biquad_ac over 30 mismatch samples on the drawn biquad with single-pole op-amps of 8.77 MHz: at K = 1000 the error runs from -1.140% to -0.803% (mean -0.997%, so samples leave the window), at K = 4000 from -0.398% to -0.057% (mean -0.254%). The sign-off row bp_gain_mismatch runs the extracted transistor-level biquad, with a largest error of 0.365% over 30 samples (0.234% on the schematic).
    * - 3
      - R1/R2 mismatch at 0.5 um is 0.23% at 1 sigma, because the kit's width term is as large as its sheet term there.
      - medium
@@ -74,7 +74,7 @@ Review of the bias and biquad step
    * - 6
      - A few femtofarads that bypass R8 or R9 move the centre gain by about 0.025% per fF, and an interleaved capacitor array can put 28 fF of such coupling in place.
      - medium
-     - The model takes the three couplings as inputs (Chn1, Cbn2 and Cln1, doc/model.rst). The capacitor array puts C1 and C2 in whole columns, ABBA, so the two couplings of neighbouring columns, of opposite effect, balance, and the channel keeps the output trunks two empty pitches from the virtual grounds (doc/layout.rst). ``python -m lepsizer.coupling`` reads the couplings from the extracted netlist, and ``lepsizer compare biquad`` adds them with the rest of the extracted wiring to the model. Rz1 and Rz2 were not re-sized, since the extracted residue leaves 0.645 points of the window (doc/biquad.rst).
+     - The model takes the three couplings as inputs (Chn1, Cbn2 and Cln1, doc/model.rst). The capacitor array puts C1 and C2 in whole columns, ABBA, so the two couplings of neighbouring columns, of opposite effect, balance, and the channel keeps the output trunks two empty pitches from the virtual grounds (doc/layout.rst). ``python -m lepsizer.coupling`` reads the couplings from the extracted netlist, and ``lepsizer compare biquad`` adds them with the rest of the extracted wiring to the model. Rz1 and Rz2 were not re-sized, since the extracted residue leaves 0.635 points of the window (doc/biquad.rst).
      - The sign-off bench biquad_coupling prints the couplings of the extracted biquad, and the goal on spec.bypass_net holds their net within 4 fF: -2.785 fF, with 0.873 fF from BP to m2 and 0.871 fF from LP to m1 in the array. test_bypass_couplings_against_ngspice in tests/test_model.py holds the model's -0.247, -0.247 and +0.249 points per 10 fF within 0.005 points of a VCVS bench, and tests/test_coupling.py holds the script's signs to the model's. The model with the extracted wiring follows the extracted biquad's centre gain within 0.017 points at every corner (doc/biquad.rst).
    * - 7
      - bias_tran failing a running current more than 10% off the prediction would fail a working cell on body effect or table error.
@@ -95,7 +95,7 @@ Review of the bias and biquad step
      - The model-against-ngspice tolerances of the plan cannot see a sign error in the compensation terms.
      - medium
      - The model takes each op-amp as its inverse gain at f0, simulated in the biquad. Q is compared within 0.1%, the centre-gain error within 0.1 points and each sensitivity within 10% of its magnitude or 0.002. biquad_ac resolves q and the gain error by sweeping 2001 points from 6 kHz to 16 kHz.
-     - tests/test_biquad_model.py: the five corners (largest differences 0.06% of Q and 0.017 points of gain error), central differences of 1% on R1, R2, R, R3, R8, R9, C1 and C2 at tt, and the uncompensated biquad. test_biquad_ac_agrees_with_a_finer_sweep in tests/test_biquad_benches.py compares the bench with a sweep ten times finer (1e-5 on q, 0.0005 points on the gain error). On the extracted biquad, ``lepsizer compare biquad`` gives the centre-gain error within 0.017 points and Q within 0.14% with the extracted wiring added, and Q within 0.02% but the centre gain only within 0.15 points with the drawn elements alone (doc/biquad.rst).
+     - tests/test_biquad_model.py: the five corners (largest differences 0.06% of Q and 0.017 points of gain error), central differences of 1% on R1, R2, R, R3, R8, R9, C1 and C2 at tt, and the uncompensated biquad. test_biquad_ac_agrees_with_a_finer_sweep in tests/test_biquad_benches.py compares the bench with a sweep ten times finer (1e-5 on q, 0.0005 points on the gain error). On the extracted biquad, ``lepsizer compare biquad`` gives the centre-gain error within 0.016 points and Q within 0.14% with the extracted wiring added, and Q within 0.02% but the centre gain only within 0.15 points with the drawn elements alone (doc/biquad.rst).
    * - 11
      - With a fixed bias current the compensated biquad's centre gain moves from +0.03% at tt to +0.66% at ss and 125 C and -0.34% at ff and -40 C, because wt falls when hot.
      - high

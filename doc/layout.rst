@@ -221,7 +221,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of the clean-clone CI run named at the end of doc/biquad.rst. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
+The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of the clean-clone CI run named at the end of doc/biquad.rst. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
 
 .. list-table::
    :header-rows: 1
@@ -240,17 +240,29 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
      - 236 devices and 6 ports match
    * - pex
      - 405 fF of wiring capacitance
-     - 2182 fF of wiring capacitance
-     - 6402 fF of wiring capacitance
+     - 2337 fF of wiring capacitance
+     - 6557 fF of wiring capacitance
    * - size
      - 117.87 um x 57.34 um, 6758.7 um^2
      - 441.49 um x 126.86 um, 56007 um^2
      - 775.13 um x 323.52 um, 250770 um^2
    * - guard-ring rule
      - 15 NMOS, 6 PMOS in closed rings, the farthest 10.79 um from its ring
-     - 13 NMOS, 6 PMOS in closed rings, the farthest 5.46 um from its ring
-     - 58 NMOS, 24 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
+     - 20 NMOS, 6 PMOS in closed rings, the farthest 3.00 um from its ring (a PMOS)
+     - 65 NMOS, 24 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
+   * - LU.b, farthest N+ from a tie
+     - 12.785 um, margin 7.215 um
+     - 11.605 um, margin 8.395 um
+     - 12.785 um in an op-amp, margin 7.215 um
+   * - M1.e, least space
+     - 1.150 um, margin 0.930 um
+     - 0.860 um between the head pads of two RB units, margin 0.640 um
+     - 0.860 um in the bias, margin 0.640 um
+   * - M5.e, least space
+     - none under 2.24 um
+     - none under 2.24 um
+     - 1.800 um on the bottom plates of the capacitor array, margin 1.560 um
 
 The port order of each cell is the configuration's. The integrator_capacitor fault of the sign-off configuration applies tests/faults/integrator_capacitor.patch, which leaves the first unit of C1 out, and LVS then fails the biquad on C1's area (12400 um^2 against 12800 um^2).
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of the bias core pair and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule on the biquad, each resistor ring's Via1 to the four dummy straps, and the refusals of a lead outside its ring, a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files.
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of each of the two bias core rows and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K, of a core that does not fold into rows of an even finger count and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule and both kit-rule margins on the biquad, each resistor ring's Via1 to the four dummy straps, and the refusals of a lead outside its ring, a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files. For LU.b it draws N+ whose far corner lies 19.9 um and 20.1 um from a tie, two areas at unequal distances in both orders, N+ in NWell, N+ without a tie, and a rectangle and a triangle between two tie strips, where the farthest point lies inside the area. For the wide-metal rules it draws each rule's case just inside and just past the space, lines at the width and runs at the length that do not count, two wide lines, and two spaces in both orders. It holds every limit equal to the kit's deck, and fails a missing, zero-byte, garbled or cell-less GDS, an empty cell and a cell name the file does not hold. On the generated op-amp the LU.b figure is checked against the Minkowski sum of the ties with a circle, which covers every N+ at the figure plus 20 nm and not at the figure less 20 nm, and the M1.e figure against the deck's check, which flags a space only when its limit is set 2 nm above the figure.

@@ -139,7 +139,7 @@ def opamp():
     return size.size_opamp()
 
 
-@pytest.mark.xfail(strict=True, reason="biquad_op gives 139.3 uA against 3 x 40 + 29.4 = 149.4 uA, -6.8 %. "
+@pytest.mark.xfail(strict=True, reason="biquad_op gives 139.6 uA against 3 x 40 + 29.4 = 149.4 uA, -6.6 %. "
                    "idd_bias_ua already carries the three 5.2 uA branches into the op-amps' bias diodes, "
                    "which supply_ua counts again")
 def test_biquad_supply_as_sized(opamp, supplies):
