@@ -335,9 +335,9 @@ def latchup_tie_distance(path, cell=None):
     measure the farthest point of each area, which is the stricter reading."""
     layout, top = read_drawn(path, cell)
     activ, implant = flat(layout, top, "Activ"), flat(layout, top, "pSD")
-    substrate = flat(layout, top, "NWell") + flat(layout, top, "PWell", "block")
-    n_plus = (activ - implant - flat(layout, top, "nSD", "block") - substrate).merged()
-    ties = ((activ & implant) - substrate).merged()
+    excluded = flat(layout, top, "NWell") + flat(layout, top, "PWell", "block")
+    n_plus = (activ - implant - flat(layout, top, "nSD", "block") - excluded).merged()
+    ties = ((activ & implant) - excluded).merged()
     if ties.is_empty():
         raise RuleError(f"cell {top.name} of {path} has no substrate tie")
     if n_plus.is_empty():
