@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs" / "size_biquad"
 MICRO = 1e-6
 OPAMPS = ("A0", "A1", "A2")
+BOLTZMANN = 1.380649e-23
+# MIM.gR of the kit's layout rules, all MIM of a chip
+MIM_LIMIT = 174800e-12
 
 # element: kind and nets, a capacitor's top plate first
 RESISTORS = {"R1": ("input", "IN", "p0"), "R2": ("input", "BP", "p0"),
@@ -59,8 +62,10 @@ class PassiveTargets:
     lead_width: float = 2e-6
     lead_units: int = 1
     capacitor_side: float = 20e-6
-    # plates of C1 and C2 together
-    capacitor_area: float = 0.25e-6
+    # every MIM plate of the biquad and its cells, half of MIM.gR, so that most is left to the rest of a chip
+    mim_budget: float = 87400e-12
+    # Q share of the body capacitance of R8 and R9, before Rz, up to which R8 is raised to save MIM
+    body_term_pct: float = 5.0
     length_step: float = 0.01e-6
     side_step: float = 0.05e-6
     # the centre gain set at tt to centre the corners, at most this far from zero
@@ -114,6 +119,8 @@ class PassiveSizing:
     predicted: dict = field(default_factory=dict)
     # capacitances that bypass R8 and R9, by model name (Chn1, Cbn2, Cln1), from extraction
     couplings: dict = field(default_factory=dict)
+    # MIM plates of the op-amp and bias cells, by label, m^2
+    cells: dict = field(default_factory=dict)
 
     def elements(self):
         return {**self.resistors, **self.capacitors}
@@ -128,17 +135,79 @@ def capacitor_grid(units):
     return min(shapes, key=lambda shape: (abs(shape[0] - shape[1]), -shape[1]))
 
 
+def ring_units(units):
+    """Dummy units in the ring around the grid of C1 and C2 of this many units each."""
+    rows, columns = capacitor_grid(units)
+    return 2 * (rows + columns) + 4
+
+
 def dummies(elements):
     """Dummy units by name: (the element they copy, count). A ring around the capacitor grid, two per resistor row."""
     found = {}
     for name, copied in DUMMIES.items():
         element = elements[copied]
-        if copied in CAPACITORS:
-            rows, columns = capacitor_grid(element.units)
-            found[name] = (element, 2 * (rows + columns) + 4)
-        else:
-            found[name] = (element, 2)
+        found[name] = (element, ring_units(element.units) if copied in CAPACITORS else 2)
     return found
+
+
+def cell_plates(miller_side, decoupling_side):
+    """MIM plates of the cells that the biquad places, by label, m^2."""
+    return {"Cc of the three op-amps": len(OPAMPS) * miller_side ** 2, "bias decoupling": decoupling_side ** 2}
+
+
+def plates(sizing):
+    """Every MIM plate that the layout draws, by label, m^2."""
+    first, second, lead = (sizing.capacitors[name] for name in ("C1", "C2", "Cx"))
+    unit = first.width * first.length
+    return {"C1 and C2": (first.units + second.units) * unit, "dummy ring": ring_units(first.units) * unit,
+            "Cx": lead.width * lead.length, **sizing.cells}
+
+
+def integrator_count(tau, unit, fixed, targets):
+    """Units of C1 and of C2: those of the targets' R8 when every plate fits the budget, else the most that fit.
+
+    A smaller count keeps to grids no more than twice as long as wide."""
+    area = targets.capacitor_side ** 2
+
+    def total(count):
+        return (2 * count + ring_units(count)) * area + fixed
+
+    count = even(tau / (targets.integrator_resistance * unit))
+    if total(count) <= targets.mim_budget:
+        return count
+    for smaller in range(count - 2, 2, -2):
+        rows, columns = capacitor_grid(smaller)
+        if total(smaller) <= targets.mim_budget and max(rows, columns) <= 2 * min(rows, columns):
+            return smaller
+    raise PassiveError(f"not even four units each of C1 and C2 keep the MIM plates within the "
+                       f"{targets.mim_budget * 1e12:.0f} um^2 set, with {fixed * 1e12:.0f} um^2 taken by the rest")
+
+
+def body_term_pct(sizing):
+    """Q share of the body capacitance of R8 and R9 at tt, with ideal op-amps and without Rz and Cx, in %."""
+    values = dict(model_values(sizing, "tt", None), Rz1=0.0, Rz2=0.0, Cx=0.0)
+    units = sizing.resistors["R8"].units
+    loaded = model.analyse(values, units).band_q
+    bare = model.analyse(dict(values, Cp8=0.0, Cp9=0.0), units).band_q
+    return 100 * (loaded / bare - 1)
+
+
+def noise(sizing, corner="tt"):
+    """Integrated output noise of the resistors at BP and LP, V^2.
+
+    With R = R3 and equal integrators, R8, R and R3 and the input pair reach BP
+    through w0 s / D(s) and R9 through w0^2 / D(s). Either integrates to Q w0 / 4
+    over frequency, so R8 gives kT Q / C1 and R9 kT Q / C2. The op-amps' own
+    noise is left out."""
+    values = {name: element.at(corner) for name, element in sizing.elements().items()}
+    temperature = CORNERS[corner][3] + 273.15
+    scale = BOLTZMANN * temperature * sizing.target.q * sizing.target.w0
+    inputs = 4 * values["R1"] * values["R2"] / (values["R1"] + values["R2"])
+    summer = values["R"] + values["R3"] + inputs
+    q = sizing.target.q
+    return {"bp": scale * (values["R8"] + values["R9"] + summer),
+            "lp": scale * (values["R8"] + values["R9"] * (1 + 1 / q ** 2) + summer),
+            "integrators": scale * (values["R8"] + values["R9"])}
 
 
 def even(value):
@@ -185,8 +254,11 @@ def check_target(target, targets):
                                f"and the target asks {asked:.6g}; the topology cannot realise it")
 
 
-def draw(target, targets=None, unity=None):
-    """Units, counts and lengths of every passive at tt, with Rz and Cx from a first wt estimate."""
+def draw(target, targets=None, unity=None, cells=None):
+    """Units, counts and lengths of every passive at tt, with Rz and Cx from a first wt estimate.
+
+    cells holds the MIM plates of the op-amp and bias cells, by label. Without
+    it the budget holds the biquad's own plates alone."""
     targets = targets or PassiveTargets()
     check_target(target, targets)
     first, second = input_counts(target.q, targets)
@@ -195,23 +267,27 @@ def draw(target, targets=None, unity=None):
         raise PassiveError(f"f0 = {target.f0:g} Hz is within {targets.smallest_wt_ratio:g} times of the "
                            f"op-amps' {unity / (2e6 * math.pi):.3g} MHz")
 
+    unity = unity or model.PLAN_UNITY
+    lengths = {"summer": unit_length(targets.summer_resistance, targets.summer_width, targets.summer_units, targets),
+               "input": unit_length(targets.input_resistance, targets.input_width, first, targets)}
+    summer = devices.rppd_chain(targets.summer_width, lengths["summer"], targets.summer_units)
+
+    # C1 and C2 within the MIM budget
+    cells = dict(cells or {})
+    for label, area in cells.items():
+        if isinstance(area, bool) or not isinstance(area, (int, float)) or not 0 <= area < math.inf:
+            raise PassiveError(f"the MIM plate {label} is {area!r}, not an area")
+    fixed = sum(cells.values()) + summer_lead_side(2 / (unity * summer), targets) ** 2
     side = targets.capacitor_side
     unit = devices.cmim_capacitance(side, side)
-    count = even(tau / (targets.integrator_resistance * unit))
-    area = 2 * count * side * side
-    if area > targets.capacitor_area:
-        raise PassiveError(f"f0 = {target.f0:g} Hz needs C1 and C2 of {count} units each, "
-                           f"{area * 1e12:.0f} um^2 of plates, above the {targets.capacitor_area * 1e12:.0f} um^2 set")
+    count = integrator_count(tau, unit, fixed, targets)
+    raised = count < even(tau / (targets.integrator_resistance * unit))
     if tau / (count * unit) < targets.integrator_units * 2 * devices.rppd_model()[0] / targets.integrator_width:
         raise PassiveError(f"f0 = {target.f0:g} Hz needs R8 below the heads of its units")
 
-    sizing = PassiveSizing(target, targets)
+    sizing = PassiveSizing(target, targets, cells=cells)
     integrator = tau / (count * unit)
-    lengths = {
-        "integrator": unit_length(integrator, targets.integrator_width, targets.integrator_units, targets),
-        "summer": unit_length(targets.summer_resistance, targets.summer_width, targets.summer_units, targets),
-        "input": unit_length(targets.input_resistance, targets.input_width, first, targets),
-    }
+    lengths["integrator"] = unit_length(integrator, targets.integrator_width, targets.integrator_units, targets)
     widths = {"integrator": targets.integrator_width, "summer": targets.summer_width,
               "input": targets.input_width, "lead": targets.lead_width}
     units = {"R1": first, "R2": second, "R3": targets.summer_units, "R": targets.summer_units,
@@ -224,13 +300,29 @@ def draw(target, targets=None, unity=None):
         sizing.capacitors[name] = Capacitor(name, kind, count if kind == "integrator" else 1, side, side, top, bottom)
 
     # lead elements from a first estimate, corrected from simulation later
-    unity = unity or model.PLAN_UNITY
     capacitance = sizing.capacitors["C1"].at("tt")
     values = model_values(sizing, "tt", None)
     delay = 1 / unity + values["R8"] * values["Cp8"] / 6 * (1 - 1 / targets.integrator_units ** 2)
     set_lead(sizing, delay / capacitance)
     set_summer_lead(sizing, 2 / (unity * sizing.resistors["R3"].at("tt")))
+
+    if raised:
+        term = body_term_pct(sizing)
+        if term > targets.body_term_pct:
+            raise PassiveError(
+                f"f0 = {target.f0:g} Hz at Q = {target.q:g} keeps the MIM plates within the "
+                f"{targets.mim_budget * 1e12:.0f} um^2 set only with C1 and C2 of {count} units and R8 of "
+                f"{integrator / 1e6:.3g} MOhm, whose body capacitance moves Q by {term:+.2f} %, past the "
+                f"{targets.body_term_pct:g} % set")
+    check_plates(sizing)
     return sizing
+
+
+def check_plates(sizing):
+    total = sum(plates(sizing).values())
+    if total > sizing.targets.mim_budget:
+        raise PassiveError(f"the MIM plates take {total * 1e12:.0f} um^2, above the "
+                           f"{sizing.targets.mim_budget * 1e12:.0f} um^2 set")
 
 
 def set_lead(sizing, resistance, rounded=True):
@@ -243,13 +335,18 @@ def set_lead(sizing, resistance, rounded=True):
         sizing.resistors[name].length = length
 
 
-def set_summer_lead(sizing, capacitance):
-    """Cx as a square cap_cmim of the given value."""
+def summer_lead_side(capacitance, targets):
+    """Side of a square cap_cmim of the given value."""
     values = devices.cmim_model()
     density = devices.cmim_density()
     # area and perimeter terms of a square of side a: density a^2 + 4 cjsw a
     side = (-4 * values["cjsw"] + math.sqrt(16 * values["cjsw"] ** 2 + 4 * density * capacitance)) / (2 * density)
-    side = step(side, sizing.targets.side_step)
+    return step(side, targets.side_step)
+
+
+def set_summer_lead(sizing, capacitance):
+    """Cx as a square cap_cmim of the given value."""
+    side = summer_lead_side(capacitance, sizing.targets)
     sizing.capacitors["Cx"].width = sizing.capacitors["Cx"].length = side
 
 
@@ -532,17 +629,23 @@ def ratio_sigma_pct(sizing):
     return math.hypot(*terms)
 
 
-def size_passives(target, record, targets=None, root=RUNS, workers=2):
+def size_passives(target, record, targets=None, root=RUNS, workers=2, cells=None):
     """Passives of the biquad for a target, with the op-amp and bias cells of the sizing record."""
     opamp = record["opamp"]["predicted"]
     unity = 2 * math.pi * opamp["gbw_mhz"] * 1e6
-    sizing = draw(target, targets, unity)
+    sizing = draw(target, targets, unity, cells)
     netlists = cell_netlists(record, Path(root) / "cells")
     sizing.responses = simulate_responses(sizing, netlists, root, workers=workers)
     compensate(sizing)
+    check_plates(sizing)
+    found = noise(sizing)
     sizing.predicted = {"ratio_sigma_pct": ratio_sigma_pct(sizing),
                         "drawn_q": model.q_drawn(model_values(sizing, "tt", None)),
-                        "drawn_gain": -sizing.resistors["R2"].units / sizing.resistors["R1"].units}
+                        "drawn_gain": -sizing.resistors["R2"].units / sizing.resistors["R1"].units,
+                        "mim_um2": sum(plates(sizing).values()) / MICRO ** 2,
+                        "body_term_pct": body_term_pct(sizing),
+                        "noise_bp_uv": math.sqrt(found["bp"]) / MICRO,
+                        "noise_lp_uv": math.sqrt(found["lp"]) / MICRO}
     return sizing
 
 
@@ -593,8 +696,29 @@ def report(sizing):
     for label, q, gain in budget(sizing):
         lines.append(f"{label:32s} {q:+8.3f} {gain:+9.3f}")
     lines.append("")
+    lines += plates_report(sizing)
+    lines.append("")
+    lines += noise_report(sizing)
+    lines.append("")
     lines += [f"{name} = {value:.4g}" for name, value in sizing.predicted.items()]
     return "\n".join(lines)
+
+
+def plates_report(sizing):
+    found = plates(sizing)
+    lines = [f"{'MIM plates':28s} {'um^2':>9s}"]
+    lines += [f"{label:28s} {area / MICRO ** 2:9.0f}" for label, area in found.items()]
+    total = sum(found.values()) / MICRO ** 2
+    lines.append(f"{'total':28s} {total:9.0f}, set {sizing.targets.mim_budget / MICRO ** 2:.0f}, "
+                 f"MIM.gR {MIM_LIMIT / MICRO ** 2:.0f}")
+    return lines
+
+
+def noise_report(sizing):
+    found = noise(sizing)
+    return [f"resistor noise at tt, kT/C of each integrator through the loop, op-amps left out",
+            f"BP {math.sqrt(found['bp']) / MICRO:.1f} uV rms, of which R8 and R9 {math.sqrt(found['integrators']) / MICRO:.1f}",
+            f"LP {math.sqrt(found['lp']) / MICRO:.1f} uV rms"]
 
 
 # Model against the extracted biquad

@@ -30,11 +30,14 @@ def command_derive(arguments):
 
 def command_size(arguments):
     goal = target.load(arguments.target)
-    # a target the topology or the op-amp's design GBW cannot realise fails before the long steps
-    biquad.draw(goal, unity=2 * math.pi * size.Targets().gbw)
+    # a target the topology, the op-amp's design GBW or the MIM budget cannot realise fails before the long steps
+    unity = 2 * math.pi * size.Targets().gbw
+    biquad.draw(goal, unity=unity)
     sizing = size.size_opamp()
-    print(size.report(sizing))
     targets = bias.BiasTargets(branch=arguments.branch_ua * 1e-6)
+    cells = biquad.cell_plates(sizing.miller_side, targets.decoupling_side)
+    biquad.draw(goal, unity=unity, cells=cells)
+    print(size.report(sizing))
     reference = bias.size_bias(targets, opamp=sizing, workers=arguments.workers)
     print()
     print(bias.report(reference))
@@ -49,7 +52,7 @@ def command_size(arguments):
                   "dc_gain_db": sizing.corners, "instances": size.opamp_instances(sizing)},
         "bias": bias.record(reference),
     }
-    passives = biquad.size_passives(goal, record, workers=arguments.workers)
+    passives = biquad.size_passives(goal, record, workers=arguments.workers, cells=cells)
     print()
     print(biquad.report(passives))
     record["biquad"] = biquad.record(passives)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lepsizer import biquad, cli, devices, size, target
+from lepsizer import biquad, cli, devices, size, spice, target
 from lepsizer.biquad import PassiveError, PassiveTargets
 from lepsizer.target import Target
 
@@ -117,22 +117,142 @@ def test_design_time_constant_by_hand(sizing):
 
 # limits on f0
 
-def area_f0(count):
-    """f0 at which R8 of the targets' value takes this many units in C1 before rounding."""
+BUDGET_CASE = CASES / "target_bandpass_1k_q8.toml"
+# Cc of 35 um and the bias decoupling of 40 um, as the design sizes them
+CELLS = biquad.cell_plates(35e-6, 40e-6)
+
+
+def um2(area):
+    return area / 1e-12
+
+
+def test_design_plates_by_hand(design):
+    sizing = biquad.draw(design, cells=CELLS)
+    found = {label: round(um2(area), 3) for label, area in biquad.plates(sizing).items()}
+    side = sizing.capacitors["Cx"].width / 1e-6
+    assert found == {"C1 and C2": 64 * 400, "dummy ring": 36 * 400, "Cx": round(side ** 2, 3),
+                     "Cc of the three op-amps": 3 * 35 ** 2, "bias decoupling": 40 ** 2}
+    assert sizing.capacitors["C1"].units == 32
+
+
+def test_1k_q8_sized_within_budget(capsys):
+    sizing = biquad.draw(target.load(BUDGET_CASE), unity=UNITY, cells=CELLS)
+    # 72 units each in 12 x 12 with a ring of 52, against 330 each at the targets' R8
+    assert sizing.capacitors["C1"].units == sizing.capacitors["C2"].units == 72
+    assert biquad.capacitor_grid(72) == (12, 12)
+    side = sizing.capacitors["Cx"].width / 1e-6
+    total = (144 + 52) * 400 + 3 * 35 ** 2 + 40 ** 2 + side ** 2
+    assert um2(sum(biquad.plates(sizing).values())) == pytest.approx(total)
+    assert total <= 87400
     unit = devices.cmim_capacitance(20e-6, 20e-6)
-    return 1 / (2 * math.pi * count * PassiveTargets().integrator_resistance * unit)
+    assert sizing.resistors["R8"].at("tt") == pytest.approx(1 / (2 * math.pi * 1e3 * 72 * unit), rel=2e-3)
+    lines = biquad.plates_report(sizing)
+    assert lines[-1].split() == ["total", f"{total:.0f},", "set", "87400,", "MIM.gR", "174800"]
 
 
-def test_capacitors_just_inside_area():
-    # 312 units each, 249600 um^2 of plates
-    sizing = biquad.draw(section(f0=area_f0(312)))
-    assert sizing.capacitors["C1"].units == 312
+def test_budget_just_met_keeps_count():
+    goal = target.load(BUDGET_CASE)
+    total = sum(biquad.plates(biquad.draw(goal, unity=UNITY, cells=CELLS)).values())
+    sizing = biquad.draw(goal, PassiveTargets(mim_budget=total), UNITY, CELLS)
+    assert sizing.capacitors["C1"].units == 72
 
 
-@pytest.mark.parametrize("f0", [area_f0(313.5), 100.0])
-def test_capacitors_past_area_fail(f0):
-    with pytest.raises(PassiveError, match=r"um\^2 of plates, above the 250000 um\^2 set"):
-        biquad.draw(section(f0=f0))
+def test_budget_just_missed_takes_next_square_grid():
+    goal = target.load(BUDGET_CASE)
+    total = sum(biquad.plates(biquad.draw(goal, unity=UNITY, cells=CELLS)).values())
+    sizing = biquad.draw(goal, PassiveTargets(mim_budget=total - 1e-12, body_term_pct=10.0), UNITY, CELLS)
+    # 70 and 68 give grids of 7 x 20 and 17 x 8
+    assert sizing.capacitors["C1"].units == 66
+    assert sum(biquad.plates(sizing).values()) <= total - 1e-12
+
+
+def test_design_count_kept_under_budget(design):
+    sizing = biquad.draw(design, cells=CELLS)
+    assert sizing.capacitors["C1"].units == 32
+    assert um2(sum(biquad.plates(sizing).values())) < 87400
+
+
+def test_body_term_just_inside_set():
+    goal = target.load(BUDGET_CASE)
+    term = biquad.body_term_pct(biquad.draw(goal, unity=UNITY, cells=CELLS))
+    assert 4 < term < 5
+    biquad.draw(goal, PassiveTargets(body_term_pct=term + 0.01), UNITY, CELLS)
+    with pytest.raises(PassiveError, match=rf"R8 of 3.66 MOhm, whose body capacitance moves Q by \+{term:.2f} %"):
+        biquad.draw(goal, PassiveTargets(body_term_pct=term - 0.01), UNITY, CELLS)
+
+
+def test_body_term_not_bound_at_targets_r8(design):
+    # the bound holds for a raised R8 only
+    biquad.draw(design, PassiveTargets(body_term_pct=0.5), UNITY, CELLS)
+
+
+def test_past_budget_refused():
+    with pytest.raises(PassiveError, match=r"f0 = 800 Hz at Q = 8 keeps the MIM plates within the 87400 um\^2 set "
+                                           r"only with C1 and C2 of 72 units and R8 of 4.58 MOhm"):
+        biquad.draw(target.load(CASES / "target_bandpass_800_q8.toml"), unity=UNITY, cells=CELLS)
+
+
+def test_cells_alone_past_budget_refused(design):
+    with pytest.raises(PassiveError, match="not even four units each of C1 and C2"):
+        biquad.draw(design, unity=UNITY, cells={"bias decoupling": 87400e-12})
+
+
+@pytest.mark.parametrize("cells", [{"bias decoupling": -1e-9}, {"bias decoupling": "40"},
+                                   {"bias decoupling": math.nan}])
+def test_garbled_cells_refused(design, cells):
+    with pytest.raises(PassiveError, match="bias decoupling"):
+        biquad.draw(design, unity=UNITY, cells=cells)
+
+
+def test_plates_grown_past_budget_refused(design):
+    sizing = biquad.draw(design, cells=CELLS)
+    total = sum(biquad.plates(sizing).values())
+    sizing.targets = PassiveTargets(mim_budget=total)
+    biquad.check_plates(sizing)
+    sizing.capacitors["Cx"].width += 0.05e-6
+    with pytest.raises(PassiveError, match=r"the MIM plates take \d+ um\^2, above the \d+ um\^2 set"):
+        biquad.check_plates(sizing)
+
+
+def test_size_refuses_past_budget_before_bias(tmp_path, monkeypatch, capsys):
+    from lepsizer import bias
+    monkeypatch.setattr(bias, "size_bias", lambda *arguments, **options: pytest.fail("bias sized"))
+    output = tmp_path / "sizing.json"
+    assert cli.main(["size", str(CASES / "target_bandpass_800_q8.toml"), "--output", str(output)]) == 1
+    assert "past the 5 % set" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+# resistor noise
+
+def noise_deck(sizing, output):
+    values = {name: element.at("tt") for name, element in sizing.elements().items()}
+    lines = ["* resistor noise of the biquad with ideal op-amps", "Vin in 0 dc 0 ac 1",
+             f"R1 in p0 {values['R1']:.9g}", f"R2 bp p0 {values['R2']:.9g}",
+             f"R3 lp n0 {values['R3']:.9g}", f"R hp n0 {values['R']:.9g}", "E0 hp 0 p0 n0 1e6",
+             f"R8 hp n1 {values['R8']:.9g}", f"C1 n1 bp {values['C1']:.9g}", "E1 bp 0 0 n1 1e6",
+             f"R9 bp n2 {values['R9']:.9g}", f"C2 n2 lp {values['C2']:.9g}", "E2 lp 0 0 n2 1e6",
+             ".control", "set num_threads=1", f"noise v({output}) vin dec 400 1 100meg",
+             "let total = onoise_total", 'echo "total = $&total"', ".endc", ".end"]
+    return spice.Deck(f"noise_{output}", "\n".join(lines) + "\n", measures=("total",))
+
+
+@pytest.mark.parametrize("case", [DESIGN, BUDGET_CASE])
+def test_noise_against_ngspice(tmp_path, case):
+    sizing = biquad.draw(target.load(case), unity=UNITY, cells=CELLS)
+    hand = biquad.noise(sizing)
+    results = spice.run_all([noise_deck(sizing, output) for output in ("bp", "lp")], 2, root=tmp_path)
+    for output, result in zip(("bp", "lp"), results):
+        assert result.measures["total"] ** 2 == pytest.approx(hand[output], rel=5e-3)
+
+
+def test_noise_by_hand(design):
+    sizing = biquad.draw(design)
+    values = {name: element.at("tt") for name, element in sizing.elements().items()}
+    kT = 1.380649e-23 * 300.15
+    # R8 alone gives kT Q / C1 when R8 C1 w0 = 1
+    integrators = kT * 5 * (1 / values["C1"] + 1 / values["C2"])
+    assert biquad.noise(sizing)["integrators"] == pytest.approx(integrators, rel=2e-3)
 
 
 def test_f0_just_inside_opamp_unity():

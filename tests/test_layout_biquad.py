@@ -208,3 +208,16 @@ def test_lead_outside_its_ring_refused(built, monkeypatch):
     monkeypatch.setattr(arrays, "LEAD_TRACKS", 1)
     with pytest.raises(LayoutError, match="leaves its ring"):
         biquad.Generator(netlist.read(path, "biquad"), "biquad", path).build()
+
+
+@needs_kit
+def test_mim_area_as_sized(built, gds):
+    from lepsizer import bias, biquad, rules, size, target
+    _, path = built
+    sizing = biquad.from_netlist(path, target.load(ROOT / "targets" / "bandpass_10k_q5.toml"))
+    sizing.cells = biquad.cell_plates(size.size_opamp().miller_side, bias.BiasTargets().decoupling_side)
+    predicted = sum(biquad.plates(sizing).values()) / 1e-12
+    layout, top = rules.read(gds)
+    drawn = rules.flat(layout, top, "MIM").area() * (layout.dbu ** 2)
+    assert drawn == pytest.approx(predicted, abs=1.0)
+    assert 45000 < drawn < 46000
