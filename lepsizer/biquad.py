@@ -186,7 +186,7 @@ def integrator_count(tau, unit, fixed, targets):
 def body_term_pct(sizing):
     """Q share of the body capacitance of R8 and R9 at tt, with ideal op-amps and without Rz and Cx, in %."""
     values = dict(model_values(sizing, "tt", None), Rz1=0.0, Rz2=0.0, Cx=0.0)
-    units = sizing.resistors["R8"].units
+    units = chain_units(sizing)
     loaded = model.analyse(values, units).band_q
     bare = model.analyse(dict(values, Cp8=0.0, Cp9=0.0), units).band_q
     return 100 * (loaded / bare - 1)
@@ -355,9 +355,9 @@ def set_summer_lead(sizing, capacitance):
 def model_values(sizing, corner, responses):
     """Model elements at a corner; op-amps from their inverse gain, or ideal when responses is None."""
     values = {name: element.at(corner) for name, element in sizing.elements().items()}
-    for name in ("R8", "R9"):
+    for name, (_, _, body) in model.CHAINS.items():
         resistor = sizing.resistors[name]
-        values[f"Cp{name[1:]}"] = devices.rppd_chain_capacitance(resistor.width, resistor.length, resistor.units)
+        values[body] = devices.rppd_chain_capacitance(resistor.width, resistor.length, resistor.units)
     for name, value in sizing.couplings.items():
         if name in ADDED:
             values[name] += value
@@ -387,21 +387,27 @@ def wiring(found):
     virtual ground's wiring counts as capacitance to ground."""
     femto = 1e-15
     elements = {"Chn1": found.hp_n1_ff, "Cbn2": found.bp_n2_ff, "Cln1": found.lp_n1_ff, "Chn0": found.hp_n0_ff,
+                "Chn2": found.hp_n2_ff, "Cn0n1": found.n0_n1_ff, "Cn0n2": found.n0_n2_ff,
                 "C1": found.bp_n1_ff, "C2": found.lp_n2_ff, "Cx": found.lp_n0_ff,
                 "Cp8": found.wiring_r8_ff, "Cp9": found.wiring_r9_ff,
-                "Cgp": found.wiring_p0_ff, "Cg0": found.wiring_n0_ff - found.lp_n0_ff - found.hp_n0_ff,
-                "Cg1": found.wiring_n1_ff - found.hp_n1_ff - found.lp_n1_ff - found.bp_n1_ff,
-                "Cg2": found.wiring_n2_ff - found.bp_n2_ff - found.lp_n2_ff}
+                "Cgp": found.wiring_p0_ff,
+                "Cg0": found.wiring_n0_ff - found.lp_n0_ff - found.hp_n0_ff - found.n0_n1_ff - found.n0_n2_ff,
+                "Cg1": found.wiring_n1_ff - found.hp_n1_ff - found.lp_n1_ff - found.bp_n1_ff - found.n0_n1_ff,
+                "Cg2": found.wiring_n2_ff - found.bp_n2_ff - found.lp_n2_ff - found.hp_n2_ff - found.n0_n2_ff}
     if any(value < 0 for value in elements.values()):
         raise PassiveError("the extracted wiring gives a negative element")
     return {name: value * femto for name, value in elements.items()}
 
 
+def chain_units(sizing):
+    """Units of each resistor that the model draws as a chain."""
+    return tuple((name, sizing.resistors[name].units) for name in model.CHAINS)
+
+
 def predict(sizing, corner, responses=None):
     responses = responses if responses is not None else sizing.responses[corner]
     values = model_values(sizing, corner, responses)
-    units = sizing.resistors["R8"].units
-    response = model.analyse(values, units)
+    response = model.analyse(values, chain_units(sizing))
     return {"q": response.band_q, "pole_q": response.q, "f0_hz": response.centre / (2 * math.pi),
             "f0_error_pct": 100 * (response.centre / sizing.target.w0 - 1),
             "bp_gain_error_pct": response.bp_gain_error}
@@ -442,11 +448,14 @@ def from_netlist(path, target, targets=None):
 def budget(sizing, corner="tt"):
     """Centre-gain and Q error of the model as its terms are added one at a time, in %."""
     values = model_values(sizing, corner, sizing.responses[corner])
-    units = sizing.resistors["R8"].units
-    steps = [("op-amp DC gain", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0,
+    units = chain_units(sizing)
+    leads = {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0}
+    summer = dict.fromkeys(model.SUMMER_BODIES, 0.0)
+    steps = [("op-amp DC gain", {**leads, **summer, "Cp8": 0.0, "Cp9": 0.0,
                                  **{name: math.inf for name in model.UNITY}}),
-             ("op-amp excess phase", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0}),
-             ("body capacitance of R8 and R9", {"Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0}),
+             ("op-amp excess phase", {**leads, **summer, "Cp8": 0.0, "Cp9": 0.0}),
+             ("body capacitance of R8 and R9", {**leads, **summer}),
+             ("body capacitance of R1, R2, R3 and R", leads),
              ("Rz1 and Rz2", {"Cx": 0.0}),
              ("Cx", {})]
     rows, previous = [], {"q": 0.0, "gain": 0.0}
@@ -692,9 +701,9 @@ def report(sizing):
         lines.append(f"{corner:16s} {figures['q']:8.4f} {figures['f0_hz']:10.1f} {figures['f0_error_pct']:+8.2f}% "
                      f"{figures['bp_gain_error_pct']:+10.3f}%")
     lines.append("")
-    lines.append(f"{'term at tt':32s} {'Q (%)':>8s} {'gain (%)':>9s}")
+    lines.append(f"{'term at tt':38s} {'Q (%)':>8s} {'gain (%)':>9s}")
     for label, q, gain in budget(sizing):
-        lines.append(f"{label:32s} {q:+8.3f} {gain:+9.3f}")
+        lines.append(f"{label:38s} {q:+8.3f} {gain:+9.3f}")
     lines.append("")
     lines += plates_report(sizing)
     lines.append("")
@@ -749,7 +758,8 @@ def signed_off(path):
 def compare_extracted(sizing, extracted, values, root, workers=2):
     """Model without and with the extracted wiring, both with the op-amps as extracted, against sign-off.
 
-    Rows of (corner, figure, model, model with wiring, extracted)."""
+    Rows of (corner, figure, model, model with wiring, extracted); Q is read as
+    biquad_ac reads it, and the pole pair's Q follows with no extracted figure."""
     from lepsizer import coupling
     measured = signed_off(values)
     try:
@@ -765,5 +775,7 @@ def compare_extracted(sizing, extracted, values, root, workers=2):
         wired = predict(sizing, corner)
         for figure in SIGNED_OFF.values():
             rows.append((corner, figure, plain[figure], wired[figure], measured[corner][figure]))
+        # the bench reads no pole pair
+        rows.append((corner, "pole_q", plain["pole_q"], wired["pole_q"], None))
     sizing.couplings = {}
     return rows

@@ -98,7 +98,8 @@ def command_compare(arguments):
                                         Path(arguments.runs), arguments.workers)
         print(f"{'corner':16s} {'figure':20s} {'model':>9s} {'+ wiring':>9s} {'extracted':>9s}")
         for corner, figure, plain, wired, measured in rows:
-            print(f"{corner:16s} {figure:20s} {plain:9.4f} {wired:9.4f} {measured:9.4f}")
+            shown = "" if measured is None else f"{measured:.4f}"
+            print(f"{corner:16s} {figure:20s} {plain:9.4f} {wired:9.4f} {shown:>9s}")
         return 0
     if arguments.cell == "bias":
         rows = compare_bias(Path(arguments.runs), arguments.samples, arguments.workers)

@@ -26,12 +26,15 @@ COUPLINGS = {
     "lp_n1": ("lp", "n1", +1, "Cln1"),
 }
 
-# wiring the model adds to an element: output, virtual ground, the model's element
+# wiring the model adds to an element or draws as one: net or ground, virtual ground, the model's element
 PARALLEL = {
     "bp_n1": ("bp", "n1", "C1"),
     "lp_n2": ("lp", "n2", "C2"),
     "lp_n0": ("lp", "n0", "Cx"),
     "hp_n0": ("hp", "n0", "Chn0"),
+    "hp_n2": ("hp", "n2", "Chn2"),
+    "n0_n1": ("n0", "n1", "Cn0n1"),
+    "n0_n2": ("n0", "n2", "Cn0n2"),
 }
 
 # chains whose inner nodes add to the body capacitance: start, end, the model's element
@@ -62,6 +65,9 @@ class Couplings:
     lp_n2_ff: float = 0.0
     lp_n0_ff: float = 0.0
     hp_n0_ff: float = 0.0
+    hp_n2_ff: float = 0.0
+    n0_n1_ff: float = 0.0
+    n0_n2_ff: float = 0.0
     wiring_r8_ff: float = 0.0
     wiring_r9_ff: float = 0.0
 

@@ -4,8 +4,9 @@ The circuit of Fig. 6 of the report is written as an lcapy netlist. lcapy gives
 its modified nodal equations in the Laplace domain, and sympy, numpy and scipy
 solve them: symbolically for the short forms of D(p), numerically for the full
 model. Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt). R8
-and R9 are chains of rppd units, each unit with half of its body capacitance at
-either end, which is how the kit's r3_cmc model simulates such a chain.
+and R9, and the summer's resistors where their body capacitance is given, are
+chains of rppd units, each unit with half of its body capacitance at either end,
+which is how the kit's r3_cmc model simulates such a chain.
 """
 
 import argparse
@@ -24,11 +25,17 @@ from lepsizer import devices, kit
 
 RESISTORS = ("R1", "R2", "R3", "R", "R8", "R9")
 CAPACITORS = ("C1", "C2")
+# each resistor's nodes and the name of its body capacitance
+CHAINS = {"R1": ("in", "p0", "Cp1"), "R2": ("bp", "p0", "Cp2"), "R3": ("lp", "n0", "Cp3"), "R": ("hp", "n0", "CpR"),
+          "R8": ("hp", "n1", "Cp8"), "R9": ("bp", "n2", "Cp9")}
+SUMMER_BODIES = ("Cp1", "Cp2", "Cp3", "CpR")
 # couplings that bypass R8 and R9: HP to A1-, BP to A2-, LP to A1-
 BYPASS = ("Chn1", "Cbn2", "Cln1")
-# wiring of a laid-out biquad: HP to A0- across R, and the virtual grounds to ground
-WIRING = ("Chn0", "Cgp", "Cg0", "Cg1", "Cg2")
-OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + BYPASS + WIRING
+# wiring of a laid-out biquad: HP to A0- across R, HP to A2-, A0- to A1- and A2-, and the virtual grounds to ground
+WIRING = ("Chn0", "Chn2", "Cn0n1", "Cn0n2", "Cgp", "Cg0", "Cg1", "Cg2")
+# elements that may be left out of the values, as zero
+ABSENT = SUMMER_BODIES + BYPASS + WIRING
+OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + ABSENT
 PASSIVES = RESISTORS + CAPACITORS + OPTIONAL
 GAINS = ("K0", "K1", "K2")
 UNITY = ("wt0", "wt1", "wt2")
@@ -42,7 +49,8 @@ RPPD_WIDTH = 0.5e-6
 # Fig. 6 with the plan's values and nothing added
 FIG6 = {"R1": 100e3, "R2": 900e3, "R3": 200e3, "R": 200e3, "R8": 796e3, "R9": 796e3,
         "C1": 20e-12, "C2": 20e-12, "Rz1": 0.0, "Rz2": 0.0, "Cx": 0.0, "Cp8": 0.0, "Cp9": 0.0,
-        "Chn1": 0.0, "Cbn2": 0.0, "Cln1": 0.0, "Chn0": 0.0, "Cgp": 0.0, "Cg0": 0.0, "Cg1": 0.0, "Cg2": 0.0}
+        "Cp1": 0.0, "Cp2": 0.0, "Cp3": 0.0, "CpR": 0.0, "Chn1": 0.0, "Cbn2": 0.0, "Cln1": 0.0, "Chn0": 0.0, "Chn2": 0.0,
+        "Cn0n1": 0.0, "Cn0n2": 0.0, "Cgp": 0.0, "Cg0": 0.0, "Cg1": 0.0, "Cg2": 0.0}
 PLAN_RZ = 2e3
 PLAN_CX = 0.2e-12
 PLAN_GAIN = 4000.0
@@ -73,7 +81,7 @@ def check(values, required=NAMES):
         raise ModelError(f"unknown element {unknown[0]!r}")
     checked = {}
     for name in required:
-        if name not in values and name in BYPASS + WIRING:
+        if name not in values and name in ABSENT:
             checked[name] = 0.0
             continue
         if name not in values:
@@ -95,6 +103,31 @@ def check_units(units):
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise ModelError(f"units must be a whole number of at least 1, not {units!r}")
     return units
+
+
+def chain_units(units, drawn):
+    """(resistor, units) of each chain whose body capacitance is drawn.
+
+    units is one whole number for every chain, or the units of each resistor by
+    name, as a mapping or as such pairs."""
+    if hasattr(units, "keys") or isinstance(units, (tuple, list)):
+        try:
+            counts = dict(units)
+        except (TypeError, ValueError):
+            raise ModelError(f"units must map resistors to whole numbers, not {units!r}") from None
+        unknown = sorted(set(counts) - set(CHAINS), key=str)
+        if unknown:
+            raise ModelError(f"units given for {unknown[0]!r}, which is no resistor of the biquad")
+    else:
+        counts = dict.fromkeys(CHAINS, units)
+    found = []
+    for resistor, (_, _, body) in CHAINS.items():
+        if body not in drawn:
+            continue
+        if resistor not in counts:
+            raise ModelError(f"units of {resistor} are missing, and its body capacitance is given")
+        found.append((resistor, check_units(counts[resistor])))
+    return tuple(found)
 
 
 def opamps(gain, unity=math.inf):
@@ -127,13 +160,25 @@ def present(values):
 
 def netlist(drawn=OPTIONAL, units=UNITS):
     """lcapy netlist of the biquad with symbolic values; op-amp gains are A0, A1, A2."""
-    check_units(units)
-    lines = ["V1 in 0 s 1",
-             "R1 in p0 R1", "R2 bp p0 R2", "R3 lp n0 R3", "R hp n0 R",
-             "E0 hp 0 opamp p0 n0 A0", "E1 bp 0 opamp 0 n1 A1", "E2 lp 0 opamp 0 n2 A2"]
+    counts = dict(chain_units(units, drawn))
+    lines = ["V1 in 0 s 1"]
+    # Resistors plain, or as chains of units where their body capacitance is drawn
+    for resistor, (start, end, body) in CHAINS.items():
+        if resistor not in counts:
+            lines.append(f"{resistor} {start} {end} {resistor}")
+            continue
+        units = counts[resistor]
+        nodes = [start] + [f"{resistor.lower()}_{k}" for k in range(1, units)] + [end]
+        for k in range(units):
+            lines.append(f"{resistor}_{k} {nodes[k]} {nodes[k + 1]} {{{resistor}/{units}}}")
+        for k, node in enumerate(nodes):
+            share = 2 * units if k in (0, units) else units
+            lines.append(f"{body}_{k} {node} 0 {{{body}/{share}}}")
+    lines += ["E0 hp 0 opamp p0 n0 A0", "E1 bp 0 opamp 0 n1 A1", "E2 lp 0 opamp 0 n2 A2"]
     if "Cx" in drawn:
         lines.append("Cx lp n0 Cx")
     for name, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1"), ("Chn0", "hp", "n0"),
+                             ("Chn2", "hp", "n2"), ("Cn0n1", "n0", "n1"), ("Cn0n2", "n0", "n2"),
                              ("Cgp", "p0", "0"), ("Cg0", "n0", "0"), ("Cg1", "n1", "0"), ("Cg2", "n2", "0")):
         if name in drawn:
             lines.append(f"{name} {start} {end} {name}")
@@ -143,17 +188,6 @@ def netlist(drawn=OPTIONAL, units=UNITS):
             lines += [f"C{index} n{index} m{index} C{index}", f"{resistor} m{index} {output} {resistor}"]
         else:
             lines.append(f"C{index} n{index} {output} C{index}")
-    # R8 and R9, plain or as chains of units
-    for resistor, body, start, end in (("R8", "Cp8", "hp", "n1"), ("R9", "Cp9", "bp", "n2")):
-        if body not in drawn:
-            lines.append(f"{resistor} {start} {end} {resistor}")
-            continue
-        nodes = [start] + [f"{resistor.lower()}_{k}" for k in range(1, units)] + [end]
-        for k in range(units):
-            lines.append(f"{resistor}_{k} {nodes[k]} {nodes[k + 1]} {{{resistor}/{units}}}")
-        for k, node in enumerate(nodes):
-            share = 2 * units if k in (0, units) else units
-            lines.append(f"{body}_{k} {node} 0 {{{body}/{share}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -323,8 +357,7 @@ def model_for(values, units):
     checked, row = arguments(values)
     drawn = present(checked)
     # The chain length matters only where a body capacitance is drawn
-    units = check_units(units) if {"Cp8", "Cp9"} & set(drawn) else 1
-    return checked, row, numeric(drawn, units)
+    return checked, row, numeric(drawn, chain_units(units, drawn))
 
 
 def centre_frequency(model, row, w0):

@@ -130,7 +130,8 @@ def test_model_against_biquad_ac_at_corners(design):
               f"gain {predicted['bp_gain_error_pct']:+.3f} {simulated['bp_gain_error_pct']:+.3f}  "
               f"f0 {predicted['f0_error_pct']:+.3f} {simulated['f0_error_pct']:+.3f}")
     for corner, predicted, simulated in rows:
-        assert predicted["q"] == pytest.approx(simulated["q"], rel=1e-3), corner
+        # within 0.05% at tt, as after extraction
+        assert predicted["q"] == pytest.approx(simulated["q"], rel=5e-4 if corner == "tt" else 1e-3), corner
         assert predicted["bp_gain_error_pct"] == pytest.approx(simulated["bp_gain_error_pct"], abs=0.1), corner
         assert 1 + predicted["f0_error_pct"] / 100 == pytest.approx(1 + simulated["f0_error_pct"] / 100, rel=1e-3), corner
 
@@ -142,7 +143,7 @@ def test_sensitivities_against_central_differences(design):
     text = Path(path).read_text()
     response = spice.run(biquad.response_deck(sizing, "tt", [path], "response_tt"), root / "sensitivities")
     values = biquad.model_values(sizing, "tt", responses_of(response))
-    centre = model.analyse(values, sizing.resistors["R8"].units).w0 / (2 * math.pi)
+    centre = model.analyse(values, biquad.chain_units(sizing)).w0 / (2 * math.pi)
 
     decks, ratios = [sweep_deck(path, "nominal", centre)], {}
     for name in ELEMENTS:
@@ -159,7 +160,7 @@ def test_sensitivities_against_central_differences(design):
     results = spice.run_all(decks, WORKERS, root / "sensitivities")
     figures = [sweep_result(result, centre) for result in results]
 
-    predicted = model.sensitivities(values, sizing.resistors["R8"].units)
+    predicted = model.sensitivities(values, biquad.chain_units(sizing))
     misses = []
     for index, name in enumerate(ELEMENTS):
         up, down = figures[1 + 2 * index], figures[2 + 2 * index]
@@ -168,8 +169,8 @@ def test_sensitivities_against_central_differences(design):
         for key in FIGURES:
             simulated = math.log(abs(up[key]) / abs(down[key])) / span
             expected = predicted[name][key]
-            # the longer units of R8 and R9 carry more body capacitance too
-            body = {"R8": "Cp8", "R9": "Cp9"}.get(name)
+            # longer units carry more body capacitance too
+            body = model.CHAINS[name][2] if name in model.CHAINS else None
             if body:
                 expected += predicted[body][key] * math.log(body_up / body_down) / span
             tolerance = max(0.1 * abs(simulated), 0.002)
@@ -195,7 +196,7 @@ def test_uncompensated_centre_gain(design):
     response, measured = spice.run_all([biquad.response_deck(sizing, "tt", [variant], "response_tt"),
                                         biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "uncompensated")
     values = dict(biquad.model_values(sizing, "tt", responses_of(response)), Rz1=0.0, Rz2=0.0, Cx=0.0)
-    predicted = model.analyse(values, sizing.resistors["R8"].units)
+    predicted = model.analyse(values, biquad.chain_units(sizing))
     simulated = measured.measures
     print(f"uncompensated: gain error model {predicted.bp_gain_error:+.3f} ngspice "
           f"{simulated['bp_gain_error_pct']:+.3f}, Q model {predicted.band_q:.4f} ngspice {simulated['q']:.4f}")
@@ -231,7 +232,10 @@ def test_body_capacitance_of_the_summer_resistors_makes_the_gap(design):
     variant.write_text(ideal_resistors(Path(path).read_text(), sizing, ("R1", "R2", "R", "R3")))
     response, measured = spice.run_all([biquad.response_deck(sizing, "tt", [variant], "response_tt"),
                                         biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "ideal_summer")
-    predicted = biquad.predict(sizing, "tt", responses_of(response))
+    # the model's summer resistors without body capacitance, as in the variant
+    values = dict(biquad.model_values(sizing, "tt", responses_of(response)), **dict.fromkeys(model.SUMMER_BODIES, 0.0))
+    found = model.analyse(values, biquad.chain_units(sizing))
+    predicted = {"q": found.band_q, "f0_error_pct": 100 * (found.centre / sizing.target.w0 - 1)}
     simulated = measured.measures
     print(f"ideal R1, R2, R, R3: q model {predicted['q']:.4f} ngspice {simulated['q']:.4f}, "
           f"f0 model {predicted['f0_error_pct']:+.3f} ngspice {simulated['f0_error_pct']:+.3f}")

@@ -446,15 +446,16 @@ def extracted(**changes):
     from lepsizer.coupling import Couplings
     values = dict(hp_n1_ff=0.7, bp_n2_ff=3.0, lp_n1_ff=0.9, wiring_n0_ff=155.0, wiring_p0_ff=145.0,
                   wiring_n1_ff=325.0, wiring_n2_ff=363.0, bp_n1_ff=92.0, lp_n2_ff=91.5, lp_n0_ff=4.5,
-                  hp_n0_ff=18.5, wiring_r8_ff=12.0, wiring_r9_ff=11.0)
+                  hp_n0_ff=18.5, hp_n2_ff=13.5, n0_n1_ff=1.5, n0_n2_ff=2.5, wiring_r8_ff=12.0, wiring_r9_ff=11.0)
     return Couplings(**dict(values, **changes))
 
 
 def test_wiring_elements_by_hand():
     found = {name: value * 1e15 for name, value in biquad.wiring(extracted()).items()}
-    expected = {"Chn1": 0.7, "Cbn2": 3.0, "Cln1": 0.9, "Chn0": 18.5, "C1": 92.0, "C2": 91.5, "Cx": 4.5,
-                "Cp8": 12.0, "Cp9": 11.0, "Cgp": 145.0, "Cg0": 155.0 - 4.5 - 18.5,
-                "Cg1": 325.0 - 0.7 - 0.9 - 92.0, "Cg2": 363.0 - 3.0 - 91.5}
+    expected = {"Chn1": 0.7, "Cbn2": 3.0, "Cln1": 0.9, "Chn0": 18.5, "Chn2": 13.5, "Cn0n1": 1.5, "Cn0n2": 2.5,
+                "C1": 92.0, "C2": 91.5, "Cx": 4.5, "Cp8": 12.0, "Cp9": 11.0, "Cgp": 145.0,
+                "Cg0": 155.0 - 4.5 - 18.5 - 1.5 - 2.5, "Cg1": 325.0 - 0.7 - 0.9 - 92.0 - 1.5,
+                "Cg2": 363.0 - 3.0 - 91.5 - 13.5 - 2.5}
     assert found == pytest.approx(expected)
 
 
@@ -469,7 +470,8 @@ def test_wiring_adds_to_drawn_elements(sizing):
     wired = biquad.model_values(sizing, "tt", None)
     assert wired["C1"] - base["C1"] == pytest.approx(92.0e-15)
     assert wired["Cp8"] - base["Cp8"] == pytest.approx(12.0e-15)
-    assert wired["Cg1"] == pytest.approx((325.0 - 0.7 - 0.9 - 92.0) * 1e-15)
+    assert wired["Cg1"] == pytest.approx((325.0 - 0.7 - 0.9 - 92.0 - 1.5) * 1e-15)
+    assert wired["Chn2"] == pytest.approx(13.5e-15)
 
 
 def test_unknown_coupling_fails(sizing):

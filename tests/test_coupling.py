@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 CLEAN = {"c_hp_n1_ff": 1.7, "c_bp_n2_ff": 1.2, "c_lp_n1_ff": 3.6, "net_ff": 0.7,
          "wiring_n0_ff": 2.0, "wiring_p0_ff": 2.25, "wiring_n1_ff": 12.65, "wiring_n2_ff": 4.05,
          "c_bp_n1_ff": 3.0, "c_lp_n2_ff": 0.6, "c_lp_n0_ff": 0.5, "c_hp_n0_ff": 0.0,
-         "wiring_r8_ff": 1.0, "wiring_r9_ff": 0.0}
+         "c_hp_n2_ff": 0.0, "c_n0_n1_ff": 0.0, "c_n0_n2_ff": 0.0, "wiring_r8_ff": 1.0, "wiring_r9_ff": 0.0}
 
 
 def figures(name):
@@ -48,6 +48,14 @@ def test_net_just_past_the_bound(name, hp, bp, lp, net):
 def test_both_orders_of_the_nodes():
     found = figures("orders")
     assert (found["c_hp_n1_ff"], found["c_bp_n2_ff"], found["c_lp_n1_ff"]) == pytest.approx((3.0, 4.5, 6.25))
+
+
+def test_hp_into_a2_and_between_virtual_grounds():
+    # HP to A2- is no capacitance to ground
+    found = figures("virtual_pairs")
+    assert (found["c_hp_n2_ff"], found["c_n0_n1_ff"], found["c_n0_n2_ff"]) == pytest.approx((13.5, 1.5, 2.25))
+    assert (found["wiring_n0_ff"], found["wiring_n1_ff"], found["wiring_n2_ff"]) == pytest.approx((3.75, 1.5, 15.75))
+    assert found["c_bp_n2_ff"] == found["net_ff"] == 0.0
 
 
 def test_capacitors_between_one_pair_add():

@@ -38,12 +38,11 @@ def bench_deck(name, values, units, centre):
     """Biquad with VCVS op-amps: gain K, or a VCCS into K ohm || 1/wt farad and a unity buffer."""
     v = model.check(values)
     n = spice.spice_number
-    lines = [f"* biquad bench {name}", "vin in 0 dc 0 ac 1",
-             f"r1 in p0 {n(v['R1'])}", f"r2 bp p0 {n(v['R2'])}",
-             f"r3 lp n0 {n(v['R3'])}", f"rf hp n0 {n(v['R'])}"]
+    lines = [f"* biquad bench {name}", "vin in 0 dc 0 ac 1"]
     if v["Cx"]:
         lines.append(f"cx lp n0 {n(v['Cx'])}")
     for coupling, start, end in (("Chn1", "hp", "n1"), ("Cbn2", "bp", "n2"), ("Cln1", "lp", "n1"), ("Chn0", "hp", "n0"),
+                                 ("Chn2", "hp", "n2"), ("Cn0n1", "n0", "n1"), ("Cn0n2", "n0", "n2"),
                                  ("Cgp", "p0", "0"), ("Cg0", "n0", "0"), ("Cg1", "n1", "0"), ("Cg2", "n2", "0")):
         if v[coupling]:
             lines.append(f"c{coupling.lower()} {start} {end} {n(v[coupling])}")
@@ -61,8 +60,8 @@ def bench_deck(name, values, units, centre):
         else:
             lines += [f"g{k} 0 x{k} {plus} {minus} 1", f"rk{k} x{k} 0 {n(gain)}",
                       f"ck{k} x{k} 0 {n(1 / unity)}", f"e{k} {output} 0 x{k} 0 1"]
-    for resistor, body, start, end in (("r8", "Cp8", "hp", "n1"), ("r9", "Cp9", "bp", "n2")):
-        value = v[resistor.upper()]
+    for element, (start, end, body) in model.CHAINS.items():
+        resistor, value = f"r{element.lower()}", v[element]
         if not v[body]:
             lines.append(f"{resistor} {start} {end} {n(value)}")
             continue
@@ -281,6 +280,18 @@ def test_dominant_pair_is_nearest_pair(order):
         model.dominant_pair([complex(-1e3, 0), complex(-1e5, 0)])
 
 
+@pytest.mark.parametrize("resistor_2, q", [(900e3, 5.0), (300e3, 2.0)])
+def test_band_q_is_pole_q_of_one_section(resistor_2, q):
+    # Ideal op-amps and nothing added: BP/IN is one second-order band-pass section, so the centre over the
+    # -3 dB bandwidth is the pole Q. By hand, Q = (R1 + R2) R3 / (R1 (R + R3)) and w0 = 1 / (R8 C1) here.
+    response = model.analyse(bare(R2=resistor_2))
+    w0 = 1 / (796e3 * 20e-12)
+    assert response.q == pytest.approx(q, rel=1e-9)
+    assert response.band_q == pytest.approx(q, rel=1e-7)
+    assert response.w0 == pytest.approx(w0, rel=1e-9)
+    assert response.centre == pytest.approx(w0, rel=1e-9)
+
+
 def test_body_capacitance_from_kit():
     # About 150 fF for R8 at 0.5 um (the plan), more for more units (more heads)
     single = model.rppd_body_capacitance(796e3, units=1)
@@ -383,9 +394,23 @@ def test_bypass_couplings_against_ngspice(plan, tmp_path):
         assert (moved > 0) == (name == "Cln1") and 0.2 < abs(moved) < 0.3, f"{name} moves {moved:+.3f} points"
 
 
+def test_summer_bodies_against_ngspice(plan, tmp_path):
+    # body capacitance of R1, R2, R3 and R near the design point's, in chains of four units
+    bodies = {"Cp1": 55e-15, "Cp2": 490e-15, "Cp3": 38e-15, "CpR": 38e-15}
+    runs = [("nominal", plan), ("summer_bodies", dict(plan, **bodies))]
+    nominal, loaded = simulate(runs, tmp_path, units=4)
+    before, after = model.analyse(plan, 4), model.analyse(runs[1][1], 4)
+    for key, predicted in (("q", after.q / before.q), ("w0", after.w0 / before.w0)):
+        moved = loaded[key] / nominal[key] - 1
+        print(f"{key}: model {100 * (predicted - 1):+.4f}% ngspice {100 * moved:+.4f}%")
+        assert predicted - 1 == pytest.approx(moved, rel=0.1, abs=2e-5), key
+    assert abs(after.q / before.q - 1) > 2e-4
+
+
 def test_wiring_against_ngspice(plan, tmp_path):
-    # HP across R to A0-, and each virtual ground to ground, as an extracted layout gives them
-    sizes = {"Chn0": 20e-15, "Cgp": 300e-15, "Cg0": 300e-15, "Cg1": 300e-15, "Cg2": 300e-15}
+    # HP across R to A0- and into A2-, the virtual grounds to each other and to ground, as an extracted layout gives them
+    sizes = {"Chn0": 20e-15, "Chn2": 20e-15, "Cn0n1": 20e-15, "Cn0n2": 20e-15,
+             "Cgp": 300e-15, "Cg0": 300e-15, "Cg1": 300e-15, "Cg2": 300e-15}
     for name, predicted, moved in centre_gain_moves(plan, sizes, tmp_path):
         assert predicted == pytest.approx(moved, abs=0.005), name
 
