@@ -146,7 +146,7 @@ The predicted spreads hardly separate the levels, and the simulation does not be
 Prediction against ngspice
 --------------------------
 
-``lepsizer compare bias`` sizes the cell, netlists xschem/bias.sch and xschem/opamp.sch, and runs benches/bias_dc.sp and benches/bias_gbw.sp at each corner and bias_dc.sp over mismatch seeds 1 to 30 at tt, on the schematic. tests/test_bias.py repeats it and fails when a branch current at tt or at either 125 C corner differs from the prediction by more than 10%, when the branch sigma differs by more than 35%, when the spread differs by more than a factor of 2, or when the lowest or highest corner of the spread differs. The figures of this section come from ``lepsizer compare bias`` in the clean clone of 6b49b37 that doc/biquad.rst names.
+``lepsizer compare bias`` sizes the cell, netlists xschem/bias.sch and xschem/opamp.sch, and runs benches/bias_dc.sp and benches/bias_gbw.sp at each corner and bias_dc.sp over mismatch seeds 1 to 30 at tt, on the schematic. tests/test_bias.py repeats it and fails when a branch current at tt or at either 125 C corner differs from the prediction by more than 10%, when the branch sigma differs by more than 35%, when the spread differs by more than a factor of 2, or when the lowest or highest corner of the spread differs. The figures of this section come from ``lepsizer compare bias`` in a clean clone of 6b49b37 after its .ci/run, with an empty HOME on 8 cores.
 
 .. list-table:: Branch current and wt RB Cc, predicted and simulated, from ``lepsizer compare bias``
    :header-rows: 1
@@ -231,7 +231,7 @@ With both rules, a start-up circuit that is too weak gives a ratio near 0 and fa
 Sign-off results
 ----------------
 
-The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the two core rows. It passes DRC and LVS, and sign-off simulates its extraction with 2337 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from the ``signoff run signoff/biquad.toml`` of .ci/run on the clean clone of 6b49b37 that doc/biquad.rst names. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
+The layout (doc/layout.rst) is 441.5 um x 126.9 um, 56007 um^2, and most of it is the two core rows. It passes DRC and LVS, and sign-off simulates its extraction with 2337 fF of wiring capacitance (parasitics "c", since the cell carries only DC currents and its wiring resistance is a few ohms beside RB). The figures below are from the ``signoff run signoff/biquad.toml`` of .ci/run on that clean clone of 6b49b37. bias_dc runs the 30 mismatch samples at tt, with each output loaded by an op-amp's own bias diode, and bias_tran runs at every corner.
 
 .. list-table:: Branch currents over 30 mismatch samples at tt, extracted
    :header-rows: 1

@@ -62,8 +62,8 @@ Every resistor is a series chain of one rppd unit per kind, and every capacitor 
      - 824.6 kOhm
    * - Rz1, Rz2
      - 1 each
-     - 2 x 15.5
-     - 2.038 kOhm
+     - 2 x 15.52
+     - 2.041 kOhm
    * - C1, C2
      - 32 each
      - 20 x 20
@@ -76,15 +76,15 @@ Every resistor is a series chain of one rppd unit per kind, and every capacitor 
 Sizing
 ------
 
-``lepsizer size TARGET`` sizes the op-amp and the bias first, then the passives (lepsizer/biquad.py). The target is refused before any of this if the topology cannot realise it: a Q that needs R2/R1 below zero, gains other than -(2Q - 1) and (2Q - 1)/Q, capacitors above 0.25 mm^2 of plates, an f0 within a hundred times of the op-amp's 8 MHz design GBW, or a kit other than ihp-sg13g2.
+``lepsizer size TARGET`` sizes the op-amp and the bias first, then the passives (lepsizer/biquad.py). The target is refused before any of this if the topology cannot realise it: a Q that needs R2/R1 below zero, gains other than -(2Q - 1) and (2Q - 1)/Q, an f0 within a hundred times of the op-amp's 8 MHz design GBW, or a kit other than ihp-sg13g2. A target whose MIM plates do not fit the budget below is refused once the op-amp and the bias are sized, since their plates count, and before the biquad is simulated.
 
-1. **Capacitors.** A 20 um x 20 um cap_cmim is 603.2 fF at tt (area and perimeter terms of the kit's model). For R8 near 800 kOhm, tau = 1/w0 = 15.92 us needs 32.98 units, rounded to an even 32, so C1 = C2 = 19.302 pF. One unit is 3.1% of C1.
-2. **Integrator resistors.** R8 = tau/C1 = 824.6 kOhm in 16 units of 0.5 um width. A unit is 101.21 um long, with the kit's heads of 70 Ohm at either end.
+1. **Capacitors.** A 20 um x 20 um cap_cmim is 603.2 fF at tt (area and perimeter terms of the kit's model). For R8 near 800 kOhm, tau = 1/w0 = 15.92 us needs 32.98 units, rounded to an even 32, so C1 = C2 = 19.302 pF. One unit is 3.1% of C1. Where that count would take the MIM plates past their budget, the sizing takes a smaller count and a larger R8 (below).
+2. **Integrator resistors.** R8 = tau/C1 = 824.6 kOhm in 16 units of 0.5 um width, longer units where the count of C1 was lowered. A unit is 101.21 um long, with the kit's heads of 70 Ohm at either end.
 3. **Input resistors.** R1 is 100 kOhm in 2 units of 1 um width, and R2 is 18 of the same units, so the drawn R2/R1 is exactly 9 by count. The kit's sheet, width and length mismatch terms give R2/R1 a sigma of 0.096%.
 4. **Summer resistors.** R and R3 are 200 kOhm each, 4 units of 0.5 um.
 5. **Op-amps in the circuit.** The op-amp and bias schematics are annotated with the sizes just found and netlisted, and the biquad is simulated at each corner with a first guess of Rz and Cx. Each op-amp's inverse gain 1/A at f0 is read from its own input and output nodes, so that its real load, its bias from the bias cell and every pole and zero of the op-amp count. Its real part stands for 1/K and its imaginary part for w0/wt in the model.
 6. **Cx.** Cx = 2/(wt0 R3) with A0's wt at tt, 0.1816 pF.
-7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.038 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
+7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.041 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
 
 .. list-table:: 1/A of each op-amp at 10 kHz in the biquad, as K and wt
    :header-rows: 1
@@ -134,6 +134,73 @@ Sizing
 
 A0 drives R, R8 and R2, the heaviest load, and has the lowest gain. wt follows 1/(RB Cc) of the bias cell, so it falls at the hot corners while Rz C falls with it through the bcs resistors and capacitors.
 
+MIM area and noise
+------------------
+
+The kit's full DRC deck holds MIM.gR, at most 174,800 um^2 of MIM in a design (Sec. 6.11 of the kit's layout rules). The sizing counts every plate that the layout draws and keeps the total within half of that, 87,400 um^2, so that most of it is left to the rest of a chip. ``lepsizer size`` prints the count beside the limit.
+
+.. list-table:: MIM plates, from ``lepsizer size``
+   :header-rows: 1
+
+   * - Plates
+     - Design point (um^2)
+     - 1 kHz, Q 8 (um^2)
+   * - C1 and C2
+     - 25,600
+     - 57,600
+   * - dummy ring
+     - 14,400
+     - 20,800
+   * - Cx
+     - 120
+     - 119
+   * - Cc of the three op-amps
+     - 3,675
+     - 3,675
+   * - bias decoupling
+     - 1,600
+     - 1,600
+   * - total
+     - 45,395
+     - 83,794
+
+Where the count of step 1 does not fit, the sizing lowers it in steps of two, keeping grids no more than twice as long as wide, and raises R8 and R9 to tau/C1. Their body capacitance grows with their length, so its share of Q before Rz grows as R8^2 f0 Q. With ideal op-amps it passes 2% of Q near R8 = 1.01 MOhm at 10 kHz and Q 5, and near 2.5 MOhm at 1 kHz and Q 8. Rz takes the term up at tt, but the body term follows R8 Cp, which does not move with cap_cmim, while Rz C does, so the corners spread wider as R8 grows. The sizing raises R8 up to a share of 5% and refuses a target that needs more. tests/cases/target_bandpass_800_q8.toml is such a target: at 800 Hz and Q 8 it needs R8 of 4.58 MOhm and a share of +5.50%.
+
+The sizing also reports the resistor noise that its choice of C implies. With R = R3 and equal integrators, R8, R, R3 and the input pair reach BP through w0 s / D(s) and R9 through w0^2 / D(s). Either integrates to Q w0 / 4 over frequency, so R8 gives kT Q / C1 and R9 kT Q / C2 at the outputs. The op-amps' own noise is left out. test_noise_against_ngspice in tests/test_biquad_sizing.py holds the formula within 0.5% of ngspice's ``.noise`` with ideal op-amps, at the design point and in the 1 kHz case.
+
+.. list-table:: Two targets, from ``lepsizer size``
+   :header-rows: 1
+
+   * - Figure
+     - Design point, 10 kHz, Q 5
+     - 1 kHz, Q 8
+   * - C1, C2
+     - 32 units each, 19.302 pF
+     - 72 units each, 43.43 pF
+   * - R8, R9
+     - 16 units of 0.5 um x 101.21 um, 824.6 kOhm
+     - 16 units of 0.5 um x 450.75 um, 3665 kOhm
+   * - Rz1, Rz2
+     - 2.041 kOhm
+     - 9.99 kOhm
+   * - Body-capacitance share of Q before Rz
+     - 1.33%
+     - 4.35%
+   * - Resistor noise at BP, of which R8 and R9 (uV rms)
+     - 56.0, 46.3
+     - 41.1, 39.1
+   * - Resistor noise at LP (uV rms)
+     - 56.4
+     - 41.2
+   * - Predicted Q over the corners
+     - 4.9849 to 5.0070
+     - 7.9646 to 8.0342
+   * - Predicted centre-gain error over the corners
+     - -0.230% to +0.230%
+     - -0.437% to +0.436%
+
+The 1 kHz target is tests/cases/target_bandpass_1k_q8.toml, and its column comes from ``lepsizer size`` at commit 0dee78f, outside CI. The same target, sized at commit 326d34f with Rz of 9.989 kOhm, was drawn, 920.61 um x 463.94 um, and passed ``signoff run --only drc,lvs`` in a one-off run outside CI: LVS 6 of 6 and DRC 3 of 3, MIM.gR included. The lower noise of the 1 kHz case comes with its larger C1, and its corners take twice the centre-gain spread of the design point, because of the larger body term.
+
 Error budget
 ------------
 
@@ -154,15 +221,18 @@ Every non-ideal term acts on the damping of D(p), so each moves Q and the centre
    * - body capacitance of R8 and R9
      - +1.394
      - +1.421
+   * - body capacitance of R1, R2, R3 and R
+     - -0.060
+     - +0.004
    * - Rz1 and Rz2
-     - -2.538
-     - -2.586
+     - -2.541
+     - -2.590
    * - Cx
      - -1.130
-     - -1.152
+     - -1.153
    * - total
-     - -0.049
-     - -0.031
+     - -0.112
+     - -0.032
 
 With single-pole op-amps of 8.77 MHz in place of ours, the mean error over 30 mismatch samples is -0.997% at K = 1000 and -0.254% at K = 4000, which is -2Q/K in both cases, so the lead elements leave exactly the gain term (test_centre_gain_over_mismatch_with_60_and_72_db). At K = 1000 single samples leave the 1% window, which is why the op-amp is designed for 72 dB.
 
@@ -184,42 +254,42 @@ The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_o
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9975
-     - 4.9951
-     - -0.031
-     - -0.016
+     - 4.9944
+     - 4.9949
+     - -0.032
+     - -0.019
      - -0.09
      - 139.6
    * - ss_cold
-     - 4.9914
-     - 4.9893
-     - -0.155
-     - -0.140
+     - 4.9885
+     - 4.9891
+     - -0.157
+     - -0.143
      - -16.56
      - 103.9
    * - ff_hot
-     - 5.0068
-     - 5.0038
+     - 5.0033
+     - 5.0037
      - +0.155
-     - +0.170
+     - +0.167
      - +20.76
      - 197.7
    * - ss_hot_fast_rc
-     - 5.0105
-     - 5.0075
+     - 5.0070
+     - 5.0073
      - +0.230
-     - +0.245
+     - +0.242
      - +20.76
      - 199.7
    * - ff_cold_slow_rc
-     - 4.9878
-     - 4.9857
-     - -0.229
-     - -0.213
+     - 4.9849
+     - 4.9855
+     - -0.230
+     - -0.217
      - -16.56
      - 103.1
 
-Over 30 mismatch samples at tt, Q runs from 4.9822 (sample 17) to 5.0031 (sample 18) with a sigma of 0.0053, and the centre-gain error from -0.208% (sample 17) to +0.234% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
+Over 30 mismatch samples at tt, Q runs from 4.9820 (sample 17) to 5.0029 with a sigma of 0.0053, and the centre-gain error from -0.211% to +0.231% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
 
 The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists.
 
@@ -237,60 +307,72 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
      - Q model
      - Q model with wiring
      - Q
+     - Pole Q model with wiring
      - Gain error model (%)
      - Gain error model with wiring (%)
      - Gain error (%)
+     - f0 error model with wiring (%)
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9969
-     - 5.0028
-     - 4.9962
-     - -0.045
-     - +0.075
-     - +0.082
-     - -0.53
+     - 4.9937
+     - 4.9958
+     - 4.9960
+     - 4.9968
+     - -0.046
+     - +0.074
+     - +0.079
+     - -0.523
+     - -0.527
      - 139.6
    * - ss_cold
-     - 4.9913
-     - 4.9966
+     - 4.9884
      - 4.9903
-     - -0.157
-     - -0.048
+     - 4.9902
+     - 4.9912
+     - -0.158
      - -0.049
-     - -16.90
+     - -0.052
+     - -16.896
+     - -16.899
      - 103.9
    * - ff_hot
+     - 5.0021
+     - 5.0043
+     - 5.0048
      - 5.0056
-     - 5.0121
-     - 5.0050
      - +0.129
      - +0.261
-     - +0.278
-     - +20.17
+     - +0.274
+     - +20.175
+     - +20.171
      - 197.7
    * - ss_hot_fast_rc
-     - 5.0093
-     - 5.0158
-     - 5.0087
+     - 5.0058
+     - 5.0081
+     - 5.0086
+     - 5.0094
      - +0.206
      - +0.339
-     - +0.355
-     - +20.17
+     - +0.352
+     - +20.170
+     - +20.166
      - 199.7
    * - ff_cold_slow_rc
-     - 4.9877
-     - 4.9930
-     - 4.9867
-     - -0.232
-     - -0.123
+     - 4.9848
+     - 4.9866
+     - 4.9865
+     - 4.9875
+     - -0.233
      - -0.124
-     - -16.90
+     - -0.128
+     - -16.892
+     - -16.896
      - 103.1
 
-Over the 30 mismatch samples at tt, Q runs from 4.9830 (sample 30) to 5.0123 (sample 18), and the centre-gain error from -0.120% (sample 5) to +0.365% (sample 18) with a sigma of 0.119%. The widest centre-gain error over corners and samples is +0.365%, in sample 18.
+Over the 30 mismatch samples at tt, Q runs from 4.9873 (sample 10) to 5.0076 (sample 18), and the centre-gain error from -0.067% (sample 29) to +0.300% (sample 18) with a sigma of 0.107%. The widest centre-gain error over corners and samples is +0.352%, at ss_hot_fast_rc. The sign-off runs before Rz grew by 0.02 um drew samples up to +0.365%. The samples moved more than the corners did, and why was not looked into.
 
-Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows the centre gain within 0.016 points at every corner, where the model without it misses by up to 0.15 points. Its Q is 0.13% to 0.14% high, against 0.01% to 0.02% without the wiring, and its f0 is 0.06 to 0.1 points off. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1, and HP to n0, across R, as Chn0. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground.
+Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows Q within 0.010%, the centre gain within 0.013 points and f0 within 0.004 points at every corner. Without the wiring its Q is 0.03% to 0.06% low and its centre gain up to 0.15 points off. The pole Q of the dominant pair lies 0.02% above the band Q that biquad_ac measures. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1. HP to n0, across R, is Chn0, HP to A2- is Chn2, and n0 to A1- and A2- are Cn0n1 and Cn0n2. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground. doc/model.rst tells which of these elements closed the earlier gap in Q.
 
 The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
 
@@ -313,6 +395,10 @@ The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own bo
      - 91.8
    * - HP to n0, across R
      - 18.7
+   * - HP to A2- (n2 and m2)
+     - 13.7
+   * - n0 to A1-, n0 to A2-
+     - 2.5, 16.7
    * - LP to n0, in parallel with Cx
      - 4.6
    * - n0, p0, A1- and A2- to everything
@@ -322,7 +408,7 @@ The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own bo
 
 In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.1 fF from BP to n2, comes from straps and trunks. The net of -2.785 fF moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 145 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
 
-Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.124% to +0.355% over the corners and reaches +0.365% in the samples, so the widest error leaves 0.635 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
+Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.128% to +0.352% over the corners and from -0.067% to +0.300% in the samples, so the widest error leaves 0.648 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
 
 Checks of the sizing
 --------------------
@@ -347,10 +433,10 @@ Checks of the sizing
      - 663.05 fF
      - test_cmim_capacitance_agrees_with_ngspice
    * - biquad_ac against a sweep ten times finer, tt
-     - q 4.99509, gain error -0.0150%
-     - q 4.99508, gain error -0.0155%
+     - q 4.99492, gain error -0.0188%
+     - q 4.99493, gain error -0.0183%
      - test_biquad_ac_agrees_with_a_finer_sweep, within 0.005 on q and 0.02 points
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 6b49b37 with an empty HOME on 8 cores, which passed in 5 min 24 s, of which 324 s were tests, build and sign-off, with 454 tests passed and one listed miss. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic`` and the model columns after extraction from ``lepsizer compare biquad``, both run in that clone after .ci/run. The checks of the sizing come from the tests they name. The figures of doc/layout.rst come from the same run.
+The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 0dee78f with an empty HOME on 8 cores, which passed with 305 s for tests, build and sign-off, 473 tests passed and one listed miss. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic`` and the model columns after extraction from ``lepsizer compare biquad``, both run in that clone after .ci/run. The checks of the sizing come from the tests they name, the finer sweep from a run of its two decks at 0dee78f. The 1 kHz column of the MIM table comes from the run named beside it. The layout figures of doc/layout.rst, and the sign-off figures of the op-amp and the bias in doc/opamp.rst and doc/bias.rst, come from the earlier runs that those pages name.

@@ -221,7 +221,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of the clean-clone CI run named at the end of doc/biquad.rst. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
+The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of .ci/run on a clean clone of 6b49b37 with an empty HOME on 8 cores. The later run of 0dee78f that doc/biquad.rst names gave the same figures. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
 
 .. list-table::
    :header-rows: 1

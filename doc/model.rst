@@ -1,7 +1,7 @@
 Biquad model
 ============
 
-lepsizer/model.py models the three-op-amp biquad of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions (Secs. V and VI) with the single-resistor integrators, the lead elements Rz1, Rz2 and Cx of our biquad, op-amps of finite gain and bandwidth, and the rppd body capacitance of R8 and R9. It gives the transfer functions, the dominant pole pair, the centre gain and the sensitivity of each figure to every element. ``lepsizer derive`` (``derive_main``) prints them.
+lepsizer/model.py models the three-op-amp biquad of Fig. 6 of State-Variable Synthesis for Insensitive Integrated Circuit Transfer Functions (Secs. V and VI) with the single-resistor integrators, the lead elements Rz1, Rz2 and Cx of our biquad, op-amps of finite gain and bandwidth, and the rppd body capacitance of each resistor chain. It gives the transfer functions, the dominant pole pair, the centre gain and the sensitivity of each figure to every element. ``lepsizer derive`` (``derive_main``) prints them.
 
 Circuit and element models
 --------------------------
@@ -12,9 +12,9 @@ Each op-amp has a DC gain K and one pole, A(s) = K / (1 + s K / wt), with K0, wt
 
 Three capacitances that bypass the integrating resistors are optional inputs: Chn1 from HP to A1-, Cbn2 from BP to A2- and Cln1 from LP to A1-. They are zero in the schematic and come from extraction in the layout. At the plan values 10 fF of each moves the centre gain by -0.247, -0.247 and +0.249 percentage points, and test_bypass_couplings_against_ngspice holds these within 0.005 points of the VCVS bench described below.
 
-The rest of an extracted layout's wiring enters through five more optional inputs: Chn0 from HP to A0- across R, and Cgp, Cg0, Cg1 and Cg2 from p0, n0, n1 and n2 to ground. test_wiring_against_ngspice holds the model's change of centre gain for 20 fF of Chn0 and 300 fF of each of the others within 0.005 points of the same bench. ``biquad.wiring`` maps the figures of ``python -m lepsizer.coupling`` onto these inputs (doc/biquad.rst).
+The rest of an extracted layout's wiring enters through eight more optional inputs: Chn0 from HP to A0- across R, Chn2 from HP to A2-, Cn0n1 and Cn0n2 from A0- to A1- and A2-, and Cgp, Cg0, Cg1 and Cg2 from p0, n0, n1 and n2 to ground. A0- is no virtual ground: it follows A0+, which carries IN and BP through R1 and R2, so Cn0n1 and Cn0n2 inject signal into the integrators. test_wiring_against_ngspice holds the model's change of centre gain for 20 fF of each of the first four and 300 fF of each of the others within 0.005 points of the same bench. ``biquad.wiring`` maps the figures of ``python -m lepsizer.coupling`` onto these inputs (doc/biquad.rst).
 
-R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ.
+R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ. R1, R2, R3 and R are drawn the same way, each with its own count of units, where their body capacitance Cp1, Cp2, Cp3 and CpR is given; ``biquad.model_values`` gives it for the sized biquad. test_summer_bodies_against_ngspice adds 55, 490, 38 and 38 fF in chains of four units to the plan: Q moves by -0.0488% and w0 by +0.0515% in the model and in ngspice alike.
 
 The chain length matters to the design. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
 
@@ -196,7 +196,7 @@ The low-gain cases are Q = 3.40 at K = 20 and 4.23 at K = 50 (finding 5), three 
 Tests and fault
 ---------------
 
-tests/test_model.py also checks the ideal forms against Eqs. 6b and 6c, the finite-gain coefficients against the closed form, Eq. 17 with unequal gains in both orders, Eq. 15, the analytic sensitivities against differences of the model itself, the refusal of the inputs in tests/cases/model_garbled.toml, the kit's absence (nokit), and the derive printout. The whole file runs in about 10 s.
+tests/test_model.py also checks the ideal forms against Eqs. 6b and 6c, the finite-gain coefficients against the closed form, Eq. 17 with unequal gains in both orders, Eq. 15, the band Q and pole Q of one section against the hand formula, the analytic sensitivities against differences of the model itself, the refusal of the inputs in tests/cases/model_garbled.toml, the kit's absence (nokit), and the derive printout. The whole file runs in about 10 s.
 
 tests/faults/q_gain_term.patch swaps the K1 and K2 weighting of the gain term of beta. Equal gains and equal integrators do not show it, so the low-gain cases include unequal ones. Applied to a copy of the repository with ``patch -p1``, it makes ``python -m pytest tests/test_model.py::test_q_formula_against_ngspice_at_low_gain``, run from the copy's root, fail with "Q formula disagrees with ngspice in case slow_first_low_second: formula 4.3846, ngspice 4.1737". The clean copy passes.
 
@@ -216,44 +216,44 @@ tests/test_biquad_model.py compares the model with ngspice on the netlisted sche
      - f0 error, model (%)
      - f0 error, ngspice (%)
    * - tt
-     - 4.9976
-     - 4.9951
-     - -0.031
-     - -0.015
-     - -0.132
+     - 4.9944
+     - 4.9949
+     - -0.032
+     - -0.019
+     - -0.086
      - -0.086
    * - ss_cold
-     - 4.9914
-     - 4.9893
-     - -0.155
-     - -0.139
-     - -16.599
+     - 4.9885
+     - 4.9891
+     - -0.157
+     - -0.143
+     - -16.564
      - -16.564
    * - ff_hot
-     - 5.0068
-     - 5.0038
+     - 5.0033
+     - 5.0037
      - +0.155
-     - +0.170
-     - +20.699
+     - +0.167
+     - +20.761
      - +20.762
    * - ss_hot_fast_rc
-     - 5.0105
-     - 5.0075
+     - 5.0070
+     - 5.0073
      - +0.230
-     - +0.246
-     - +20.695
+     - +0.242
+     - +20.756
      - +20.757
    * - ff_cold_slow_rc
-     - 4.9878
-     - 4.9857
-     - -0.229
-     - -0.213
-     - -16.595
+     - 4.9849
+     - 4.9855
+     - -0.230
+     - -0.217
+     - -16.560
      - -16.561
 
-The test holds Q and f0 within 0.1% and the gain error within 0.1 points. Every corner is inside, but the model is 0.05% high in Q and 0.05% low in f0 throughout, and 0.015 points low in the centre gain. The model leaves out the body capacitance of R1, R2, R and R3. R2 alone is 18 units of 1 um width. test_body_capacitance_of_the_summer_resistors_makes_the_gap replaces these four chains by ideal resistors of the same value in a copy, and then the model and ngspice agree to 0.012% in Q (4.9975 against 4.9981) and to 0.001 points of f0 error.
+The test holds Q within 0.05% at tt and 0.1% at the other corners, f0 within 0.1% and the gain error within 0.1 points. The model's Q is 0.006% to 0.012% low, its f0 within 0.001 points and its centre gain 0.012 to 0.014 points low at every corner. Before the summer chains carried their body capacitance, the model was 0.05% high in Q and 0.05% low in f0 throughout. R2 alone is 18 units of 1 um width and carries 490 fF. test_body_capacitance_of_the_summer_resistors_makes_the_gap replaces these four chains by ideal resistors of the same value in a copy and leaves their body capacitance out of the model too: then the two agree to 0.010% in Q (4.9974 against 4.9979) and to 0.001 points of f0 error.
 
-Sensitivities at tt come from central differences of 1% in ngspice. A resistor step lengthens every unit of its chain so that the chain moves by exactly 1%, and a capacitor step resizes every unit. The ngspice figures are taken from a 41-point sweep over w0 plus and minus 10% with ``model.sweep_figures``. Lengthening R8 or R9 adds body capacitance as well, 0.99% for a 1% step, so the model's figure for those two is S of R plus that share of S of Cp. The test holds each figure within 10% of its magnitude or 0.002, whichever is larger.
+Sensitivities at tt come from central differences of 1% in ngspice. A resistor step lengthens every unit of its chain so that the chain moves by exactly 1%, and a capacitor step resizes every unit. The ngspice figures are taken from a 41-point sweep over w0 plus and minus 10% with ``model.sweep_figures``. Lengthening a chain adds body capacitance as well, 0.99% for a 1% step of R8, so the model's figure for each resistor is S of R plus that share of S of its Cp. The test holds each figure within 10% of its magnitude or 0.002, whichever is larger.
 
 .. list-table:: Sensitivities at tt, model against ngspice, from test_sensitivities_against_central_differences
    :header-rows: 1
@@ -263,32 +263,32 @@ Sensitivities at tt come from central differences of 1% in ngspice. A resistor s
      - S of w0
      - S of centre gain
    * - R1
-     - -0.8998 / -0.9006
-     - +0.0001 / +0.0008
+     - -0.9004 / -0.9005
+     - +0.0007 / +0.0008
      - -0.9997 / -0.9998
    * - R2
-     - +0.8998 / +0.8995
-     - -0.0001 / +0.0005
-     - +0.9997 / +1.0000
+     - +0.8993 / +0.8995
+     - +0.0004 / +0.0005
+     - +0.9998 / +1.0000
    * - R
-     - +0.0059 / +0.0049
-     - +0.5001 / +0.5003
-     - +0.0060 / +0.0052
+     - +0.0049 / +0.0049
+     - +0.5003 / +0.5003
+     - +0.0053 / +0.0052
    * - R3
-     - -0.0172 / -0.0161
-     - -0.5002 / -0.5005
-     - -0.0174 / -0.0167
+     - -0.0162 / -0.0161
+     - -0.5005 / -0.5005
+     - -0.0167 / -0.0166
    * - R8
-     - +0.5123 / +0.5127
-     - -0.4993 / -0.4998
+     - +0.5128 / +0.5127
+     - -0.4998 / -0.4998
      - +0.0130 / +0.0129
    * - R9
      - -0.4859 / -0.4861
      - -0.4994 / -0.4994
      - +0.0135 / +0.0133
    * - C1
-     - +0.4871 / +0.4876
-     - -0.4998 / -0.5003
+     - +0.4876 / +0.4876
+     - -0.5003 / -0.5003
      - -0.0127 / -0.0127
    * - C2
      - -0.5116 / -0.5118
@@ -297,4 +297,43 @@ Sensitivities at tt come from central differences of 1% in ngspice. A resistor s
 
 The centre-gain sensitivities to R1 and R2 are equal and opposite in both, within 3e-4 in the model and 2e-4 in ngspice. A sign error in a compensation term would show in the small centre-gain figures of R, R3, R8, R9, C1 and C2, which are 0.005 to 0.017 against a tolerance of 0.002.
 
-Without Rz1, Rz2 and Cx (test_uncompensated_centre_gain), the centre gain of the transistor-level biquad is +3.73% off in ngspice and +3.71% in the model, and Q is 5.1787 against 5.1811.
+Without Rz1, Rz2 and Cx (test_uncompensated_centre_gain), the centre gain of the transistor-level biquad is +3.73% off in ngspice and +3.71% in the model, and Q is 5.1785 against 5.1779.
+
+The figures of this section come from one run of tests/test_biquad_model.py with its printout, at commit 0dee78f.
+
+Q after extraction
+------------------
+
+With the extracted wiring added, the model's Q used to be 0.13% to 0.14% above the extracted biquad at every corner, while its centre gain agreed within 0.017 points (design review, fault 2 of the sizing tool). A fit of one second-order section to the extracted response at review had given a pole Q 0.1% above the bench's, so the model might have reported the pole Q where biquad_ac measures the band Q. It does not: ``model.analyse`` gives both, and they differ by 0.02% (table below), while test_band_q_is_pole_q_of_one_section holds them equal to the hand formula of one section, Q = (R1 + R2) R3 / (R1 (R + R3)), at Q of 5 and 2.
+
+The cause was found by removing parts of the wiring from copies of the extracted netlist and simulating biquad_ac at tt, against the model with the same parts removed. These runs were made once, outside CI, on the extracted netlist of the sign-off build before this change, and their decks are not kept. With all the wiring removed, biquad_ac gave Q = 4.99388 and the model with the summer chains' body capacitance 4.99390. Without the 13.7 fF from HP to A2- alone, the extracted Q rose by 0.035%, while the model had counted that coupling as capacitance from A2- to ground, where it moved Q by less than 0.001%. Three terms were missing, and the table adds them to the model one at a time, at tt on the extracted biquad of the CI run named in doc/biquad.rst.
+
+.. list-table:: The model's Q at tt after extraction, as each missing term is added
+   :header-rows: 1
+
+   * - Model
+     - Band Q
+     - Pole Q
+     - f0 error (%)
+   * - with the wiring, as before
+     - 5.0026
+     - 5.0033
+     - -0.603
+   * - and the body capacitance of R1, R2, R3 and R
+     - 4.9996
+     - 5.0007
+     - -0.558
+   * - and HP to A2-, 13.7 fF, as its own element
+     - 4.9978
+     - 4.9989
+     - -0.523
+   * - and A0- to A1- and A2-, 2.5 fF and 16.7 fF, as their own elements
+     - 4.9958
+     - 4.9968
+     - -0.523
+   * - biquad_ac on the extracted netlist
+     - 4.9960
+     -
+     - -0.527
+
+The summer chains carry 55 fF (R1), 490 fF (R2) and 38 fF each (R3 and R) of body capacitance, which delays the summer. On the schematic the same term made the model 0.05% high in Q, which test_body_capacitance_of_the_summer_resistors_makes_the_gap had shown. HP into A2- feeds the high-pass signal into the second integrator, and A0- carries the signal of A0+, so neither coupling is a capacitance to ground. The three terms move Q by -0.060%, -0.036% and -0.041%. The same steps at the other four corners move it by -0.12% to -0.15% in all, and leave the model within 0.010% of the extracted Q at every corner (doc/biquad.rst). The figures of the table come from the model's functions on the wiring that ``python -m lepsizer.coupling`` reads, in a one-off script outside CI.
