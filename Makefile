@@ -10,7 +10,7 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all preflight schematics netlist layout rules signoff test clean
+.PHONY: all preflight schematics netlist layout rules signoff study test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -52,6 +52,10 @@ rules: $(GDS)
 
 signoff: netlist layout rules
 	signoff run signoff/biquad.toml
+
+# outside CI: the Monte Carlo study on the extracted netlists of a fresh sign-off run, into build/study/
+study: signoff
+	$(PY) -m lepsizer.study
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
