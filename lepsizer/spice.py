@@ -36,6 +36,11 @@ FAILURES = re.compile(
     r"|timestep too small|singular matrix|aborted",
     re.IGNORECASE | re.MULTILINE)
 
+# ngspice's aids to an operating point that succeeded; what failed before them is no failure of the run
+FALLBACK = re.compile(r"^Note: (Dynamic gmin stepping completed|True gmin stepping completed"
+                      r"|spice3 gmin stepping completed|Source stepping completed|Transient op finished successfully)",
+                      re.MULTILINE)
+
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]()#:-]*)\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -58,6 +63,8 @@ class Result:
     log: str
     measures: dict = field(default_factory=dict)
     data: dict = field(default_factory=dict)
+    # the operating point needed gmin stepping, source stepping or the transient fallback
+    fallback: bool = False
 
 
 def tail(text, lines=LOG_TAIL):
@@ -66,6 +73,22 @@ def tail(text, lines=LOG_TAIL):
 
 def failure(deck_path, reason, log):
     return SpiceError(f"{deck_path}: {reason}\n--- log tail ---\n{tail(log)}")
+
+
+def log_problem(log, fallback=False):
+    """The first line of the log that tells of a failure, or None.
+
+    With fallback, what precedes the last operating point that gmin stepping,
+    source stepping or the transient fallback reached is left out, as sign-off
+    does with a note."""
+    if fallback:
+        reached = list(FALLBACK.finditer(log))
+        if reached:
+            log = log[reached[-1].end():]
+    problem = FAILURES.search(log)
+    if not problem:
+        return None
+    return log[log.rfind("\n", 0, problem.start()) + 1:].splitlines()[0].strip()
 
 
 def parse_measures(log):
@@ -107,7 +130,7 @@ def prepare(deck, root):
     return path
 
 
-def run(deck, root=RUNS, timeout=TIMEOUT):
+def run(deck, root=RUNS, timeout=TIMEOUT, fallback=False):
     """Run one deck in root/<deck.name>/ and return its numbers and data."""
     ngspice = kit.tool("ngspice")
     environment = kit.environment()
@@ -127,9 +150,8 @@ def run(deck, root=RUNS, timeout=TIMEOUT):
     log_path.write_text(log)
     if completed.returncode != 0:
         raise failure(path, f"ngspice exit status {completed.returncode}", log)
-    problem = FAILURES.search(log)
-    if problem:
-        line = log[log.rfind("\n", 0, problem.start()) + 1:].splitlines()[0].strip()
+    line = log_problem(log, fallback)
+    if line:
         raise failure(path, f"ngspice reports: {line}", log)
 
     # Requested numbers
@@ -157,10 +179,10 @@ def run(deck, root=RUNS, timeout=TIMEOUT):
             data[name] = read_wrdata(output)
         except ValueError as error:
             raise failure(path, f"output unreadable: {error}", log) from None
-    return Result(path, log, measures, data)
+    return Result(path, log, measures, data, fallback and FALLBACK.search(log) is not None)
 
 
-def run_all(decks, workers, root=RUNS, timeout=TIMEOUT):
+def run_all(decks, workers, root=RUNS, timeout=TIMEOUT, fallback=False):
     """Run decks with at most `workers` ngspice processes; results keep deck order."""
     if not isinstance(workers, int) or workers < 1:
         raise ValueError(f"workers must be a positive whole number, not {workers!r}")
@@ -172,7 +194,7 @@ def run_all(decks, workers, root=RUNS, timeout=TIMEOUT):
     kit.tool("ngspice")
     kit.spiceinit()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, deck, root, timeout) for deck in decks]
+        futures = [pool.submit(run, deck, root, timeout, fallback) for deck in decks]
         try:
             return [future.result() for future in futures]
         except BaseException:

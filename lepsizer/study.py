@@ -413,9 +413,10 @@ def biquad_sigmas(sizing, corner, responses, opamp_sigma_pct):
     totals = {}
     for key in ("q", "centre_gain", "w0"):
         totals[key] = math.sqrt(sum((found[name][key] * sigma) ** 2 for name, sigma in sigmas.items()))
-    q = model.analyse(values, biquad.chain_units(sizing)).band_q
-    return {"q": q * totals["q"] / 100, "bp_gain_error_pct": totals["centre_gain"],
-            "f0_error_pct": totals["w0"]}
+    response = model.analyse(values, biquad.chain_units(sizing))
+    # f0 error is in points of the target's f0, so a relative sigma scales with the corner's f0
+    return {"q": response.band_q * totals["q"] / 100, "bp_gain_error_pct": totals["centre_gain"],
+            "f0_error_pct": totals["w0"] * response.centre / sizing.target.w0}
 
 
 def predictions(record, sizing):
@@ -481,9 +482,12 @@ def run_process(count, start, workers):
         figures = BENCHES[bench_name]
         decks = [statistical_deck(f"{bench_name}_seed_{seed}", ROOT / "benches" / f"{bench_name}.sp", EXTRACTED,
                                   figures, seed) for seed in seeds]
-        for seed, result in zip(seeds, spice.run_all(decks, workers, root)):
+        results = spice.run_all(decks, workers, root, fallback=True)
+        for seed, result in zip(seeds, results):
             rows += [("process", seed, seed, figure, f"{result.measures[figure]:.9g}") for figure in figures]
-        progress(f"{bench_name} over process and mismatch, {count} seeds", start)
+        fallbacks = [seed for seed, result in zip(seeds, results) if result.fallback]
+        progress(f"{bench_name} over process and mismatch, {count} seeds, operating point by gmin or source "
+                 f"stepping or the transient fallback at seeds {fallbacks or 'none'}", start)
     write_samples(STUDY / "process.csv", rows)
 
 
@@ -523,6 +527,7 @@ def report(count):
                         if row["left"] < LEAST_LEFT and not row["limit"]["stretch"]]}
     (STUDY / "report.json").write_text(json.dumps(result, indent=1))
     (STUDY / "report.md").write_text(markdown(result))
+    (STUDY / "tables.rst").write_text(rst(result))
     histograms(result)
     return result
 
@@ -547,6 +552,55 @@ def markdown(result):
     lines += ["", f"predicted f0 sigma over process and mismatch: {result['process_f0_sigma_predicted']:.3g}%",
               f"rows that leave under {100 * LEAST_LEFT:.0f}% of their window: {', '.join(result['short']) or 'none'}"]
     return "\n".join(lines) + "\n"
+
+
+LABELS = {"q": "Q", "bp_gain_error_pct": "Centre-gain error (%)", "f0_error_pct": "f0 error (%)",
+          "idd_ua": "Supply current (uA)", "offset_mv": "Integrator offset (mV)",
+          "i_branch1_ua": "Bias branch 1 (uA)", "i_branch2_ua": "Bias branch 2 (uA)", "i_branch3_ua": "Bias branch 3 (uA)"}
+
+
+def number(value, digits=4):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def rst_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def rst(result):
+    """The tables of doc/study.rst, one per figure over the corners and one over process and mismatch."""
+    blocks = []
+    for bench_name, figures in BENCHES.items():
+        for figure in figures:
+            rows = [row for row in result["mismatch"] if row["bench"] == bench_name and row["figure"] == figure]
+            ratio = rows[0]["limit"]["statistic"] == "sigma/mean"
+            header = ["Corner", "Mean", "Sigma", "Predicted sigma", "Least (seed)", "Greatest (seed)", "Outside",
+                      "Sigma, 95% bound"]
+            header += ["Sigma/mean, 95% bound"] if ratio else ["Mean - 3 bound", "Mean + 3 bound"]
+            header.append("Window left")
+            table = []
+            for row in rows:
+                cells = [row["corner"], number(row["mean"], 6), number(row["sigma"]), number(row["predicted_sigma"]),
+                         f"{number(row['least'][1], 6)} ({row['least'][0]})",
+                         f"{number(row['greatest'][1], 6)} ({row['greatest'][0]})",
+                         "" if row["outside"] is None else str(row["outside"]), number(row["sigma_upper"])]
+                cells += [number(row["high"])] if ratio else [number(row["low"], 5), number(row["high"], 5)]
+                cells.append(f"{100 * row['left']:.1f}%")
+                table.append(cells)
+            blocks.append(rst_table(f"{LABELS[figure]}, {bench_name}, {result['samples']} mismatch samples", header,
+                                    table))
+    header = ["Figure", "Mean", "Sigma", "Least (seed)", "Greatest (seed)", "Outside", "Sigma, 95% bound",
+              "Mean - 3 bound", "Mean + 3 bound", "Window left"]
+    table = [[LABELS[row["figure"]], number(row["mean"], 6), number(row["sigma"]),
+              f"{number(row['least'][1], 6)} ({row['least'][0]})", f"{number(row['greatest'][1], 6)} ({row['greatest'][0]})",
+              str(row["outside"]), number(row["sigma_upper"]), number(row["low"], 5), number(row["high"], 5),
+              f"{100 * row['left']:.1f}%"] for row in result["process"]]
+    blocks.append(rst_table(f"Process and mismatch at 27 C, {result['samples']} samples", header, table))
+    return "\n".join(blocks)
 
 
 HISTOGRAMS = (("biquad_ac", "q", "Q"), ("biquad_ac", "bp_gain_error_pct", "centre-gain error (%)"),

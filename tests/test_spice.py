@@ -96,3 +96,35 @@ def test_wrong_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="ihp-sg13g2"):
         spice.run(lowpass("nokit"), tmp_path / "runs")
+
+
+# Operating point by the transient fallback
+
+FALLBACK_LOG = """Warning: singular matrix:  check nodes x1.a and x1.b
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+q = 5.0
+"""
+
+
+def test_fallback_log_passes_only_when_allowed():
+    assert spice.log_problem(FALLBACK_LOG) == "Warning: singular matrix:  check nodes x1.a and x1.b"
+    assert spice.log_problem(FALLBACK_LOG, fallback=True) is None
+
+
+def test_failure_after_the_fallback_still_fails():
+    log = FALLBACK_LOG + "Error: no such vector bpre\n"
+    assert spice.log_problem(log, fallback=True) == "Error: no such vector bpre"
+
+
+def test_fallback_that_did_not_finish_fails():
+    log = FALLBACK_LOG.replace("finished successfully", "failed")
+    assert spice.log_problem(log, fallback=True).startswith("Warning: singular matrix")
+
+
+def test_gmin_stepping_after_a_singular_matrix_passes_when_allowed():
+    log = ("Warning: singular matrix:  check node x1.net_512\n\nNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\nq = 4.98\n")
+    assert spice.log_problem(log).startswith("Warning: singular matrix")
+    assert spice.log_problem(log, fallback=True) is None
