@@ -35,7 +35,8 @@ def opamp_at_tt(netlist, root, samples=30, workers=3):
     dc = deck("opamp_dc", benches / "opamp_dc.sp", netlist, measures=("idd_ua", "offset_mv"))
     draws = [deck(f"opamp_dc_seed_{seed}", benches / "opamp_dc.sp", netlist, measures=("offset_mv",), seed=seed)
              for seed in range(1, samples + 1)]
-    results = spice.run_all([ac, dc] + draws, workers, root=root)
+    # an operating point that gmin stepping reached counts, as in sign-off
+    results = spice.run_all([ac, dc] + draws, workers, root=root, fallback=True)
     figures = dict(results[0].measures)
     figures["idd_ua"] = results[1].measures["idd_ua"]
     figures["offsets_mv"] = [result.measures["offset_mv"] for result in results[2:]]
@@ -61,7 +62,7 @@ def bias_runs(netlists, root, corners=tuple(CORNERS), samples=30, workers=3):
         decks.append(deck(f"bias_gbw_{corner}", benches / "bias_gbw.sp", netlists, ("gbw_mhz", "wt_mhz"), **where))
     decks += [deck(f"bias_dc_seed_{seed}", benches / "bias_dc.sp", netlists, ("i_branch1_ua", "i_branch2_ua", "i_branch3_ua"),
                    seed=seed) for seed in range(1, samples + 1)]
-    results = spice.run_all(decks, workers, root=root)
+    results = spice.run_all(decks, workers, root=root, fallback=True)
     figures = {}
     for index, corner in enumerate(corners):
         figures[corner] = dict(results[2 * index].measures) | results[2 * index + 1].measures

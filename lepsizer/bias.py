@@ -32,11 +32,14 @@ class BiasError(ValueError):
 class BiasTargets:
     branch: float = 5e-6
     ratio: int = 4
-    budget_pct: float = 0.75
+    # branch sigma at tt; the Monte Carlo study found the cold corners 1.5 times as wide
+    budget_pct: float = 0.45
     vdd: float = 3.3
     # gm/ID of the core unit device; None takes the input pair's
     levels: tuple = (5.0, 10.0, 15.0, None)
     lengths: tuple = (4e-6, 8e-6)
+    # beyond the tables' 8 um, W/L of 8 um at the same gm/ID, as in strong inversion
+    mirror_lengths: tuple = (4e-6, 8e-6, 16e-6)
     # fingers under 20 um, so no point of the core lies farther than LU.b's 20 um from a tie
     unit_fingers: int = 16
     unit_finger_step: float = 0.5e-6
@@ -153,8 +156,9 @@ def candidate(level, length, mirror_length, targets, opamp, nmos, pmos):
     pair = opamp.devices["XM1"]
     gm_id = opamp.predicted["gm1_id"] if level is None else level
     finger = size.round_up(targets.branch / nmos.id_w(length, gm_id, 0.4) / targets.unit_fingers, targets.unit_finger_step)
-    mirror_finger = size.round_up(
-        targets.branch / pmos.id_w(mirror_length, targets.mirror_gm_id, 1.6) / targets.mirror_fingers, 0.5 * MICRO)
+    table_length = min(mirror_length, pmos.lengths[-1])
+    width = targets.branch / pmos.id_w(table_length, targets.mirror_gm_id, 1.6) * mirror_length / table_length
+    mirror_finger = size.round_up(width / targets.mirror_fingers, 0.5 * MICRO)
     core = Core(level or round(gm_id, 1), length, mirror_length,
                 finger * targets.unit_fingers, mirror_finger * targets.mirror_fingers, ratio=targets.ratio)
     resistance = resistor_for(nmos, core.unit_width, length, targets.ratio, targets.branch, 27)
@@ -239,7 +243,7 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
     opamp = opamp or size.size_opamp()
     nmos, pmos = table_at("sg13_hv_nmos", "tt", 27), table_at("sg13_hv_pmos", "tt", 27)
     candidates = [candidate(level, length, mirror, targets, opamp, nmos, pmos)
-                  for level in targets.levels for length in targets.lengths for mirror in targets.lengths]
+                  for level in targets.levels for length in targets.lengths for mirror in targets.mirror_lengths]
     vout = load_voltage(opamp, nmos, targets.branch)
     decks = [core_deck(core, targets, vout, f"bias_core_{index}") for index, core in enumerate(candidates)]
     for core, result in zip(candidates, spice.run_all(decks, workers, root=root)):
@@ -268,9 +272,11 @@ def size_bias(targets=None, opamp=None, workers=4, root=RUNS):
 
     # core gate voltages at tt, the nodeset of bias_tran
     unit = size.gm_id_at(nmos, chosen.length, targets.branch / chosen.unit_width, 0.4)
-    mirror = size.gm_id_at(pmos, chosen.mirror_length, targets.branch / chosen.mirror_width, 0.8)
+    table_length = min(chosen.mirror_length, pmos.lengths[-1])
+    density = targets.branch / chosen.mirror_width * chosen.mirror_length / table_length
+    mirror = size.gm_id_at(pmos, table_length, density, 0.8)
     sizing.predicted["nodeset_nb"] = nmos.vgs(chosen.length, unit, 0.4)
-    sizing.predicted["nodeset_pb"] = targets.vdd - pmos.vgs(chosen.mirror_length, mirror, 0.8)
+    sizing.predicted["nodeset_pb"] = targets.vdd - pmos.vgs(table_length, mirror, 0.8)
     return sizing
 
 

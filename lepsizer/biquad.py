@@ -40,6 +40,10 @@ ADDED = ("C1", "C2", "Cx", "Cp8", "Cp9")
 DUMMIES = {"RD1": "R1", "RD3": "R3", "RD8": "R8", "RDZ": "Rz1", "CD": "C1"}
 
 
+# the real part of 1/A may fall below zero by this share of its imaginary part, K then infinite
+NEGATIVE_GAIN = 0.01
+
+
 class PassiveError(ValueError):
     pass
 
@@ -371,10 +375,12 @@ def model_values(sizing, corner, responses):
             values[f"K{index}"] = values[f"wt{index}"] = math.inf
             continue
         real, imaginary = responses[opamp]
-        if not real > 0 or not imaginary > 0:
+        if not imaginary > 0 or not real > -NEGATIVE_GAIN * imaginary:
             raise PassiveError(f"{opamp} at {corner}: 1/A = {real:.4g} + j {imaginary:.4g} at f0 has no positive "
                                "gain and lag")
-        values[f"K{index}"] = 1 / real
+        # where K is large, the op-amp's higher poles take the real part a little below zero; the model's
+        # single pole cannot, so K is taken as infinite there
+        values[f"K{index}"] = 1 / real if real > 0 else math.inf
         values[f"wt{index}"] = sizing.target.w0 / imaginary
     return values
 
@@ -578,7 +584,8 @@ def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2
     else:
         path.write_text(subcircuit(sizing))
     decks = [response_deck(sizing, corner, [*netlists, path]) for corner in corners]
-    results = spice.run_all(decks, workers, root=root)
+    # an operating point that gmin stepping reached counts, as in sign-off
+    results = spice.run_all(decks, workers, root=root, fallback=True)
     responses = {}
     for corner, result in zip(corners, results):
         responses[corner] = {opamp: [result.measures[f"real{index}"], result.measures[f"imaginary{index}"]]

@@ -58,7 +58,11 @@ class Targets:
     pair_length: float = 2e-6
     pair_sigma: float = 0.95e-3
     pair_finger: float = 5e-6
-    load_length: float = 1e-6
+    # twice the output stage's length: with 1 um the Monte Carlo study's 95% bound of offset sigma left
+    # under 10% of the 5 mV window at the cold corners
+    load_length: float = 2e-6
+    # the output stage's length; the load takes its own, at the output stage's VGS
+    second_length: float = 1e-6
     load_finger: float = 5e-6
     # p2 placed this many times above the GBW before the nulling zero helps
     second_pole_ratio: float = 2.5
@@ -143,11 +147,11 @@ def size_opamp(targets=None, nmos=None, pmos=None):
     for _ in range(20):
         gm_second = targets.second_pole_ratio * 2 * math.pi * gbw * (targets.load_capacitance + gate)
         gm_id = gm_second / second
-        width = second / pmos.id_w(targets.load_length, gm_id, 1.6)
-        gate = pmos.lookup(targets.load_length, gm_id, 1.6)["cgg_w"] * width
+        width = second / pmos.id_w(targets.second_length, gm_id, 1.6)
+        gate = pmos.lookup(targets.second_length, gm_id, 1.6)["cgg_w"] * width
     second_width = round_up(width, targets.output_ratio * 2 * targets.load_finger)
-    load_width = second_width / targets.output_ratio
-    stage2 = point(pmos, targets.load_length, second_width, second, 1.6)
+    stage2 = point(pmos, targets.second_length, second_width, second, 1.6)
+    load_width = load_width_for(pmos, targets, stage2, second_width, branch)
     load = point(pmos, targets.load_length, load_width, branch, 0.8)
 
     # nulling zero onto the second pole
@@ -163,7 +167,7 @@ def size_opamp(targets=None, nmos=None, pmos=None):
     sizing.devices = {
         "XM1": Device("XM1", "sg13_hv_nmos", pair_width, targets.pair_length, fingers(pair_width, targets.pair_finger)),
         "XM3": Device("XM3", "sg13_hv_pmos", load_width, targets.load_length, fingers(load_width, targets.load_finger)),
-        "XM6": Device("XM6", "sg13_hv_pmos", second_width, targets.load_length, fingers(second_width, targets.load_finger)),
+        "XM6": Device("XM6", "sg13_hv_pmos", second_width, targets.second_length, fingers(second_width, targets.load_finger)),
         "XM7": Device("XM7", "sg13_hv_nmos", sink_width, targets.sink_length, fingers(sink_width, targets.sink_finger)),
     }
     for name, partner in (("XM2", "XM1"), ("XM4", "XM3")):
@@ -197,6 +201,16 @@ def size_opamp(targets=None, nmos=None, pmos=None):
     sizing.predicted["dc_gain_db"] = sizing.corners["tt"]
     sizing.predicted["gain_target_db"] = targets.gain_db
     return sizing
+
+
+def load_width_for(pmos, targets, stage2, second_width, branch):
+    """Load width at which the diode's VGS equals the output stage's, so that no systematic offset is left."""
+    if targets.load_length == targets.second_length:
+        return second_width / targets.output_ratio
+    wanted = stage2["vgs"]
+    low, high = pmos.gm_id_range(targets.load_length, 0.8)
+    gm_id = brentq(lambda value: pmos.vgs(targets.load_length, value, 0.8) - wanted, low, high)
+    return round_up(branch / pmos.id_w(targets.load_length, gm_id, 0.8), 2 * targets.load_finger)
 
 
 def phase_margin(predicted, stage2, miller, zero, first_node, targets):

@@ -76,6 +76,15 @@ def test_candidate_carries_branch_at_tt(opamp, nmos):
     assert core.corners["tt"]["branch_ua"] == pytest.approx(targets.branch / 1e-6, rel=1e-3)
 
 
+def test_mirror_beyond_the_tables_scales_with_length(opamp, nmos):
+    # 16 um is past the tables' 8 um: twice the width of 8 um at the same gm/ID, within the rounding of both
+    targets = BiasTargets()
+    pmos = bias.table_at("sg13_hv_pmos", "tt", 27)
+    short = bias.candidate(10.0, LENGTH, 8e-6, targets, opamp, nmos, pmos)
+    long = bias.candidate(10.0, LENGTH, 16e-6, targets, opamp, nmos, pmos)
+    assert long.mirror_width == pytest.approx(2 * short.mirror_width, abs=2 * targets.mirror_fingers * 0.5e-6)
+
+
 @pytest.mark.parametrize("branch", [0.0, -5e-6])
 def test_branch_not_positive(opamp, monkeypatch, branch):
     monkeypatch.setattr(spice, "run_all", lambda *arguments, **options: pytest.fail("simulated"))

@@ -119,7 +119,7 @@ def test_model_against_biquad_ac_at_corners(design):
     for corner in bench.CORNERS:
         decks.append(biquad.response_deck(sizing, corner, [path], f"response_{corner}"))
         decks.append(biquad_ac(path, corner, f"biquad_ac_{corner}"))
-    results = spice.run_all(decks, WORKERS, root / "corners")
+    results = spice.run_all(decks, WORKERS, root / "corners", fallback=True)
 
     rows = []
     for index, corner in enumerate(bench.CORNERS):
@@ -141,7 +141,8 @@ def test_model_against_biquad_ac_at_corners(design):
 def test_sensitivities_against_central_differences(design):
     root, path, sizing = design
     text = Path(path).read_text()
-    response = spice.run(biquad.response_deck(sizing, "tt", [path], "response_tt"), root / "sensitivities")
+    response = spice.run(biquad.response_deck(sizing, "tt", [path], "response_tt"), root / "sensitivities",
+                         fallback=True)
     values = biquad.model_values(sizing, "tt", responses_of(response))
     centre = model.analyse(values, biquad.chain_units(sizing)).w0 / (2 * math.pi)
 
@@ -157,7 +158,7 @@ def test_sensitivities_against_central_differences(design):
             variant.write_text(copy)
             decks.append(sweep_deck(variant, f"{name}_{direction}", centre))
             ratios[name].append((ratio, body))
-    results = spice.run_all(decks, WORKERS, root / "sensitivities")
+    results = spice.run_all(decks, WORKERS, root / "sensitivities", fallback=True)
     figures = [sweep_result(result, centre) for result in results]
 
     predicted = model.sensitivities(values, biquad.chain_units(sizing))
@@ -194,7 +195,8 @@ def test_uncompensated_centre_gain(design):
     variant.parent.mkdir(parents=True, exist_ok=True)
     variant.write_text(without_lead(Path(path).read_text()))
     response, measured = spice.run_all([biquad.response_deck(sizing, "tt", [variant], "response_tt"),
-                                        biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "uncompensated")
+                                        biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "uncompensated",
+                                       fallback=True)
     values = dict(biquad.model_values(sizing, "tt", responses_of(response)), Rz1=0.0, Rz2=0.0, Cx=0.0)
     predicted = model.analyse(values, biquad.chain_units(sizing))
     simulated = measured.measures
@@ -231,7 +233,8 @@ def test_body_capacitance_of_the_summer_resistors_makes_the_gap(design):
     variant.parent.mkdir(parents=True, exist_ok=True)
     variant.write_text(ideal_resistors(Path(path).read_text(), sizing, ("R1", "R2", "R", "R3")))
     response, measured = spice.run_all([biquad.response_deck(sizing, "tt", [variant], "response_tt"),
-                                        biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "ideal_summer")
+                                        biquad_ac(variant, "tt", "biquad_ac_tt")], WORKERS, root / "ideal_summer",
+                                       fallback=True)
     # the model's summer resistors without body capacitance, as in the variant
     values = dict(biquad.model_values(sizing, "tt", responses_of(response)), **dict.fromkeys(model.SUMMER_BODIES, 0.0))
     found = model.analyse(values, biquad.chain_units(sizing))
@@ -271,7 +274,7 @@ def test_centre_gain_over_mismatch_with_60_and_72_db(design):
         variant.write_text(macromodel_opamps(Path(path).read_text(), gain, unity))
         decks += [bench.deck(f"biquad_ac_{gain:.0f}_seed_{seed}", ROOT / "benches" / "biquad_ac.sp", variant,
                              BIQUAD_AC, seed=seed) for seed in range(1, 31)]
-    results = spice.run_all(decks, WORKERS, folder)
+    results = spice.run_all(decks, WORKERS, folder, fallback=True)
     errors = {gain: [result.measures["bp_gain_error_pct"] for result in results[30 * index:30 * (index + 1)]]
               for index, gain in enumerate(gains)}
     for gain, values in errors.items():

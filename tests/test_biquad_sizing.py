@@ -335,6 +335,19 @@ def test_response_without_gain_or_lag_fails(design, corner, opamp, response):
         compensated(design, responses)
 
 
+@pytest.mark.parametrize("real, refused", [(-1.09e-5, False), (-1.11e-5, True), (0.0, False)])
+def test_real_part_just_below_zero(design, real, refused):
+    # K taken as infinite down to -1% of the imaginary part of 1/A
+    responses = lagging("ss_cold", 1.1e-3)
+    responses["ss_cold"]["A1"] = [real, 1.1e-3]
+    if refused:
+        with pytest.raises(PassiveError, match="A1 at ss_cold: .* has no positive gain and lag"):
+            compensated(design, responses)
+        return
+    sizing = compensated(design, responses)
+    assert biquad.model_values(sizing, "ss_cold", responses["ss_cold"])["K1"] == math.inf
+
+
 # mismatch of R2/R1
 
 def test_ratio_sigma_by_hand(sizing):

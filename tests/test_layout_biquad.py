@@ -158,7 +158,7 @@ def test_guard_ring_rule_passes_biquad(gds):
     from lepsizer import rules
     result = rules.guard_ring(gds)
     assert result.passed
-    assert (result.nmos, result.pmos) == (65, 24)
+    assert (result.nmos, result.pmos) == (65, 33)
 
 
 @needs_kit

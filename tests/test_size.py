@@ -38,6 +38,24 @@ def test_sizing_meets_design_targets(sizing):
     assert 3 * sizing.predicted["offset_sigma_mv"] <= targets.offset_3sigma * 1e3
 
 
+def test_load_at_the_output_stage_vgs(sizing):
+    # the diode load, 2 um long, takes the output stage's VGS, so no systematic offset is left
+    pmos = Table.load("sg13_hv_pmos")
+    targets = size.Targets()
+    load, second = sizing.devices["XM3"], sizing.devices["XM6"]
+    assert (load.length, second.length) == (targets.load_length, targets.second_length) == (2e-6, 1e-6)
+    branch, output = targets.tail_ratio * targets.bias / 2, targets.output_ratio * targets.bias
+    vgs_load = size.point(pmos, load.length, load.width, branch, 0.8)["vgs"]
+    vgs_second = size.point(pmos, second.length, second.width, output, 1.6)["vgs"]
+    # the load width is rounded to two fingers of 5 um
+    assert vgs_load == pytest.approx(vgs_second, abs=0.01)
+
+
+def test_load_of_the_output_stage_length_is_its_fifth():
+    sizing = size.size_opamp(size.Targets(load_length=1e-6))
+    assert sizing.devices["XM3"].width == pytest.approx(sizing.devices["XM6"].width / 5)
+
+
 def test_gm_id_inverse_lookup():
     table = Table.load("sg13_hv_nmos")
     for gm_id in (8.0, 15.0, 22.0):

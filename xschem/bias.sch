@@ -58,16 +58,16 @@ N 1000 -370 1000 -350 {lab=VSS}
 N 1000 -250 1000 -230 {lab=VCM}
 N 1000 -170 1000 -150 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=M3
-l=8u
-w=22u
+l=16u
+w=42u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -500 0 0 {name=M4
-l=8u
-w=22u
+l=16u
+w=42u
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -108,24 +108,24 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M5
-l=8u
-w=22u
+l=16u
+w=42u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -500 0 0 {name=M6
-l=8u
-w=22u
+l=16u
+w=42u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -500 0 0 {name=M7
-l=8u
-w=22u
+l=16u
+w=42u
 ng=4
 m=1
 model=sg13_hv_pmos

@@ -42,17 +42,17 @@ N 140 -250 140 -230 {lab=cz}
 N 140 -200 140 -180 {lab=cz}
 N 140 -120 140 -100 {lab=OUT}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -400 0 0 {name=M3
-l=1u
-w=30u
-ng=6
+l=2u
+w=80u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -400 0 0 {name=M4
-l=1u
-w=30u
-ng=6
+l=2u
+w=80u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
