@@ -62,8 +62,8 @@ Every resistor is a series chain of one rppd unit per kind, and every capacitor 
      - 824.6 kOhm
    * - Rz1, Rz2
      - 1 each
-     - 2 x 15.52
-     - 2.041 kOhm
+     - 2 x 15.56
+     - 2.046 kOhm
    * - C1, C2
      - 32 each
      - 20 x 20
@@ -82,9 +82,9 @@ Sizing
 2. **Integrator resistors.** R8 = tau/C1 = 824.6 kOhm in 16 units of 0.5 um width, longer units where the count of C1 was lowered. A unit is 101.21 um long, with the kit's heads of 70 Ohm at either end.
 3. **Input resistors.** R1 is 100 kOhm in 2 units of 1 um width, and R2 is 18 of the same units, so the drawn R2/R1 is exactly 9 by count. The kit's sheet, width and length mismatch terms give R2/R1 a sigma of 0.096%.
 4. **Summer resistors.** R and R3 are 200 kOhm each, 4 units of 0.5 um.
-5. **Op-amps in the circuit.** The op-amp and bias schematics are annotated with the sizes just found and netlisted, and the biquad is simulated at each corner with a first guess of Rz and Cx. Each op-amp's inverse gain 1/A at f0 is read from its own input and output nodes, so that its real load, its bias from the bias cell and every pole and zero of the op-amp count. Its real part stands for 1/K and its imaginary part for w0/wt in the model.
+5. **Op-amps in the circuit.** The op-amp and bias schematics are annotated with the sizes just found and netlisted, and the biquad is simulated at each corner with a first guess of Rz and Cx. Each op-amp's inverse gain 1/A at f0 is read from its own input and output nodes, so that its real load, its bias from the bias cell and every pole and zero of the op-amp count. Its real part stands for 1/K and its imaginary part for w0/wt in the model. Where K is so large that the op-amp's higher poles take the real part a little below zero, down to 1% of the imaginary part, K is taken as infinite, and a real part further below zero is refused.
 6. **Cx.** Cx = 2/(wt0 R3) with A0's wt at tt, 0.1816 pF.
-7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.041 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
+7. **Rz.** Rz1 = Rz2 is solved in the model (doc/model.rst) so that the centre gain at tt takes a set error. That error centres the corners' predicted residue and may not exceed 0.3%. Here it is -0.032%, and Rz = 2.046 kOhm. A 2 um width keeps the heads, whose temperature coefficient differs from the body's, under 2% of Rz.
 
 .. list-table:: 1/A of each op-amp at 10 kHz in the biquad, as K and wt
    :header-rows: 1
@@ -97,38 +97,38 @@ Sizing
      - wt1 (MHz)
      - wt2 (MHz)
    * - tt
-     - 12100
-     - 37800
-     - 15600
+     - 13600
+     - 45500
+     - 17700
      - 8.78
      - 8.79
-     - 8.66
+     - 8.67
    * - ss_cold
-     - 14500
-     - 47500
-     - 14000
-     - 7.37
-     - 7.34
-     - 7.22
+     - 16200
+     - 58800
+     - 15900
+     - 7.36
+     - 7.35
+     - 7.23
    * - ff_hot
-     - 8870
-     - 29100
-     - 15400
-     - 10.39
-     - 10.46
-     - 10.31
+     - 10500
+     - 35200
+     - 18000
+     - 10.38
+     - 10.47
+     - 10.32
    * - ss_hot_fast_rc
-     - 8880
-     - 29300
-     - 15500
+     - 10500
+     - 35000
+     - 17900
      - 10.06
-     - 10.14
-     - 9.99
+     - 10.15
+     - 10.01
    * - ff_cold_slow_rc
-     - 14800
-     - 48300
-     - 14300
-     - 7.62
+     - 16700
+     - 59900
+     - 16300
+     - 7.61
      - 7.59
      - 7.47
 
@@ -181,7 +181,7 @@ The sizing also reports the resistor noise that its choice of C implies. With R 
      - 16 units of 0.5 um x 101.21 um, 824.6 kOhm
      - 16 units of 0.5 um x 450.75 um, 3665 kOhm
    * - Rz1, Rz2
-     - 2.041 kOhm
+     - 2.046 kOhm
      - 9.99 kOhm
    * - Body-capacitance share of Q before Rz
      - 1.33%
@@ -193,7 +193,7 @@ The sizing also reports the resistor noise that its choice of C implies. With R 
      - 56.4
      - 41.2
    * - Predicted Q over the corners
-     - 4.9849 to 5.0070
+     - 4.9849 to 5.0069
      - 7.9646 to 8.0342
    * - Predicted centre-gain error over the corners
      - -0.230% to +0.230%
@@ -213,25 +213,25 @@ Every non-ideal term acts on the damping of D(p), so each moves Q and the centre
      - Q (%)
      - Centre gain (%)
    * - op-amp DC gain
+     - -0.034
      - -0.039
-     - -0.045
    * - op-amp excess phase
      - +2.263
      - +2.331
    * - body capacitance of R8 and R9
-     - +1.394
+     - +1.395
      - +1.421
    * - body capacitance of R1, R2, R3 and R
      - -0.060
      - +0.004
    * - Rz1 and Rz2
-     - -2.541
-     - -2.590
+     - -2.548
+     - -2.597
    * - Cx
      - -1.130
      - -1.153
    * - total
-     - -0.112
+     - -0.113
      - -0.032
 
 With single-pole op-amps of 8.77 MHz in place of ours, the mean error over 30 mismatch samples is -0.997% at K = 1000 and -0.254% at K = 4000, which is -2Q/K in both cases, so the lead elements leave exactly the gain term (test_centre_gain_over_mismatch_with_60_and_72_db). At K = 1000 single samples leave the 1% window, which is why the op-amp is designed for 72 dB.
@@ -254,51 +254,51 @@ The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_o
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9944
+     - 4.9943
      - 4.9949
      - -0.032
      - -0.019
-     - -0.09
-     - 139.6
+     - -0.08
+     - 139.4
    * - ss_cold
-     - 4.9885
+     - 4.9884
      - 4.9891
      - -0.157
-     - -0.143
+     - -0.144
      - -16.56
-     - 103.9
+     - 103.7
    * - ff_hot
      - 5.0033
-     - 5.0037
-     - +0.155
-     - +0.167
-     - +20.76
-     - 197.7
+     - 5.0038
+     - +0.156
+     - +0.168
+     - +20.77
+     - 197.4
    * - ss_hot_fast_rc
-     - 5.0070
-     - 5.0073
+     - 5.0069
+     - 5.0074
      - +0.230
-     - +0.242
+     - +0.243
      - +20.76
-     - 199.7
+     - 199.5
    * - ff_cold_slow_rc
      - 4.9849
      - 4.9855
      - -0.230
      - -0.217
      - -16.56
-     - 103.1
+     - 102.9
 
-Over 30 mismatch samples at tt, Q runs from 4.9820 (sample 17) to 5.0029 with a sigma of 0.0053, and the centre-gain error from -0.211% to +0.231% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
+Over 30 mismatch samples at tt, Q runs from 4.9821 (sample 17) to 5.0027 with a sigma of 0.0053, and the centre-gain error from -0.210% to +0.228% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
 
 The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists.
 
-The highest supply current is 199.7 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (138.1 uA against 139.6 uA).
+The highest supply current is 199.5 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.4 uA).
 
 Results after extraction
 ------------------------
 
-The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (0.251 mm^2) with 6557 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
+The layout is described in doc/layout.rst. The biquad is 780.33 um x 335.07 um (0.261 mm^2) with 7089 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
 
 .. list-table:: Corners, extracted
    :header-rows: 1
@@ -316,63 +316,63 @@ The layout is described in doc/layout.rst. The biquad is 775.13 um x 323.52 um (
      - Supply (uA)
    * - tt
      - 4.9937
-     - 4.9958
      - 4.9960
-     - 4.9968
+     - 4.9963
+     - 4.9971
      - -0.046
-     - +0.074
-     - +0.079
-     - -0.523
-     - -0.527
-     - 139.6
+     - +0.080
+     - +0.085
+     - -0.526
+     - -0.530
+     - 139.4
    * - ss_cold
      - 4.9884
-     - 4.9903
-     - 4.9902
-     - 4.9912
+     - 4.9905
+     - 4.9904
+     - 4.9915
      - -0.158
-     - -0.049
-     - -0.052
-     - -16.896
-     - -16.899
-     - 103.9
+     - -0.043
+     - -0.047
+     - -16.898
+     - -16.902
+     - 103.7
    * - ff_hot
      - 5.0021
-     - 5.0043
-     - 5.0048
-     - 5.0056
-     - +0.129
-     - +0.261
-     - +0.274
-     - +20.175
-     - +20.171
-     - 197.7
+     - 5.0046
+     - 5.0053
+     - 5.0059
+     - +0.130
+     - +0.269
+     - +0.283
+     - +20.172
+     - +20.167
+     - 197.4
    * - ss_hot_fast_rc
      - 5.0058
-     - 5.0081
-     - 5.0086
-     - 5.0094
+     - 5.0084
+     - 5.0090
+     - 5.0096
      - +0.206
-     - +0.339
-     - +0.352
-     - +20.170
-     - +20.166
-     - 199.7
+     - +0.345
+     - +0.359
+     - +20.167
+     - +20.163
+     - 199.5
    * - ff_cold_slow_rc
      - 4.9848
-     - 4.9866
-     - 4.9865
-     - 4.9875
-     - -0.233
-     - -0.124
-     - -0.128
-     - -16.892
-     - -16.896
-     - 103.1
+     - 4.9869
+     - 4.9868
+     - 4.9878
+     - -0.232
+     - -0.118
+     - -0.122
+     - -16.895
+     - -16.898
+     - 102.9
 
-Over the 30 mismatch samples at tt, Q runs from 4.9873 (sample 10) to 5.0076 (sample 18), and the centre-gain error from -0.067% (sample 29) to +0.300% (sample 18) with a sigma of 0.107%. The widest centre-gain error over corners and samples is +0.352%, at ss_hot_fast_rc. The sign-off runs before Rz grew by 0.02 um drew samples up to +0.365%. The samples moved more than the corners did, and why was not looked into.
+Over the 30 mismatch samples at tt, Q runs from 4.9837 (sample 16) to 5.0044 (sample 4), and the centre-gain error from -0.166% (sample 16) to +0.295% (sample 4) with a sigma of 0.104%. The widest centre-gain error over corners and samples is +0.359%, at ss_hot_fast_rc. The Monte Carlo study (doc/study.rst) takes the samples to every corner.
 
-Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows Q within 0.010%, the centre gain within 0.013 points and f0 within 0.004 points at every corner. Without the wiring its Q is 0.03% to 0.06% low and its centre gain up to 0.15 points off. The pole Q of the dominant pair lies 0.02% above the band Q that biquad_ac measures. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1. HP to n0, across R, is Chn0, HP to A2- is Chn2, and n0 to A1- and A2- are Cn0n1 and Cn0n2. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground. doc/model.rst tells which of these elements closed the earlier gap in Q.
+Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows Q within 0.014%, the centre gain within 0.014 points and f0 within 0.005 points at every corner. Without the wiring its Q is 0.03% to 0.06% low and its centre gain up to 0.15 points off. The pole Q of the dominant pair lies 0.02% above the band Q that biquad_ac measures. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1. HP to n0, across R, is Chn0, HP to A2- is Chn2, and n0 to A1- and A2- are Cn0n1 and Cn0n2. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground. doc/model.rst tells which of these elements closed the earlier gap in Q.
 
 The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
 
@@ -382,33 +382,33 @@ The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own bo
    * - Figure
      - fF
    * - HP to A1- (n1 and m1)
-     - 0.733
+     - 0.712
    * - BP to A2- (n2 and m2)
-     - 2.969
+     - 2.901
    * - LP to A1-
      - 0.917
    * - net, C(LP, A1-) - C(HP, A1-) - C(BP, A2-)
-     - -2.785
+     - -2.697
    * - BP to A1-, in parallel with C1
-     - 92.1
+     - 93.0
    * - LP to A2-, in parallel with C2
-     - 91.8
+     - 92.8
    * - HP to n0, across R
-     - 18.7
+     - 19.7
    * - HP to A2- (n2 and m2)
-     - 13.7
+     - 13.6
    * - n0 to A1-, n0 to A2-
-     - 2.5, 16.7
+     - 2.6, 16.6
    * - LP to n0, in parallel with Cx
-     - 4.6
+     - 4.9
    * - n0, p0, A1- and A2- to everything
-     - 155.0, 145.2, 324.5, 363.2
+     - 157.9, 148.1, 326.2, 365.5
    * - inner nodes of R8 and of R9
      - 12.4, 10.9
 
-In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.1 fF from BP to n2, comes from straps and trunks. The net of -2.785 fF moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 145 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
+In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.0 fF from BP to n2, comes from straps and trunks. The net moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 148 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
 
-Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.128% to +0.352% over the corners and from -0.067% to +0.300% in the samples, so the widest error leaves 0.648 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
+Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.122% to +0.359% over the corners and from -0.166% to +0.295% in the samples at tt, so the widest error leaves 0.641 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
 
 Checks of the sizing
 --------------------
@@ -433,10 +433,10 @@ Checks of the sizing
      - 663.05 fF
      - test_cmim_capacitance_agrees_with_ngspice
    * - biquad_ac against a sweep ten times finer, tt
-     - q 4.99492, gain error -0.0188%
-     - q 4.99493, gain error -0.0183%
+     - q 4.99489, gain error -0.0192%
+     - q 4.99492, gain error -0.0187%
      - test_biquad_ac_agrees_with_a_finer_sweep, within 0.005 on q and 0.02 points
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 0dee78f with an empty HOME on 8 cores, which passed with 305 s for tests, build and sign-off, 473 tests passed and one listed miss. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic`` and the model columns after extraction from ``lepsizer compare biquad``, both run in that clone after .ci/run. The checks of the sizing come from the tests they name, the finer sweep from a run of its two decks at 0dee78f. The 1 kHz column of the MIM table comes from the run named beside it. The layout figures of doc/layout.rst, and the sign-off figures of the op-amp and the bias in doc/opamp.rst and doc/bias.rst, come from the earlier runs that those pages name.
+The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores, which passed with 501 s for tests, build and sign-off, 524 tests passed and two listed misses. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic``, the model columns after extraction from ``lepsizer compare biquad`` and the wiring from ``python -m lepsizer.coupling``, all run in that clone after .ci/run. The checks of the sizing come from the tests they name, the finer sweep and the supply check from runs of their decks at 09ad02c. The 1 kHz column of the MIM table comes from the run named beside it, and doc/opamp.rst, doc/bias.rst and doc/layout.rst name the runs of their figures.

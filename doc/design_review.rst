@@ -19,12 +19,12 @@ First review
      - With op-amps of K = 1000 and 8 MHz and the rppd parasitics of R8 and R9, Q is 2.8% high at tt and the band-pass centre gain 2.8% off the drawn -R2/R1. Trimming Q with R2/R1 or tau1/tau2 leaves the centre gain 2.7% off, because every non-ideal term enters the damping term of D(p) and so moves the centre gain by the fractional Q error. The report's statement at the end of Sec. VI that the gains do not affect T2(j w0) holds only for infinite K.
      - high
      - Cancel the excess phase in the circuit with Rz1 and Rz2 in series with C1 and C2 and Cx across R3, and pre-distort only a residue below 0.3%.
-     - test_centre_gain_error_follows_q_error in tests/test_model.py checks in the model that bp_gain_error equals 100 (Q/Qd - 1) for op-amps of finite K and wt within 0.15 percentage points, because the two agree only to leading order in Q/K. test_centre_gain_error_is_minus_2q_over_k checks about -2Q/K at K = 1000 with no op-amp pole. test_uncompensated_centre_gain_in_ngspice simulates the plan without Rz and Cx, with VCVS op-amps of K = 1000 and 8 MHz, and expects a centre-gain error between +2% and +3.5% that matches the model within 0.01 percentage points. On the transistor-level biquad, test_uncompensated_centre_gain in tests/test_biquad_model.py removes Rz and Cx from a copy of the schematic and gives +3.73% in ngspice against +3.71% in the model. With them, biquad_ac gives -0.22% to +0.24% over the five corners on the schematic and -0.13% to +0.35% on the extracted biquad in sign-off (doc/biquad.rst).
+     - test_centre_gain_error_follows_q_error in tests/test_model.py checks in the model that bp_gain_error equals 100 (Q/Qd - 1) for op-amps of finite K and wt within 0.15 percentage points, because the two agree only to leading order in Q/K. test_centre_gain_error_is_minus_2q_over_k checks about -2Q/K at K = 1000 with no op-amp pole. test_uncompensated_centre_gain_in_ngspice simulates the plan without Rz and Cx, with VCVS op-amps of K = 1000 and 8 MHz, and expects a centre-gain error between +2% and +3.5% that matches the model within 0.01 percentage points. On the transistor-level biquad, test_uncompensated_centre_gain in tests/test_biquad_model.py removes Rz and Cx from a copy of the schematic and gives +3.73% in ngspice against +3.71% in the model. With them, biquad_ac gives -0.22% to +0.24% over the five corners on the schematic and -0.12% to +0.36% on the extracted biquad in sign-off (doc/biquad.rst).
    * - 2
      - The specification's 60 dB alone gives a centre-gain error of -2Q/K = -1%, the whole window, before R2/R1 mismatch.
      - high
      - The op-amp is designed for 72 dB at every corner with the 160 kOhm load, with L of 2 um on the input pair. The sizing takes the 72 dB from the model, as the gain at which the gain term reaches -0.25%.
-     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (79.2 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). test_centre_gain_over_mismatch_with_60_and_72_db in tests/test_biquad_model.py runs biquad_ac over 30 mismatch samples on the drawn biquad with single-pole op-amps of 8.77 MHz: at K = 1000 the error runs from -1.140% to -0.803% (mean -0.997%, so samples leave the window), at K = 4000 from -0.398% to -0.057% (mean -0.254%). The sign-off row bp_gain_mismatch runs the extracted transistor-level biquad, with a largest error of 0.300% over 30 samples (0.231% on the schematic).
+     - The sign-off goal on spec.opamp_dc_gain holds the extracted op-amp to 72 dB at its worst corner (80.4 dB at ss_hot_fast_rc, doc/opamp.rst). In the biquad the op-amps' DC gain moves the centre gain by -0.045% at tt (the budget of doc/biquad.rst). test_centre_gain_over_mismatch_with_60_and_72_db in tests/test_biquad_model.py runs biquad_ac over 30 mismatch samples on the drawn biquad with single-pole op-amps of 8.77 MHz: at K = 1000 the error runs from -1.140% to -0.803% (mean -0.997%, so samples leave the window), at K = 4000 from -0.398% to -0.057% (mean -0.254%). The sign-off row bp_gain_mismatch runs the extracted transistor-level biquad, with a largest error of 0.295% over 30 samples (0.228% on the schematic).
    * - 3
      - R1/R2 mismatch at 0.5 um is 0.23% at 1 sigma, because the kit's width term is as large as its sheet term there.
      - medium
@@ -74,8 +74,8 @@ Review of the bias and biquad step
    * - 6
      - A few femtofarads that bypass R8 or R9 move the centre gain by about 0.025% per fF, and an interleaved capacitor array can put 28 fF of such coupling in place.
      - medium
-     - The model takes the three couplings as inputs (Chn1, Cbn2 and Cln1, doc/model.rst). The capacitor array puts C1 and C2 in whole columns, ABBA, so the two couplings of neighbouring columns, of opposite effect, balance, and the channel keeps the output trunks two empty pitches from the virtual grounds (doc/layout.rst). ``python -m lepsizer.coupling`` reads the couplings from the extracted netlist, and ``lepsizer compare biquad`` adds them with the rest of the extracted wiring to the model. Rz1 and Rz2 were not re-sized, since the extracted residue leaves 0.648 points of the window (doc/biquad.rst).
-     - The sign-off bench biquad_coupling prints the couplings of the extracted biquad, and the goal on spec.bypass_net holds their net within 4 fF: -2.785 fF, with 0.873 fF from BP to m2 and 0.871 fF from LP to m1 in the array. test_bypass_couplings_against_ngspice in tests/test_model.py holds the model's -0.247, -0.247 and +0.249 points per 10 fF within 0.005 points of a VCVS bench, and tests/test_coupling.py holds the script's signs to the model's. The model with the extracted wiring follows the extracted biquad's centre gain within 0.013 points at every corner (doc/biquad.rst).
+     - The model takes the three couplings as inputs (Chn1, Cbn2 and Cln1, doc/model.rst). The capacitor array puts C1 and C2 in whole columns, ABBA, so the two couplings of neighbouring columns, of opposite effect, balance, and the channel keeps the output trunks two empty pitches from the virtual grounds (doc/layout.rst). ``python -m lepsizer.coupling`` reads the couplings from the extracted netlist, and ``lepsizer compare biquad`` adds them with the rest of the extracted wiring to the model. Rz1 and Rz2 were not re-sized, since the extracted residue leaves 0.641 points of the window (doc/biquad.rst).
+     - The sign-off bench biquad_coupling prints the couplings of the extracted biquad, and the goal on spec.bypass_net holds their net within 4 fF: -2.697 fF, with 0.873 fF from BP to m2 and 0.871 fF from LP to m1 in the array. test_bypass_couplings_against_ngspice in tests/test_model.py holds the model's -0.247, -0.247 and +0.249 points per 10 fF within 0.005 points of a VCVS bench, and tests/test_coupling.py holds the script's signs to the model's. The model with the extracted wiring follows the extracted biquad's centre gain within 0.014 points at every corner (doc/biquad.rst).
    * - 7
      - bias_tran failing a running current more than 10% off the prediction would fail a working cell on body effect or table error.
      - medium
@@ -95,12 +95,12 @@ Review of the bias and biquad step
      - The model-against-ngspice tolerances of the plan cannot see a sign error in the compensation terms.
      - medium
      - The model takes each op-amp as its inverse gain at f0, simulated in the biquad. Q is compared within 0.05% at tt and 0.1% at the other corners, the centre-gain error within 0.1 points and each sensitivity within 10% of its magnitude or 0.002. biquad_ac resolves q and the gain error by sweeping 2001 points from 6 kHz to 16 kHz.
-     - tests/test_biquad_model.py: the five corners (largest differences 0.012% of Q and 0.014 points of gain error), central differences of 1% on R1, R2, R, R3, R8, R9, C1 and C2 at tt, and the uncompensated biquad. test_biquad_ac_agrees_with_a_finer_sweep in tests/test_biquad_benches.py compares the bench with a sweep ten times finer (1e-5 on q, 0.0005 points on the gain error). On the extracted biquad, ``lepsizer compare biquad`` gives Q within 0.010%, the centre-gain error within 0.013 points and f0 within 0.004 points with the extracted wiring added, and with the drawn elements alone Q 0.03% to 0.06% low and the centre gain up to 0.15 points off (doc/biquad.rst).
+     - tests/test_biquad_model.py: the five corners (largest differences 0.012% of Q and 0.013 points of gain error), central differences of 1% on R1, R2, R, R3, R8, R9, C1 and C2 at tt, and the uncompensated biquad. test_biquad_ac_agrees_with_a_finer_sweep in tests/test_biquad_benches.py compares the bench with a sweep ten times finer (1e-5 on q, 0.0005 points on the gain error). On the extracted biquad, ``lepsizer compare biquad`` gives Q within 0.014%, the centre-gain error within 0.014 points and f0 within 0.005 points with the extracted wiring added, and with the drawn elements alone Q 0.03% to 0.06% low and the centre gain up to 0.15 points off (doc/biquad.rst).
    * - 11
      - With a fixed bias current the compensated biquad's centre gain moves from +0.03% at tt to +0.66% at ss and 125 C and -0.34% at ff and -40 C, because wt falls when hot.
      - high
      - The op-amps take their bias from the constant-gm cell, whose unit device runs at the input pair's gm/ID, so wt RB Cc holds within the 10% design target.
-     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.3% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners gives centre-gain errors from -0.22% at ff_cold_slow_rc to +0.24% at ss_hot_fast_rc on the schematic, and from -0.13% to +0.35% at the same corners on the extracted biquad (doc/biquad.rst).
+     - ``lepsizer compare bias`` and test_tracking_spread_as_predicted in tests/test_bias.py: wt RB Cc spreads 8.3% over the five corners on the schematic (10.3% predicted), with wt from the op-amp's gain at 100 kHz when biased from the cell (doc/bias.rst). biquad_ac at the five corners gives centre-gain errors from -0.22% at ff_cold_slow_rc to +0.24% at ss_hot_fast_rc on the schematic, and from -0.12% to +0.36% at the same corners on the extracted biquad (doc/biquad.rst).
 
 Review of the sizing tool
 -------------------------
@@ -123,4 +123,22 @@ Review of the sizing tool
      - With the extracted wiring the model's Q was 0.13% to 0.14% above the extracted biquad at every corner, with no cause known.
      - medium
      - The model's band Q and pole Q differ by only 0.02%, so the reading was not the cause. The model lacked the body capacitance of R1, R2, R3 and R (-0.06% of Q), and counted HP to A2- (13.7 fF) and A0- to A1- and A2- (2.5 fF and 16.7 fF) as capacitance to ground, where each carries signal (-0.04% of Q each). All three are in the model now, and ``lepsizer compare biquad`` prints the pole Q beside the band Q (doc/model.rst).
-     - test_model_against_biquad_ac_at_corners in tests/test_biquad_model.py holds the model's Q within 0.05% of biquad_ac on the schematic at tt. test_band_q_is_pole_q_of_one_section in tests/test_model.py holds both figures against the hand formula of one section, test_summer_bodies_against_ngspice and test_wiring_against_ngspice hold the new elements against a VCVS bench, and tests/test_coupling.py reads HP to A2- and A0- to A1- and A2- from a stand-in netlist. After extraction the model's Q is within 0.010% at every corner (doc/biquad.rst).
+     - test_model_against_biquad_ac_at_corners in tests/test_biquad_model.py holds the model's Q within 0.05% of biquad_ac on the schematic at tt. test_band_q_is_pole_q_of_one_section in tests/test_model.py holds both figures against the hand formula of one section, test_summer_bodies_against_ngspice and test_wiring_against_ngspice hold the new elements against a VCVS bench, and tests/test_coupling.py reads HP to A2- and A0- to A1- and A2- from a stand-in netlist. After extraction the model's Q is within 0.014% at every corner (doc/biquad.rst).
+
+Review of the studies and the f0 trim
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 14
+     - With the kit's _stat sections loaded before its _mismatch sections, every seed simulates the typical circuit, and the only sign is a "redefinition of .subckt ... ignored" warning. The study would report an f0 sigma of zero and full yield.
+     - medium
+     - lepsizer/study.py loads the _mismatch sections of hv MOS, rppd and cap_cmim first and the _stat sections after. A probe deck with two alike hv NMOS, rppd and cap_cmim runs with every seed of the process study, and the study fails when the alike MOS or rppd of one sample agree, when two seeds draw the same sample, or when the f0 sigma comes out under 3%. In this order cap_cmim keeps its process spread but loses its mismatch, 0.05% for a 20 um unit, which the study leaves out (doc/study.rst).
+     - tests/test_study.py: test_two_seeds_differ on the probe deck, test_statistical_sections_first_draw_nothing with the other order, which the check refuses, and test_f0_spread_just_under_three_percent_fails. test_alike_capacitors_differ_over_process_and_mismatch is a listed miss. The probe of every seed of the study run passed (doc/study.rst).

@@ -50,7 +50,7 @@ A chain of equal rppd units in series is drawn as one row of units with a dummy 
 Op-amp floorplan
 ----------------
 
-The NMOS rows stand inside a ptap1 ring on VSS, the bias rows below and the pair above. The PMOS rows stand inside an ntap1 ring on VDD, the mirror load nearest the pair and XM6 above it. The pair is XM1 and XM2, the mirror load XM3 and XM4, and the bias mirror (XM7, XM5, XM8) is folded in four. The nulling resistor XR1 and the Miller capacitor XC1 stand right of the channel, one above the other.
+The NMOS rows stand inside a ptap1 ring on VSS, the bias rows below and the pair above. The PMOS rows stand inside an ntap1 ring on VDD, the mirror load nearest the pair and XM6 above it. The pair is XM1 and XM2, the mirror load XM3 and XM4, and the bias mirror (XM7, XM5, XM8) is folded in four. The mirror load's 32 fingers of 2 um make a row longer than the pair's, so it is folded in two, each row with eight fingers of XM3 and eight of XM4. The nulling resistor XR1 and the Miller capacitor XC1 stand right of the channel, one above the other.
 
 .. list-table:: Op-amp ports, labelled on the top end of their Metal3 trunks
    :header-rows: 1
@@ -102,7 +102,7 @@ Biquad floorplan
 
 The bias stands at the bottom of the west column and A0, A1 and A2 above it, right-aligned. Each port of a placed cell leads up past its cell on a Metal3 extension of its trunk, to a Metal2 strap of its own into the biquad's channel.
 
-The channel holds the trunks in groups, west to east: the outputs IN, HP, BP and LP, then VDD, VSS, the bias currents and VCM, then each op-amp's virtual grounds (p0 and n0 of A0, n1 and m1 of A1, n2 and m2 of A2). Two empty pitches lie between groups, so that no output trunk runs beside a virtual ground. A trunk spans only its own straps. Those of n1 and n2 run 138 um and 203 um, from their op-amp's port down to the ends of R8 and R9 and to Rz1 and Rz2, and those of m1 and m2 131 um and 133 um, from Rz1 and Rz2 to the buses of C1 north of the capacitor array and of C2 south of it. The height of the column of op-amps and of the capacitor array sets these lengths, and the spacing keeps them from the outputs. East of the channel stand the resistor arrays and Cx in columns, tallest first, and the capacitor array last, so that its buses reach the channel over the resistors and not under the capacitor plates.
+The channel holds the trunks in groups, west to east: the outputs IN, HP, BP and LP, then VDD, VSS, the bias currents and VCM, then each op-amp's virtual grounds (p0 and n0 of A0, n1 and m1 of A1, n2 and m2 of A2). Two empty pitches lie between groups, so that no output trunk runs beside a virtual ground. A trunk spans only its own straps. Those of n1 and n2 run 146 um and 215 um, from their op-amp's port down to the ends of R8 and R9 and to Rz1 and Rz2, and those of m1 and m2 131 um and 133 um, from Rz1 and Rz2 to the buses of C1 north of the capacitor array and of C2 south of it. The height of the column of op-amps and of the capacitor array sets these lengths, and the spacing keeps them from the outputs. East of the channel stand the resistor arrays and Cx in columns, tallest first, and the capacitor array last, so that its buses reach the channel over the resistors and not under the capacitor plates.
 
 Resistor arrays
 ^^^^^^^^^^^^^^^
@@ -221,7 +221,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of .ci/run on a clean clone of 6b49b37 with an empty HOME on 8 cores. The later run of 0dee78f that doc/biquad.rst names gave the same figures. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
+The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +239,17 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
      - 35 devices and 6 ports match
      - 236 devices and 6 ports match
    * - pex
-     - 405 fF of wiring capacitance
-     - 2337 fF of wiring capacitance
-     - 6557 fF of wiring capacitance
+     - 464 fF of wiring capacitance
+     - 2668 fF of wiring capacitance
+     - 7089 fF of wiring capacitance
    * - size
-     - 117.87 um x 57.34 um, 6758.7 um^2
-     - 441.49 um x 126.86 um, 56007 um^2
-     - 775.13 um x 323.52 um, 250770 um^2
+     - 117.87 um x 61.20 um, 7213.6 um^2
+     - 446.69 um x 126.86 um, 56667 um^2
+     - 780.33 um x 335.07 um, 261465 um^2
    * - guard-ring rule
-     - 15 NMOS, 6 PMOS in closed rings, the farthest 10.79 um from its ring
-     - 20 NMOS, 6 PMOS in closed rings, the farthest 3.00 um from its ring (a PMOS)
-     - 65 NMOS, 24 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
+     - 15 NMOS, 9 PMOS in closed rings, the farthest 10.79 um from its ring
+     - 20 NMOS, 6 PMOS in closed rings, the farthest 2.83 um from its ring (a PMOS)
+     - 65 NMOS, 33 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
    * - LU.b, farthest N+ from a tie
      - 12.785 um, margin 7.215 um
      - 11.605 um, margin 8.395 um
@@ -257,7 +257,7 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
    * - M1.e, least space
      - 1.150 um, margin 0.930 um
      - 0.860 um between the head pads of two RB units, margin 0.640 um
-     - 0.860 um in the bias, margin 0.640 um
+     - 0.860 um between two head leads of the R8 and R9 row, margin 0.640 um
    * - M5.e, least space
      - none under 2.24 um
      - none under 2.24 um

@@ -44,24 +44,24 @@ Hand calculation
 
 **Second stage.** Before the nulling zero helps, the second pole gm6 / (2 pi (CL + C1)) is placed at 2.5 times the GBW. C1, the first-stage output node, is mostly the gate of XM6, so the width and the pole are iterated together. At L = 1 um this ends at gm6 = 351 uS for 25 uA (gm/ID = 14), W6 = 150 um in thirty 5 um fingers and C1 = 435 fF, with the second pole at 23 MHz. L is short here because the 160 kOhm load, not the device, sets the output resistance.
 
-**Mirror load.** XM3 and XM4 run at the current density of XM6, so that out1 sits at the gate voltage XM6 needs and the systematic offset is nil. With a fifth of the current they are a fifth as wide, 30 um at L = 1 um.
+**Mirror load.** XM3 and XM4 are 2 um long, twice the length of XM6, and their diode takes the VGS of XM6, 0.709 V, so that out1 sits at the gate voltage XM6 needs and the systematic offset is nil. At L = 2 um the table gives that VGS at gm/ID = 14.8, and 5 uA then needs 74 um, rounded up to 80 um in sixteen 5 um fingers, which leaves the diode 5 mV under the VGS of XM6. The length comes from the Monte Carlo study.
 
 **Nulling resistor.** Rz = (1 + (CL + C1) / Cc) / gm6 = 6.6 kOhm puts the zero in the left half-plane on the second pole. A 0.5 um rppd rounded up to 13 um gives 6.7 kOhm with its heads, which moves the zero to 22 MHz. The pole of Rz with C1 lies at 54 MHz.
 
 **Current sinks.** XM7, XM5 and XM8 are 4 um long and run in strong inversion (gm/ID about 8) for matching and a low output conductance. XM7 is 8 um wide in four 2 um fingers, XM5 two and XM8 five times that.
 
-**Gain.** The first stage gives gm1 / (gds2 + gds4) = 98 uS / (0.29 uS + 0.08 uS) = 262, and the second gm6 (ro6 || ro8 || 160 kOhm) = 351 uS x 144 kOhm = 50.5, so the DC gain is 82.4 dB. The same sum with each corner's table gives 80.5 dB at ss 125 C, the lowest of the five.
+**Gain.** The first stage gives gm1 / (gds2 + gds4) = 98 uS / (0.29 uS + 0.04 uS) = 298, and the second gm6 (ro6 || ro8 || 160 kOhm) = 351 uS x 144 kOhm = 50.5, so the DC gain is 83.5 dB. The same sum with each corner's table gives 81.7 dB at ss 125 C, the lowest of the five.
 
 **Phase margin.** With the GBW at 8.50 MHz, the second pole at 23 MHz, the nulling zero at 22 MHz and the Rz C1 pole at 54 MHz, 90 - atan(8.50 / 23) + atan(8.50 / 22) - atan(8.50 / 54) gives 82 degrees.
 
-**Offset.** The load adds its own threshold mismatch, 4.5 mV um per device for sg13_hv_pmos, scaled by gm3 / gm1 = 0.72. That is 0.83 mV beside the pair's 0.90 mV, 1.23 mV in all, so the 3-sigma offset is 3.7 mV.
+**Offset.** The load adds its own threshold mismatch, 4.5 mV um per device for sg13_hv_pmos, scaled by gm3 / gm1 = 0.77. That is 0.39 mV beside the pair's 0.90 mV, 0.98 mV in all, so the 3-sigma offset is 2.9 mV.
 
 **Supply current.** IBIAS, the tail and the second stage draw 5, 10 and 25 uA, 40 uA in all.
 
 Prediction against ngspice
 --------------------------
 
-``lepsizer compare`` netlists the schematic and runs benches/opamp_ac.sp and benches/opamp_dc.sp at tt, and opamp_dc.sp over 30 mismatch draws (seeds 1 to 30). tests/test_size.py repeats the comparison with 40 draws and fails when gain differs by more than 2 dB, GBW by more than 15%, offset sigma by more than 35% or supply current by more than 5%.
+``lepsizer compare`` netlists the schematic and runs benches/opamp_ac.sp and benches/opamp_dc.sp at tt, and opamp_dc.sp over 30 mismatch draws (seeds 1 to 30). An operating point that ngspice reaches by gmin stepping, source stepping or the transient fallback counts, as in sign-off. tests/test_size.py repeats the comparison with 40 draws and fails when gain differs by more than 2 dB, GBW by more than 15%, offset sigma by more than 35% or supply current by more than 5%, or when the phase margin falls under 60 degrees. The table comes from ``lepsizer compare opamp`` run in a clean clone of 09ad02c after .ci/run (Sign-off results).
 
 .. list-table:: Predicted and simulated at tt, from ``lepsizer compare``
    :header-rows: 1
@@ -70,27 +70,29 @@ Prediction against ngspice
      - Predicted
      - ngspice
    * - DC gain (dB)
-     - 82.4
-     - 81.5
+     - 83.5
+     - 82.5
    * - GBW (MHz)
      - 8.50
-     - 8.74
+     - 7.96
    * - Phase margin (degrees)
      - 82
-     - 79
+     - 69
    * - Offset sigma (mV)
-     - 1.23
-     - 1.11
+     - 0.98
+     - 0.96
    * - Supply current (uA)
      - 40
      - 40.5
 
 The gm/ID tables are taken at VDS of 0.8 V and 1.6 V only, which is the main source of the 1 dB gain error. The supply current includes the 5 uA that the bench feeds into IBIAS.
 
+The hand calculation leaves out the pole of the mirror's gate node, gm3 over the gate capacitance of XM3 and XM4, with its zero at twice its frequency. From the tables the 2 um load puts 0.86 pF there, five times as much as the 1 um load did, which brings that pole from 64 MHz down to 14 MHz, near the GBW. With this doublet added, the pole-zero sum of the hand calculation gives a phase margin within half a degree of ngspice's and a GBW of 7.7 MHz.
+
 Sign-off results
 ----------------
 
-The layout (doc/layout.rst) is 118 um x 57 um. It passes DRC and LVS, and sign-off simulates the RC extraction of it with 405 fF of wiring capacitance. The figures below are from ``signoff run signoff/biquad.toml`` in .ci/run on a clean clone at commit 7bfe89d, the commit before this section. Gain, GBW and phase margin come from benches/opamp_ac.sp (160 kOhm and 2 pF), and only the gain is a row of the specification.
+The layout (doc/layout.rst) is 118 um x 61 um. It passes DRC and LVS, and sign-off simulates the RC extraction of it with 464 fF of wiring capacitance. The figures below are from ``signoff run signoff/biquad.toml`` in .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores. Gain, GBW and phase margin come from benches/opamp_ac.sp (160 kOhm and 2 pF), and only the gain is a row of the specification.
 
 .. list-table:: Extracted op-amp over the corners
    :header-rows: 1
@@ -100,24 +102,24 @@ The layout (doc/layout.rst) is 118 um x 57 um. It passes DRC and LVS, and sign-o
      - GBW (MHz)
      - Phase margin (degrees)
    * - tt
-     - 81.4
-     - 8.67
-     - 77.6
-   * - ss_cold
      - 82.4
-     - 10.04
-     - 87.5
+     - 7.86
+     - 67.4
+   * - ss_cold
+     - 83.4
+     - 8.99
+     - 77.2
    * - ff_hot
-     - 79.2
-     - 7.31
-     - 67.1
+     - 80.5
+     - 6.64
+     - 57.4
    * - ss_hot_fast_rc
-     - 79.2
-     - 7.00
-     - 66.8
+     - 80.4
+     - 6.40
+     - 57.3
    * - ff_cold_slow_rc
-     - 82.7
-     - 10.81
-     - 88.2
+     - 83.6
+     - 9.52
+     - 77.5
 
-The lowest gain, 79.2 dB at ss_hot_fast_rc, clears both the specification's 60 dB and the 72 dB design target. The GBW falls below 8 MHz at the two hot corners, where the target does not apply. Over the 30 mismatch samples of benches/opamp_dc.sp at tt the offset has a mean of 0.05 mV and a sigma of 0.98 mV, so mean plus and minus 3 sigma spans -2.89 mV to 2.99 mV against the specification's 5 mV. The supply current at tt is 40.4 uA, the 5 uA IBIAS included.
+The lowest gain, 80.4 dB at ss_hot_fast_rc, clears both the specification's 60 dB and the 72 dB design target. The GBW misses its 8 MHz target at tt by 2%, and the phase margin misses 60 degrees at the two hot corners. Both follow from the doublet of the mirror load (Prediction against ngspice), and neither is a row of the specification. Over the 30 mismatch samples of benches/opamp_dc.sp at tt the offset has a mean of 0.01 mV and a sigma of 0.91 mV, so mean plus and minus 3 sigma spans -2.73 mV to 2.75 mV against the specification's 5 mV. The supply current at tt is 40.4 uA, the 5 uA IBIAS included.
