@@ -10,7 +10,7 @@ SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all preflight schematics netlist layout rules signoff study test clean
+.PHONY: all preflight schematics netlist layout rules signoff study crossings test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,10 @@ signoff: netlist layout rules
 # outside CI: the Monte Carlo study on the extracted netlists of a fresh sign-off run, into build/study/
 study: signoff
 	$(PY) -m lepsizer.study
+
+# outside CI: each block's shortest benches at the crossings of the specification's ranges, into build/crossings/
+crossings: signoff
+	$(PY) -m lepsizer.crossings
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

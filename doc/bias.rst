@@ -233,7 +233,7 @@ The same run gives the start-up circuit's running current as 0.21 uA to 0.36 uA 
 Start-up measurement
 --------------------
 
-The reference has two operating points, the running one and a zero-current one. benches/bias_tran.sp ramps VDD from 0 V in 10 us and divides the branch-1 current at 200 us by its operating-point value. That ratio proves nothing if the operating point itself is the zero-current state, because leakage over leakage is also close to 1. The bench therefore follows two rules:
+The reference has two operating points, the running one and a zero-current one. benches/bias_tran.sp ramps VDD from 0 V in 10 us and divides the branch-1 current 200 us after the ramp by its operating-point value. The ramp is the deck's parameter ramp, which the crossings set to 1 us and 1 ms as well (doc/crossings.rst). That ratio proves nothing if the operating point itself is the zero-current state, because leakage over leakage is also close to 1. The bench therefore follows two rules:
 
 - The denominator comes from an operating point with VDD at its DC value and a .nodeset on the core gates nb and pb at the sized design's values at tt (0.57 V and 2.27 V). tests/test_bias.py holds the deck's values within 50 mV of the sizing.
 - The bench's post script, ``lepsizer.startup``, fails the run unless that running current lies within half to twice the branch current that build/sizing.json predicts for the corner. The zero-current state carries picoamperes, while body effect and table error move a working cell by a few percent. The 10% agreement of prediction and simulation is held by tests/test_bias.py at tt and at both 125 C corners instead.

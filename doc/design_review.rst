@@ -142,3 +142,8 @@ Review of the studies and the f0 trim
      - medium
      - lepsizer/study.py loads the _mismatch sections of hv MOS, rppd and cap_cmim first and the _stat sections after. A probe deck with two alike hv NMOS, rppd and cap_cmim runs with every seed of the process study, and the study fails when the alike MOS or rppd of one sample agree, when two seeds draw the same sample, or when the f0 sigma comes out under 3%. In this order cap_cmim keeps its process spread but loses its mismatch, 0.05% for a 20 um unit, which the study leaves out (doc/study.rst).
      - tests/test_study.py: test_two_seeds_differ on the probe deck, test_statistical_sections_first_draw_nothing with the other order, which the check refuses, and test_f0_spread_just_under_three_percent_fails. test_alike_capacitors_differ_over_process_and_mismatch is a listed miss. The probe of every seed of the study run passed (doc/study.rst).
+   * - 16
+     - Two crossing cases cannot run as written. ``signoff sim --corner`` takes only the configuration's corners and ``--at`` cannot change the process, so sf and fs need another route. bias_tran hard-coded a 10 us ramp and read the current at 200 us, where a 1 ms ramp has VDD at 0.66 V, a false start-up failure.
+     - low
+     - benches/bias_tran.sp takes the ramp as the parameter ramp, 10 us unless sign-off's ``--at ramp=`` sets it, and reads the current 200 us after the ramp ends. lepsizer/crossings.py runs the sf and fs cases through lepsizer.spice on sign-off's own decks of a typical run, with the MOS and passive sections, the temperature and the supply swapped.
+     - tests/test_crossings.py holds the cases, the swapped decks and the verdicts. The crossings run of doc/crossings.rst ran bias_tran with ramps of 1 us, 10 us and 1 ms at every case.
