@@ -410,6 +410,67 @@ In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two
 
 Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.122% to +0.359% over the corners and from -0.166% to +0.295% in the samples at tt, so the widest error leaves 0.641 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
 
+Characterisation
+----------------
+
+Two benches of our own give the datasheet's figures beyond the specification's rows, as stretch rows of signoff/biquad.toml that gate nothing. benches/biquad_swing.sp integrates the output noise of BP and LP from 10 Hz to 100 kHz with the input at mid-supply, finds the centre as biquad_ac does, and drives the centre with four input amplitudes from 0.17 V to 0.215 V. Its post script, ``lepsizer.swing``, takes the THD of BP over four periods after 1.2 ms of settling, interpolates the BP amplitude at which it reaches 1%, and gives the dynamic range as that amplitude's rms over the BP noise. benches/biquad_psrr.sp gives the rejection from VDD to BP at the centre and to LP at 10 Hz, with the input held at a fixed mid-supply, and the low-pass gain at 10 Hz against the drawn 1.8.
+
+.. list-table:: Characterisation on the extracted biquad, from ``signoff sim signoff/biquad.toml biquad_swing biquad_psrr``
+   :header-rows: 1
+
+   * - Corner
+     - BP noise (uV rms)
+     - LP noise (uV rms)
+     - BP at 1% THD (V peak)
+     - Dynamic range (dB)
+     - VDD to BP at f0 (dB)
+     - VDD to LP at 10 Hz (dB)
+     - LP gain error (%)
+   * - tt
+     - 74.9
+     - 75.3
+     - 1.681
+     - 84.0
+     - -14.05
+     - 7.96
+     - +0.004
+   * - ss_cold
+     - 63.9
+     - 64.3
+     - 1.681
+     - 85.4
+     - -14.03
+     - 7.96
+     - +0.004
+   * - ff_hot
+     - 89.8
+     - 90.1
+     - 1.681
+     - 82.4
+     - -14.07
+     - 7.96
+     - +0.004
+   * - ss_hot_fast_rc
+     - 90.6
+     - 91.2
+     - 1.680
+     - 82.4
+     - -14.08
+     - 7.96
+     - +0.004
+   * - ff_cold_slow_rc
+     - 63.2
+     - 63.5
+     - 1.681
+     - 85.5
+     - -14.03
+     - 7.96
+     - +0.005
+
+The supply reaches BP amplified and LP barely attenuated, and this is the circuit, not a fault. VCM comes from the bias cell's divider, half of VDD, while the bench holds the input at a fixed mid-supply. Each output then moves by (1 - H)/2 of VDD, with H the transfer from IN: -9 at the centre gives 5 times, -14.0 dB, and 1.8 at DC gives 0.4 times, 8.0 dB. An input taken from the block's own VCM, or a VCM from a reference, would remove it. The noise rises with the absolute temperature and with f0, which widens the band over which the resistors and the divider reach the outputs. The table comes from that command on the sign-off build of the clean clone of c03d696, with the benches of the commit that added them and a fifth amplitude of 0.23 V, which the bench has since dropped since the 1% point lay below 0.2 V at every corner.
+
+Three checks of these figures run in tests/test_characterisation.py on the schematic at tt. The noise lies 8% above a hand calculation of 69.3 uV at BP and 11% above 67.9 uV at LP, within the 25% asked: the kT/C of the integrators and the 4kTR of the summer and input resistors of the sizing (56.0 uV at BP), and the VCM divider's 250 kOhm, filtered by its decoupling capacitor, through 1 - H (40.8 uV at BP). The op-amps' own noise, left out of the hand calculation, makes up the rest. The 1% THD amplitude with four times as many points a period agrees within 0.01%, against the 10% asked. The PSRR of both outputs agrees with the divider's (1 - H)/2 within 0.1 dB.
+
 Checks of the sizing
 --------------------
 

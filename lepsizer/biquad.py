@@ -12,6 +12,7 @@ import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from lepsizer import annotate, devices, model, netlist, spice
@@ -212,6 +213,23 @@ def noise(sizing, corner="tt"):
     return {"bp": scale * (values["R8"] + values["R9"] + summer),
             "lp": scale * (values["R8"] + values["R9"] * (1 + 1 / q ** 2) + summer),
             "integrators": scale * (values["R8"] + values["R9"])}
+
+
+def vcm_noise(sizing, resistance, capacitance, band=(10.0, 100e3), temperature=27.0, points=20001):
+    """Output noise at BP and LP, V^2 over the band, of the VCM divider's Thevenin resistance.
+
+    The input is held at a fixed mid-supply, so VCM's noise v reaches each output as
+    (1 - H) v, with H the drawn transfer from IN. The decoupling capacitance filters it."""
+    kT = BOLTZMANN * (temperature + 273.15)
+    target = sizing.target
+    frequency = np.geomspace(band[0], band[1], points)
+    s = 2j * math.pi * frequency
+    denominator = s ** 2 + target.w0 / target.q * s + target.w0 ** 2
+    transfers = {"bp": target.bandpass * target.w0 / target.q * s / denominator,
+                 "lp": target.lowpass * target.w0 ** 2 / denominator}
+    density = 4 * kT * resistance / (1 + (2 * math.pi * frequency * resistance * capacitance) ** 2)
+    return {output: float(np.trapezoid(density * abs(1 - transfer) ** 2, frequency))
+            for output, transfer in transfers.items()}
 
 
 def even(value):

@@ -128,6 +128,11 @@ def command_layout(arguments):
     return 0
 
 
+def command_datasheet(arguments):
+    from lepsizer import datasheet
+    return datasheet.main(["--run", arguments.run, "--output", arguments.output, "--workers", str(arguments.workers)])
+
+
 def command_rules(arguments):
     from lepsizer import rules
     path = Path(arguments.gds) if arguments.gds else ROOT / "build" / "gds" / f"{arguments.cell}.gds"
@@ -169,6 +174,11 @@ def main(argv=None):
     rule.add_argument("cell")
     rule.add_argument("--gds", help="the layout, by default build/gds/CELL.gds")
     rule.set_defaults(function=command_rules)
+    sheet = commands.add_parser("datasheet", help="doc/datasheet.rst from the last sign-off run, with Bode plots")
+    sheet.add_argument("--run", default=str(ROOT / "build" / "signoff" / "biquad"))
+    sheet.add_argument("--output", default=str(ROOT / "doc" / "datasheet.rst"))
+    sheet.add_argument("--workers", type=int, default=2)
+    sheet.set_defaults(function=command_datasheet)
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
