@@ -469,6 +469,8 @@ Two benches of our own give the datasheet's figures beyond the specification's r
 
 The supply reaches BP amplified and LP barely attenuated, and this is the circuit, not a fault. VCM comes from the bias cell's divider, half of VDD, while the bench holds the input at a fixed mid-supply. Each output then moves by (1 - H)/2 of VDD, with H the transfer from IN: -9 at the centre gives 5 times, -14.0 dB, and 1.8 at DC gives 0.4 times, 8.0 dB. An input taken from the block's own VCM, or a VCM from a reference, would remove it. The noise rises with the absolute temperature and with f0, which widens the band over which the resistors and the divider reach the outputs. The table comes from that command on the sign-off build of the clean clone of c03d696, with the benches of the commit that added them and a fifth amplitude of 0.23 V, which the bench has since dropped since the 1% point lay below 0.2 V at every corner.
 
+doc/datasheet.rst gathers these figures with every row of the specification, its worst corner and margin, and Bode plots of BP and LP at the five corners. ``lepsizer datasheet`` wrote it from the sign-off run of the two-core clean-clone CI of 41448cb, 1782 s in all, and its characterisation matches the table above to the digits shown.
+
 Three checks of these figures run in tests/test_characterisation.py on the schematic at tt. The noise lies 8% above a hand calculation of 69.3 uV at BP and 11% above 67.9 uV at LP, within the 25% asked: the kT/C of the integrators and the 4kTR of the summer and input resistors of the sizing (56.0 uV at BP), and the VCM divider's 250 kOhm, filtered by its decoupling capacitor, through 1 - H (40.8 uV at BP). The op-amps' own noise, left out of the hand calculation, makes up the rest. The 1% THD amplitude with four times as many points a period agrees within 0.01%, against the 10% asked. The PSRR of both outputs agrees with the divider's (1 - H)/2 within 0.1 dB.
 
 Checks of the sizing

@@ -212,7 +212,9 @@ def page(report, values, rows, goal, revision, study):
     specified, stretch = [], []
     for row in rows:
         name = row["name"]
-        status = items.get(name, {}).get("status", "")
+        item = items.get(name, {})
+        # a row on signoff/pending is open, not failed
+        status = "pending" if item.get("pending") else item.get("status", "")
         if name not in values:
             specified.append([name, limit_text(row), "", "", "", status or "not run"])
             continue

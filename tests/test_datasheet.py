@@ -78,3 +78,14 @@ def test_garbled_report_fails(tmp_path):
 def test_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path / "none"), "--output", str(tmp_path / "datasheet.rst")]) == 1
     assert "run signoff first" in capsys.readouterr().err
+
+
+def test_pending_row_is_open_and_a_failed_row_fails(tmp_path):
+    report = json.loads((CASES / "datasheet_report.json").read_text())
+    items = report["checks"]["spec"]["items"]
+    items.append({"name": "f0_trimmed", "status": "fail", "text": "there is no [[bench]] named biquad_trim yet",
+                  "pending": "the f0 trim of the second release is not built yet"})
+    items.append({"name": "q_trimmed", "status": "fail", "text": "there is no [[bench]] named biquad_trim yet"})
+    text, _ = written(tmp_path, report=json.dumps(report))
+    assert "   * - f0_trimmed\n     - at least -1 % and at most 1 %\n     - \n     - \n     - \n     - pending\n" in text
+    assert "   * - q_trimmed\n     - at least 4.75 and at most 5.25\n     - \n     - \n     - \n     - fail\n" in text

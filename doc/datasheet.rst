@@ -1,0 +1,292 @@
+Biquad datasheet
+================
+
+Written by ``lepsizer datasheet`` from the sign-off run of commit 41448cb (signoff 1.6c, verdict OPEN) and its build/signoff/biquad/report.json and spec/values.csv; not edited by hand.
+
+A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass outputs, sized for f0 = 10000 Hz, Q = 5, a band-pass centre gain of -9 and a low-pass DC gain of 1.8. It takes 3.3 V and 261465 um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 3.3 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IN
+     - input
+     - signal input, biased at mid-supply
+   * - HP
+     - output
+     - high-pass output of the summer
+   * - BP
+     - output
+     - band-pass output
+   * - LP
+     - output
+     - low-pass output
+
+Specification
+-------------
+
+Each row with its limit, the figure nearest that limit over the corners and samples, where it was taken, and its margin. A row open in sign-off is on signoff/pending.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Margin
+     - Sign-off
+   * - q
+     - at least 4.75 and at most 5.25
+     - 4.987
+     - ff_cold_slow_rc
+     - 0.2368
+     - pass
+   * - q_mismatch
+     - at least 4.75 and at most 5.25
+     - 4.984
+     - tt sample 16
+     - 0.2337
+     - pass
+   * - bp_gain
+     - at least -1 % and at most 1 %
+     - 0.3594 %
+     - ss_hot_fast_rc
+     - 0.6406
+     - pass
+   * - bp_gain_mismatch
+     - at least -1 % and at most 1 %
+     - 0.2947 %
+     - tt sample 4
+     - 0.7053
+     - pass
+   * - supply_current
+     - at most 300 uA
+     - 199.5 uA
+     - ss_hot_fast_rc
+     - 100.5
+     - pass
+   * - opamp_dc_gain
+     - at least 60 dB
+     - 80.41 dB
+     - ss_hot_fast_rc
+     - 20.41
+     - pass
+   * - integrator_offset
+     - at least -5 mV and at most 5 mV, 3sigma of 30 samples
+     - 2.752 mV
+     - tt, 3sigma of 30 samples
+     - 2.248
+     - pass
+   * - bias_branch_1
+     - at most 0.01, sigma/mean of 30 samples
+     - 0.004514
+     - tt, sigma/mean of 30 samples
+     - 0.005486
+     - pass
+   * - bias_branch_2
+     - at most 0.01, sigma/mean of 30 samples
+     - 0.004395
+     - tt, sigma/mean of 30 samples
+     - 0.005605
+     - pass
+   * - bias_branch_3
+     - at most 0.01, sigma/mean of 30 samples
+     - 0.0044
+     - tt, sigma/mean of 30 samples
+     - 0.0056
+     - pass
+   * - bias_startup
+     - at least 0.95 and at most 1.05
+     - 1
+     - ff_cold_slow_rc
+     - 0.04999
+     - pass
+   * - f0_trimmed
+     - at least -1 % and at most 1 %
+     - 
+     - 
+     - 
+     - pending
+   * - f0_trimmed_mismatch
+     - at least -1 % and at most 1 %
+     - 
+     - 
+     - 
+     - pending
+   * - f0_trim_held
+     - at least -2.5 % and at most 2.5 %
+     - 
+     - 
+     - 
+     - pending
+   * - q_trimmed
+     - at least 4.75 and at most 5.25
+     - 
+     - 
+     - 
+     - pending
+   * - q_trimmed_mismatch
+     - at least 4.75 and at most 5.25
+     - 
+     - 
+     - 
+     - pending
+   * - bp_gain_trimmed
+     - at least -1 % and at most 1 %
+     - 
+     - 
+     - 
+     - pending
+   * - bp_gain_trimmed_mismatch
+     - at least -1 % and at most 1 %
+     - 
+     - 
+     - 
+     - pending
+
+.. list-table:: Stretch rows, which gate nothing
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Margin
+     - Sign-off
+   * - f0_untrimmed
+     - at least -5 % and at most 5 %
+     - 20.17 %
+     - ff_hot
+     - -15.17
+     - 
+   * - bypass_net
+     - at least -4 fF and at most 4 fF
+     - -2.697 fF
+     - ff_cold_slow_rc
+     - 1.303
+     - 
+   * - noise_bp
+     - at most 100 uV
+     - 90.61 uV
+     - ss_hot_fast_rc
+     - 9.387
+     - 
+   * - noise_lp
+     - at most 100 uV
+     - 91.22 uV
+     - ss_hot_fast_rc
+     - 8.784
+     - 
+   * - bp_swing
+     - at least 1.2 V
+     - 1.68 V
+     - ss_hot_fast_rc
+     - 0.48
+     - 
+   * - dynamic_range
+     - at least 80 dB
+     - 82.35 dB
+     - ss_hot_fast_rc
+     - 2.352
+     - 
+   * - psrr_bp
+     - at least 0 dB
+     - -14.08 dB
+     - ss_hot_fast_rc
+     - -14.08
+     - 
+   * - psrr_lp
+     - at least 6 dB
+     - 7.958 dB
+     - ff_cold_slow_rc
+     - 1.958
+     - 
+   * - lp_gain
+     - at least -1 % and at most 1 %
+     - 0.004574 %
+     - ff_cold_slow_rc
+     - 0.9954
+     - 
+
+Characterisation
+----------------
+
+.. list-table:: Characterisation at the five corners
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_fast_rc
+     - ff_cold_slow_rc
+   * - noise_bp (uV)
+     - 74.89
+     - 63.88
+     - 89.76
+     - 90.61
+     - 63.25
+   * - noise_lp (uV)
+     - 75.26
+     - 64.33
+     - 90.05
+     - 91.22
+     - 63.46
+   * - bp_swing (V)
+     - 1.681
+     - 1.681
+     - 1.681
+     - 1.68
+     - 1.681
+   * - dynamic_range (dB)
+     - 84.01
+     - 85.39
+     - 82.44
+     - 82.35
+     - 85.48
+   * - psrr_bp (dB)
+     - -14.05
+     - -14.03
+     - -14.07
+     - -14.08
+     - -14.03
+   * - psrr_lp (dB)
+     - 7.958
+     - 7.958
+     - 7.958
+     - 7.958
+     - 7.958
+   * - lp_gain (%)
+     - 0.004211
+     - 0.004337
+     - 0.0042
+     - 0.003887
+     - 0.004574
+
+Response
+--------
+
+BP and LP over IN of the extracted biquad at the five corners, from an AC sweep that ``lepsizer datasheet`` runs; the plots are written by it.
+
+.. image:: datasheet/bp.png
+.. image:: datasheet/lp.png
+
+Monte Carlo
+-----------
+
+The histograms of the Monte Carlo study (doc/study.rst).
+
+.. image:: study/q.png
+.. image:: study/bp_gain_error_pct.png
+.. image:: study/f0_error_pct.png
+.. image:: study/offset_mv.png
+.. image:: study/f0_process.png
