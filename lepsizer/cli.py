@@ -8,7 +8,7 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from lepsizer import annotate, bench, bias, biquad, devices, gmid, kit, netlist, size, spice, target
+from lepsizer import annotate, bench, bias, biquad, devices, gmid, kit, netlist, size, spice, switch, target, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,6 +56,11 @@ def command_size(arguments):
     print()
     print(biquad.report(passives))
     record["biquad"] = biquad.record(passives)
+    design, gates, fit = trim.design(passives, workers=arguments.workers)
+    prediction = trim.predict(passives, design, passives.responses, gates, sweep=False)
+    print()
+    print("\n".join(trim.design_report(design, gates) + [""] + trim.prediction_report(prediction)))
+    record["biquad"]["trim"] = trim.record(design, gates, fit, prediction)
     partial = output.with_name(f".{output.name}.partial")
     partial.write_text(json.dumps(record, indent=2) + "\n")
     partial.replace(output)
@@ -140,6 +145,10 @@ def command_rules(arguments):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # trim has options of its own
+    if argv[:1] == ["trim"]:
+        return trim.main(argv[1:])
     parser = argparse.ArgumentParser(prog="lepsizer")
     commands = parser.add_subparsers(dest="command", required=True)
     check = commands.add_parser("target", help="check a second-order target and print w0, Q and gains")
@@ -179,11 +188,14 @@ def main(argv=None):
     sheet.add_argument("--output", default=str(ROOT / "doc" / "datasheet.rst"))
     sheet.add_argument("--workers", type=int, default=2)
     sheet.set_defaults(function=command_datasheet)
+    commands.add_parser("trim", help="the f0 trim from build/sizing.json: design, predictions and design-time "
+                        "benches (lepsizer trim --help)")
     arguments = parser.parse_args(argv)
     try:
         return arguments.function(arguments)
     except (kit.KitError, netlist.NetlistError, spice.SpiceError, gmid.TableError, target.TargetError,
-            annotate.AnnotateError, bias.BiasError, biquad.PassiveError, devices.DeviceError) as error:
+            annotate.AnnotateError, bias.BiasError, biquad.PassiveError, devices.DeviceError,
+            switch.SwitchError, trim.TrimError) as error:
         print(f"lepsizer: {error}", file=sys.stderr)
         return 1
 

@@ -34,7 +34,12 @@ BYPASS = ("Chn1", "Cbn2", "Cln1")
 # wiring of a laid-out biquad: HP to A0- across R, HP to A2-, A0- to A1- and A2-, and the virtual grounds to ground
 WIRING = ("Chn0", "Chn2", "Cn0n1", "Cn0n2", "Cgp", "Cg0", "Cg1", "Cg2")
 # elements that may be left out of the values, as zero
-ABSENT = SUMMER_BODIES + BYPASS + WIRING
+# f0 trim: R8 and R9 end in seven segments, each with its switch, and capacitance at each segment's HP end;
+# Cm1 and Cm2 load the nodes between Rz and C
+SEGMENTS = 7
+TRIM = tuple(f"{kind}{resistor}_{k}" for resistor in (8, 9) for kind in ("Rt", "Ct") for k in range(SEGMENTS)) \
+    + ("Cm1", "Cm2")
+ABSENT = SUMMER_BODIES + BYPASS + WIRING + TRIM
 OPTIONAL = ("Rz1", "Rz2", "Cx", "Cp8", "Cp9") + ABSENT
 PASSIVES = RESISTORS + CAPACITORS + OPTIONAL
 GAINS = ("K0", "K1", "K2")
@@ -162,8 +167,12 @@ def netlist(drawn=OPTIONAL, units=UNITS):
     """lcapy netlist of the biquad with symbolic values; op-amp gains are A0, A1, A2."""
     counts = dict(chain_units(units, drawn))
     lines = ["V1 in 0 s 1"]
+    trimmed = trim_drawn(drawn)
     # Resistors plain, or as chains of units where their body capacitance is drawn
     for resistor, (start, end, body) in CHAINS.items():
+        if resistor in trimmed:
+            lines += segment_lines(resistor, end, drawn)
+            end = f"f{resistor[1:]}"
         if resistor not in counts:
             lines.append(f"{resistor} {start} {end} {resistor}")
             continue
@@ -182,13 +191,43 @@ def netlist(drawn=OPTIONAL, units=UNITS):
                              ("Cgp", "p0", "0"), ("Cg0", "n0", "0"), ("Cg1", "n1", "0"), ("Cg2", "n2", "0")):
         if name in drawn:
             lines.append(f"{name} {start} {end} {name}")
+    for name, node in (("Cm1", "m1"), ("Cm2", "m2")):
+        if name in drawn:
+            lines.append(f"{name} {node} 0 {name}")
     # Integrating capacitors, with Rz in series where drawn
     for index, resistor, output in ((1, "Rz1", "bp"), (2, "Rz2", "lp")):
         if resistor in drawn:
-            lines += [f"C{index} n{index} m{index} C{index}", f"{resistor} m{index} {output} {resistor}"]
+            # Rz on the virtual ground's side, as drawn, so that Cm sits on C's top plate
+            lines += [f"{resistor} n{index} m{index} {resistor}", f"C{index} m{index} {output} C{index}"]
         else:
             lines.append(f"C{index} n{index} {output} C{index}")
     return "\n".join(lines) + "\n"
+
+
+def trim_drawn(drawn):
+    """Integrator resistors drawn with trim segments; a segment set is drawn whole or not at all."""
+    found = []
+    for resistor in ("R8", "R9"):
+        segments = [f"Rt{resistor[1:]}_{k}" in drawn for k in range(SEGMENTS)]
+        if any(segments) and not all(segments):
+            raise ModelError(f"the trim segments of {resistor} are drawn only in part")
+        if all(segments):
+            found.append(resistor)
+    if any(name in drawn for name in ("Cm1", "Cm2")) and not all(name in drawn for name in ("Rz1", "Rz2")):
+        raise ModelError("Cm1 and Cm2 need Rz1 and Rz2")
+    return found
+
+
+def segment_lines(resistor, end, drawn):
+    """Segments from the fixed part's end to the virtual ground, the largest first."""
+    index = resistor[1:]
+    nodes = [f"f{index}"] + [f"t{index}_{k}" for k in range(SEGMENTS - 2, -1, -1)] + [end]
+    lines = []
+    for position, k in enumerate(range(SEGMENTS - 1, -1, -1)):
+        lines.append(f"Rt{index}_{k} {nodes[position]} {nodes[position + 1]} Rt{index}_{k}")
+        if f"Ct{index}_{k}" in drawn:
+            lines.append(f"Ct{index}_{k} {nodes[position]} 0 Ct{index}_{k}")
+    return lines
 
 
 # Equations
@@ -757,8 +796,10 @@ def derive_main(argv=None):
 
     print(f"Full model at the plan values, K = {options.gain:g}, wt = 2 pi {options.unity_mhz:g} MHz, "
           f"R8 and R9 of {options.units} units")
+    # the plan has no trim
     for name in PASSIVES:
-        print(f"  {name:4s} = {values[name]:.6g}")
+        if name not in TRIM:
+            print(f"  {name:4s} = {values[name]:.6g}")
     poles = sorted(response.poles, key=abs)
     print("  poles (rad/s): " + ", ".join(f"{pole:.5g}" for pole in poles[:8])
           + (f" and {len(poles) - 8} more" if len(poles) > 8 else ""))
@@ -771,7 +812,8 @@ def derive_main(argv=None):
     print("Sensitivities S_x^y = (x/y) dy/dx at the plan values")
     print(format_row("x", ("S Q", "S w0", "S |T2(jwc)|")))
     for name, row in table.items():
-        print(format_row(name, [f"{row[key]:+.5f}" for key in ("q", "w0", "centre_gain")]))
+        if name not in TRIM:
+            print(format_row(name, [f"{row[key]:+.5f}" for key in ("q", "w0", "centre_gain")]))
     return 0
 
 

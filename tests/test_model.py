@@ -315,7 +315,8 @@ def test_derive_prints_forms_and_table(capsys):
     assert "D(p) = alpha p^2 + beta p + gamma" in out
     assert "-R2/(R1 + R2)" in out
     for name in model.NAMES:
-        assert f"\n{name:6s}" in out, name
+        if name not in model.TRIM:
+            assert f"\n{name:6s}" in out, name
     assert "bp_gain_error = " in out
 
 
@@ -341,7 +342,7 @@ def test_q_formula_against_ngspice_at_low_gain(tmp_path):
 
 
 def test_model_against_ngspice_at_plan(plan, tmp_path):
-    steps = {name: 0.01 for name in model.PASSIVES + model.UNITY}
+    steps = {name: 0.01 for name in model.PASSIVES + model.UNITY if name not in model.TRIM}
     runs = stepped(plan, steps)
     figures = simulate(runs, tmp_path)
     nominal = figures[0]
