@@ -291,7 +291,7 @@ The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_o
 
 Over 30 mismatch samples at tt, Q runs from 4.9821 (sample 17) to 5.0027 with a sigma of 0.0053, and the centre-gain error from -0.210% to +0.228% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
 
-The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists. Its design, sized and proven on a design-time netlist, is in doc/trim.rst.
+The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists. Its design, sized and proven on a design-time copy of the schematic, is in doc/trim.rst.
 
 The highest supply current is 199.5 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.4 uA).
 

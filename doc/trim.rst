@@ -1,7 +1,7 @@
 f0 trim
 =======
 
-Untrimmed, f0 follows 1/(R C) of rppd and cap_cmim and lies from -16.9% to +20.2% of 10 kHz after extraction. The trim of the second release takes out the process part at one temperature, through a 7-bit code T0 to T6 on R8 and R9. This page holds its first part: the trim designed, sized and modelled, and proven on a design-time netlist at every code and corner. The trim is not in xschem/biquad.sch, the layout or the sign-off yet, and the seven trimmed rows stay on signoff/pending until the second part puts it there.
+Untrimmed, f0 follows 1/(R C) of rppd and cap_cmim and lies from -16.9% to +20.2% of 10 kHz after extraction. The trim of the second release takes out the process part at one temperature, through a 7-bit code T0 to T6 on R8 and R9. This page holds its first part: the trim designed, sized and modelled, and proven on a design-time copy of the schematic at every code and corner. The trim is not in xschem/biquad.sch, the layout or the sign-off yet, and the seven trimmed rows stay on signoff/pending until the second part puts it there.
 
 Circuit
 -------
@@ -228,14 +228,14 @@ Sizing
 2. **Segments and gates.** The segments as above, lengths on a 10 nm step, each gate's width from Ron times width of a 4 um gate at tt, so that Ron is 3% of the segment. The sizing refuses a trim whose span falls short or whose step at tt exceeds 0.5%.
 3. **Lead.** The Rz that holds the centre gain at the untrimmed tt figure is solved in the model at 47 codes from 4 to 123, and the lead's conductance is fitted by least squares as a fixed part plus one conductance a bit. The fit's worst error is 179 Ohm, at the ends of that range, where the square law bends most.
 
-The model (doc/model.rst) takes each segment with its closed gate in parallel, the capacitance at each segment's HP end (half of each neighbouring segment's body, half of Con of a closed gate and Coff of an open one), the branches' conductance in parallel with Rz, and their bodies and open gates on C's top plate. ``lepsizer trim`` writes the design-time netlist build/trim/biquad_trim.spice, the biquad subcircuit of build/netlist/biquad.spice with the trim in place of R8, R9, Rz1 and Rz2, as biquad_trim with the ports T0 to T6 after the biquad's own. It prints the tables above and the predictions below. ``--codes`` adds the model at every code at tt and the span and steps at every corner, ``--sweep`` runs benches/biquad_code.sp at every code at tt in ngspice, and ``--emulate`` runs finding 12's emulation.
+The model (doc/model.rst) takes each segment with its closed gate in parallel, the capacitance at each segment's HP end (half of each neighbouring segment's body, half of Con of a closed gate and Coff of an open one), the branches' conductance in parallel with Rz, and their bodies and open gates on C's top plate. ``lepsizer trim`` draws a copy of the biquad schematic with the trim, build/trim/biquad_trim.sch, through lepsizer.schematic, and netlists it with xschem into build/trim/biquad_trim.spice, the subcircuit biquad_trim with the ports T0 to T6 after the biquad's own. It checks the copy device by device against a netlist that it generates from build/netlist/biquad.spice with the trim in place of R8, R9, Rz1 and Rz2. It prints the tables above and the predictions below. ``--codes`` adds the model at every code at tt and the span and steps at every corner, ``--sweep`` runs benches/biquad_code.sp at every code at tt in ngspice, and ``--emulate`` runs finding 12's emulation.
 
 Results
 -------
 
 Every figure here comes from ``lepsizer trim --codes --sweep --emulate --search`` on the sizing of the commit that added this page, unless the text names another run.
 
-.. list-table:: Every code at each corner, design-time netlist, ngspice
+.. list-table:: Every code at each corner, design-time schematic, ngspice
    :header-rows: 1
 
    * - Corner
@@ -277,7 +277,7 @@ Every figure here comes from ``lepsizer trim --codes --sweep --emulate --search`
 
 f0 rises with the code at every step of every corner, and every corner reaches 10 kHz with at least 3.96% of f0 to spare at the end of the code range. The model's span agrees with these to the digits shown, and its steps within 0.001 point.
 
-.. list-table:: Model against ngspice at tt, design-time netlist
+.. list-table:: Model against ngspice at tt, design-time schematic
    :header-rows: 1
 
    * - Code
@@ -398,12 +398,12 @@ The model's Q lies within 0.03% and its centre gain within 0.03 point of ngspice
      - +0.609
      - +1.869
 
-The code at 27 C is searched at the corner's process, resistor and capacitor corners, aimed at 0.5% above 10 kHz (finding 15), and held at the corner's temperature. The model takes the op-amps at the corner's own temperature for both, since their share of f0 is small. The held figure carries the rppd's drift over temperature and the closed gates' drift, which adds at the cold corners where most gates are closed.
+The code at 27 C is searched at the corner's process, resistor and capacitor corners, aimed at 0.5% above 10 kHz (finding 15), and held at the corner's temperature. The model takes the op-amps at the corner's own temperature for both, since their share of f0 is small. The held figure carries the rppd's drift over temperature and the closed gates' drift. In the model the gates add 0.42 point at ss_cold and 0.30 point at ff_cold_slow_rc, where most of them are closed, and 0.03 point at the hot corners. A share of 1.5% would take about half of that off, at twice the gates' capacitance.
 
 Finding 12
 ~~~~~~~~~~
 
-Both remedies were simulated at the four extreme corners. With the lead branches, the design-time netlist runs at the corner's predicted code, beside a copy with no branch and Rz held at its value at the tt code, so that R8 and R9 are trimmed alone. The other remedy halves R8 and R9 and doubles C1 and C2 (64 units each) in the untrimmed netlist, sets Rz for the same lead at tt, and lengthens R8 and R9 until f0 returns to 10 kHz, with no gate at all. That one ran once from a script outside the project. Each figure is the centre gain's move from the untrimmed biquad at the same corner, in points.
+Both remedies were simulated at the four extreme corners. With the lead branches, the trimmed biquad runs at the corner's predicted code, beside a copy with no branch and Rz held at its value at the tt code, so that R8 and R9 are trimmed alone. The other remedy halves R8 and R9 and doubles C1 and C2 (64 units each) in the untrimmed netlist, sets Rz for the same lead at tt, and lengthens R8 and R9 until f0 returns to 10 kHz, with no gate at all. That one ran once from a script outside the project. Each figure is the centre gain's move from the untrimmed biquad at the same corner, in points.
 
 .. list-table:: Centre gain moved by the trim, ngspice
    :header-rows: 1
@@ -436,7 +436,7 @@ The search
 
 benches/biquad_trim.sp searches the code within one ngspice run, as sign-off will run it at each corner and sample. From T6 down it sets each bit in turn through alterparam, which keeps the sample's mismatch, runs a logarithmic AC sweep of 0.23% steps from 6.3 kHz to 16 kHz, and keeps the bit while f0 stays at or below the aim. It then takes the nearer of the code found and the one above it, a tie keeping the lower, as lepsizer.trim.search does. At that code it prints code, q, bp_gain_error_pct and f0_error_pct from the sweep of biquad_ac. A second search at 27 C, aimed at 0.5% above 10 kHz, gives the code that is then held at the corner's temperature for f0_held_error_pct. The header's .temp line also sets the variable temp, which the bench reads first. ``option temp`` moves every later analysis to 27 C until the next reset, and the bench sets it after every reset. ``set temp`` would change nothing.
 
-.. list-table:: The search on the design-time netlist, one run a corner, ngspice
+.. list-table:: The search on the design-time schematic, one run a corner, ngspice
    :header-rows: 1
 
    * - Corner
@@ -476,9 +476,9 @@ benches/biquad_trim.sp searches the code within one ngspice run, as sign-off wil
      - -0.278
      - +1.869
 
-The five runs took 18 s with four at a time. An earlier run of the same decks took 4.9 s at tt, 6.1 s to 7.0 s at the other corners and 15.3 s at ss_cold, where every operating point needs gmin stepping. In a one-off cross-check of that earlier run, the code and the held code at each corner equalled those that lepsizer.trim.search picks from separate single-code runs around them, at the corner's temperature and at 27 C, and the figures at the code equalled those runs'. The codes also equal the model's predictions above. With mismatch seed 7 at tt the search took 15.0 s and found code 71 at +0.178%, the figures of separate seed-7 runs, so the sample's mismatch held through every reset. Before the bench can run in sign-off, the biquad must carry the trim's ports, which the second part adds.
+The five runs took 17 s with six at a time. An earlier run of the same decks took 4.9 s at tt, 6.1 s to 7.0 s at the other corners and 15.3 s at ss_cold, where every operating point needs gmin stepping. In a one-off cross-check of that earlier run, the code and the held code at each corner equalled those that lepsizer.trim.search picks from separate single-code runs around them, at the corner's temperature and at 27 C, and the figures at the code equalled those runs'. The codes also equal the model's predictions above. With mismatch seed 7 at tt the search took 15.0 s and found code 71 at +0.178%, the figures of separate seed-7 runs, so the sample's mismatch held through every reset. Before the bench can run in sign-off, the biquad must carry the trim's ports, which the second part adds.
 
 Tests
 -----
 
-tests/test_trim.py holds the codes at both ends and just past them, the segments' span just inside and just past the target, a step limit just under the design's largest step, the gates' equal share, a span the segments cannot reach, the search's choice between unequal neighbouring steps in both orders with ties, the search at both ends of the range, and a missing, garbled or out-of-range figure in the search or in the bench's output, each of which fails. On the committed schematic, it sizes the trim and runs the model against ngspice at the eight codes above, finding 12's emulation at the four extreme corners and the search bench at tt. tests/test_switch.py runs the gate bench against a hand estimate of Ron, holds Ron falling with the width in both orders, and fails garbled figures and widths.
+tests/test_trim.py holds the codes at both ends and just past them, the segments' span just inside and just past the target, a step limit just under the design's largest step, the gates' equal share, a span the segments cannot reach, the search's choice between unequal neighbouring steps in both orders with ties, the search at both ends of the range, and a missing, garbled or out-of-range figure in the search or in the bench's output, each of which fails. On the committed schematic, it sizes the trim, holds the drawn copy device by device against the generated netlist and a gate moved to another bit against both, and runs the model against ngspice at the eight codes above, finding 12's emulation at the four extreme corners and the search bench at tt. tests/test_switch.py runs the gate bench against a hand estimate of Ron, holds Ron falling with the width in both orders, and fails garbled figures and widths.

@@ -12,6 +12,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from lepsizer import biquad, kit
+from lepsizer.trim import INVERTER_WIDTH
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_SYMBOLS = {"rppd": "sg13g2_pr/rppd.sym", "cap_cmim": "sg13g2_pr/cap_cmim.sym"}
@@ -86,8 +87,11 @@ def properties(element, model):
     return f"name={name}\nmodel=cap_cmim\nw={width}\nl={length}\nm=1\nspiceprefix=X\n"
 
 
-def draw(record, source=ROOT / "xschem"):
-    """Text of xschem/biquad.sch for the biquad entry of a sizing record."""
+def draw(record, source=ROOT / "xschem", trim=None):
+    """Text of xschem/biquad.sch for the biquad entry of a sizing record.
+
+    With a trim (lepsizer.trim.Trim), R8, R9, Rz1 and Rz2 give way to the trim's
+    devices and the code pins T0 to T6 follow the biquad's ports."""
     try:
         elements = record["biquad"]["elements"]
     except (KeyError, TypeError):
@@ -105,7 +109,10 @@ def draw(record, source=ROOT / "xschem"):
                      ["VDD", "VSS", "ib1", "ib2", "ib3", "vcm"])
 
     # passives in two rows
+    replaced = ("R8", "R9", "Rz1", "Rz2") if trim is not None else ()
     for index, name in enumerate(list(biquad.RESISTORS) + list(biquad.CAPACITORS)):
+        if name in replaced:
+            continue
         if name not in elements:
             raise SchematicError(f"the sizing record has no element {name}")
         element = elements[name]
@@ -132,12 +139,74 @@ def draw(record, source=ROOT / "xschem"):
         drawing.instance(KIT_SYMBOLS[model], kit_symbols / KIT_SYMBOLS[model], x, y, text, ["VSS", "VSS"])
         drawing.text(f"{name}, dummies of {element.name}", x + 20, y - 10, 0.3)
 
+    if trim is not None:
+        draw_trim(drawing, trim, kit_symbols)
+
     # ports
-    for index, port in enumerate(biquad.PORTS):
+    ports = biquad.PORTS + (tuple(f"T{bit}" for bit in range(len(trim.segments))) if trim is not None else ())
+    for index, port in enumerate(ports):
         kind = "devices/iopin.sym" if port in ("VDD", "VSS") else (
-            "devices/ipin.sym" if port == "IN" else "devices/opin.sym")
+            "devices/ipin.sym" if port == "IN" or port.startswith("T") else "devices/opin.sym")
         drawing.lines.append(f"C {{{kind}}} -900 {-800 + 30 * index} 0 0 {{name=p{index + 1} lab={port}}}")
     return HEADER + "\n".join(drawing.lines) + "\n"
+
+
+MOS_SYMBOLS = {"sg13_hv_nmos": "sg13g2_pr/sg13_hv_nmos.sym", "sg13_hv_pmos": "sg13g2_pr/sg13_hv_pmos.sym"}
+
+
+def mos(drawing, kit_symbols, name, model, width, length, x, y, nets):
+    text = (f"name={name}\nl={length * 1e6:g}u\nw={width * 1e6:g}u\nng=1\nm=1\nmodel={model}\n"
+            "spiceprefix=X\n")
+    drawing.instance(MOS_SYMBOLS[model], kit_symbols / MOS_SYMBOLS[model], x, y, text, nets)
+
+
+def chain(drawing, kit_symbols, name, first, last, units, width, length, prefix, x, y):
+    nodes = [first] + [f"{prefix}_{k}" for k in range(1, units)] + [last]
+    element = {"name": name, "units": units, "width": width, "length": length}
+    drawing.instance(KIT_SYMBOLS["rppd"], kit_symbols / KIT_SYMBOLS["rppd"], x, y, properties(element, "rppd"),
+                     [bus(nodes[:-1]), bus(nodes[1:])])
+
+
+def draw_trim(drawing, trim, kit_symbols):
+    """R8 and R9 as a fixed part and segments with their gates, Rz1 and Rz2 with their branches, the inverters.
+
+    Instances stand at least 120 apart, so that no two pin stubs meet."""
+    length = trim.targets.switch_length
+    bits = len(trim.segments)
+    for bit in range(bits):
+        x = -600 + 120 * bit
+        mos(drawing, kit_symbols, f"MIN{bit}", "sg13_hv_nmos", INVERTER_WIDTH, length, x, 1000,
+            [f"T{bit}B", f"T{bit}", "VSS", "VSS"])
+        mos(drawing, kit_symbols, f"MIP{bit}", "sg13_hv_pmos", 2 * INVERTER_WIDTH, length, x, 860,
+            [f"T{bit}B", f"T{bit}", "VDD", "VDD"])
+    for row, (resistor, index, source, ground, top, lead) in enumerate(
+            (("R8", "8", "HP", "n1", "m1", "Rz1"), ("R9", "9", "BP", "n2", "m2", "Rz2"))):
+        y = 1300 + 700 * row
+        drawing.text(f"{resistor}, its segments and gates, {lead} and its branches", -600, y - 120, 0.4)
+        chain(drawing, kit_symbols, resistor, source, f"f{index}", trim.fixed_units, trim.unit_width,
+              trim.unit_length, f"r{index}", -600, y)
+        nodes = [f"f{index}"] + [f"t{index}_{bit}" for bit in range(bits - 2, -1, -1)] + [ground]
+        for position, bit in enumerate(range(bits - 1, -1, -1)):
+            segment = trim.segments[bit]
+            first, second = nodes[position], nodes[position + 1]
+            x = -400 + 260 * position
+            chain(drawing, kit_symbols, f"{resistor}S{bit}", first, second, segment.units, segment.width,
+                  segment.length, f"s{index}_{bit}", x, y)
+            mos(drawing, kit_symbols, f"M{index}N{bit}", "sg13_hv_nmos", segment.switch_width, length, x + 100,
+                y + 20, [first, f"T{bit}", second, "VSS"])
+            mos(drawing, kit_symbols, f"M{index}P{bit}", "sg13_hv_pmos", 2 * segment.switch_width, length, x + 100,
+                y + 160, [first, f"T{bit}B", second, "VDD"])
+        y += 380
+        chain(drawing, kit_symbols, lead.upper(), ground, top, 1, trim.lead_width, trim.lead_length, "", -600, y)
+        for position, branch in enumerate(trim.branches):
+            middle = f"{lead.lower()}_{branch.bit}"
+            x = -400 + 260 * position
+            mos(drawing, kit_symbols, f"M{lead.upper()}N{branch.bit}", "sg13_hv_nmos", branch.switch_width, length,
+                x, y, [ground, f"T{branch.bit}", middle, "VSS"])
+            mos(drawing, kit_symbols, f"M{lead.upper()}P{branch.bit}", "sg13_hv_pmos", 2 * branch.switch_width,
+                length, x, y + 140, [ground, f"T{branch.bit}B", middle, "VDD"])
+            chain(drawing, kit_symbols, f"{lead.upper()}B{branch.bit}", middle, top, 1, branch.width, branch.length,
+                  "", x + 140, y)
 
 
 def main(argv=None):

@@ -443,7 +443,9 @@ def gate_lines(name, first, second, bit, width, length):
 
 def chain_lines(name, first, last, units, width, length, prefix):
     nodes = [first] + [f"{prefix}_{k}" for k in range(1, units)] + [last]
-    return [f"X{name}[{k + 1}] {nodes[k]} {nodes[k + 1]} VSS rppd w={number(width)} l={number(length)} m=1 b=0"
+    # a single unit carries no index, as xschem names it
+    names = [f"X{name}[{k + 1}]" for k in range(units)] if units > 1 else [f"X{name}"]
+    return [f"{names[k]} {nodes[k]} {nodes[k + 1]} VSS rppd w={number(width)} l={number(length)} m=1 b=0"
             for k in range(units)]
 
 
@@ -611,6 +613,55 @@ def corner_steps(sizing, trim, responses, gates, corner):
             for code in range(CODES)]
 
 
+# Design-time schematic
+
+def draw_schematic(record, trim, folder, source=ROOT / "build" / "xschem"):
+    """A copy of the biquad schematic with the trim, beside copies of the annotated op-amp and bias, netlisted
+    by xschem into folder/biquad_trim.spice."""
+    from lepsizer import netlist, schematic
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in ("opamp", "bias"):
+        for suffix in (".sch", ".sym"):
+            path = Path(source) / f"{cell}{suffix}"
+            if not path.is_file():
+                raise TrimError(f"{path} not found; run make netlist first")
+            (folder / path.name).write_bytes(path.read_bytes())
+    try:
+        text = schematic.draw(record, source, trim)
+    except schematic.SchematicError as error:
+        raise TrimError(str(error)) from None
+    (folder / "biquad_trim.sch").write_text(text)
+    try:
+        output = netlist.build(folder / "biquad_trim.sch", folder / "biquad_trim.spice")
+        ports = netlist.read(output, "biquad_trim").ports
+    except netlist.NetlistError as error:
+        raise TrimError(str(error)) from None
+    wanted = ("VDD", "VSS", "IN", "HP", "BP", "LP", *PINS)
+    if tuple(port.upper() for port in ports) != wanted:
+        raise TrimError(f"the drawn biquad_trim has ports {' '.join(ports)}, not {' '.join(wanted)}")
+    return output
+
+
+def same_devices(first, second, cell="biquad_trim"):
+    """Devices of two netlists of the trimmed biquad that differ in nets, model, w or l, by name."""
+    from lepsizer import netlist
+    found = []
+    devices = [{device.name.upper(): device for device in netlist.read(path, cell).devices} for path in (first, second)]
+    for name in sorted(set(devices[0]) | set(devices[1])):
+        one, other = devices[0].get(name), devices[1].get(name)
+        if one is None or other is None:
+            found.append(f"{name} only in the {'second' if one is None else 'first'}")
+            continue
+        same = (tuple(net.upper() for net in one.nets) == tuple(net.upper() for net in other.nets)
+                and one.model == other.model
+                and all(math.isclose(one.params.get(key, 0.0), other.params.get(key, 0.0), rel_tol=1e-6)
+                        for key in ("w", "l")))
+        if not same:
+            found.append(f"{name} differs")
+    return found
+
+
 # Report
 
 def design_report(trim, gates):
@@ -776,7 +827,15 @@ def main(argv=None):
         sizing, trim, gates = load(arguments.sizing, arguments.netlist, arguments.target)
         output = Path(arguments.output)
         output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(design_netlist(Path(arguments.netlist).read_text(), trim))
+        # the benches run the drawn copy, and the generated netlist checks it
+        generated = output.with_name("biquad_trim_generated.spice")
+        generated.write_text(design_netlist(Path(arguments.netlist).read_text(), trim))
+        drawn = draw_schematic(json.loads(Path(arguments.sizing).read_text()), trim, output.parent)
+        differences = same_devices(drawn, generated)
+        if differences:
+            raise TrimError(f"the drawn and the generated trim differ: {'; '.join(differences[:5])}")
+        if drawn.resolve() != output.resolve():
+            output.write_text(drawn.read_text())
         print("\n".join(design_report(trim, gates) + [""] + gate_report(trim, gates)))
         prediction = predict(sizing, trim, sizing.responses, gates, sweep=arguments.codes or arguments.sweep)
         print()

@@ -208,3 +208,18 @@ def test_trim_command_without_a_readable_sizing_fails(tmp_path, capsys, text):
         path.write_text(text)
     assert trim.main(["--sizing", str(path), "--output", str(tmp_path / "out.spice")]) == 1
     assert "lepsizer trim:" in capsys.readouterr().err
+
+
+def test_drawn_copy_matches_the_generated_netlist(trimmed):
+    sizing, design, _, path, design_path, root, _ = trimmed
+    record = {"biquad": biquad.record(sizing)}
+    drawn = trim.draw_schematic(record, design, root / "drawn", source=ROOT / "xschem")
+    assert trim.same_devices(drawn, design_path) == []
+
+
+def test_same_devices_names_a_moved_gate(tmp_path, trimmed):
+    _, _, _, _, design_path, _, _ = trimmed
+    text = design_path.read_text()
+    moved = tmp_path / "moved.spice"
+    moved.write_text(text.replace("XM8N1 t8_1 T1 t8_0", "XM8N1 t8_1 T0 t8_0"))
+    assert trim.same_devices(moved, design_path) == ["XM8N1 differs"]

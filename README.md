@@ -25,7 +25,7 @@ All four work on a fresh clone. After `make test`, the package's own commands ru
 | `lepsizer size [TARGET]` | op-amp and bias sizes from the gm/ID tables, with the bias core's inversion-level study, and the biquad's passives for the target, with Rz and Cx from the op-amps simulated in the biquad, every MIM plate counted against the budget and the resistor noise, and the f0 trim, into build/sizing.json |
 | `lepsizer annotate` | a copy of every schematic and symbol in xschem/ with the values of build/sizing.json written in, into build/xschem/ |
 | `lepsizer compare [opamp\|bias\|biquad]` | the predicted op-amp figures against ngspice at tt, the bias cell's over the five corners and 30 mismatch samples, or the model of the biquad with and without its extracted wiring against the last sign-off run, with the pole Q beside the band Q |
-| `lepsizer trim` | the f0 trim sized by `lepsizer size`: segments, gates and lead branches, the gates over the corners, the predicted code and figures at each corner, and the design-time netlist build/trim/biquad_trim.spice; `--codes`, `--sweep`, `--emulate` and `--search` add the model at every code and the design-time benches of doc/trim.rst |
+| `lepsizer trim` | the f0 trim sized by `lepsizer size`: segments, gates and lead branches, the gates over the corners, the predicted code and figures at each corner, and a design-time copy of the schematic with the trim, build/trim/biquad_trim.sch, netlisted into build/trim/biquad_trim.spice; `--codes`, `--sweep`, `--emulate` and `--search` add the model at every code and the design-time benches of doc/trim.rst |
 | `lepsizer datasheet` | doc/datasheet.rst from the last sign-off run in build/signoff/biquad/, with Bode plots of the extracted biquad at the five corners in doc/datasheet/ |
 | `lepsizer netlist CELL`, `lepsizer layout CELL` | one netlist or layout into build/ |
 | `lepsizer rules CELL` | the guard-ring rule on build/gds/CELL.gds and its margins to LU.b and the wide-metal spacing rules, exit status 1 when one is broken |
