@@ -476,7 +476,7 @@ benches/biquad_trim.sp searches the code within one ngspice run, as sign-off wil
      - -0.278
      - +1.869
 
-The five runs took 17 s with six at a time. An earlier run of the same decks took 4.9 s at tt, 6.1 s to 7.0 s at the other corners and 15.3 s at ss_cold, where every operating point needs gmin stepping. In a one-off cross-check of that earlier run, the code and the held code at each corner equalled those that lepsizer.trim.search picks from separate single-code runs around them, at the corner's temperature and at 27 C, and the figures at the code equalled those runs'. The codes also equal the model's predictions above. With mismatch seed 7 at tt the search took 15.0 s and found code 71 at +0.178%, the figures of separate seed-7 runs, so the sample's mismatch held through every reset. Before the bench can run in sign-off, the biquad must carry the trim's ports, which the second part adds.
+The five runs took 17 s with six at a time. An earlier run of the same decks took 4.9 s at tt, 6.1 s to 7.0 s at the other corners and 15.3 s at ss_cold, where every operating point needs gmin stepping. In a one-off cross-check of that earlier run, the code and the held code at each corner equalled those that lepsizer.trim.search picks from separate single-code runs around them, at the corner's temperature and at 27 C, and the figures at the code equalled those runs'. The codes also equal the model's predictions above. With mismatch seed 7 at tt the search took 15.0 s and found code 71 at +0.178%, the figures of separate seed-7 runs, so the sample's mismatch held through every reset. Over mismatch seeds 1 to 30 at tt, one run from a script outside the project on the same design-time schematic took 127 s with three at a time. The search found codes 70 to 72, f0 from -0.184% to +0.178%, Q from 4.9888 to 5.0098 and the centre gain from -0.159% to +0.284%, within the trimmed rows of the specification on the schematic, with f0 held from +0.349% to +0.684%. Before the bench can run in sign-off, the biquad must carry the trim's ports, which the second part adds.
 
 Tests
 -----
