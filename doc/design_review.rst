@@ -140,7 +140,7 @@ Review of the studies and the f0 trim
    * - 12
      - Trimming R8 and R9 alone leaves the body-capacitance term uncompensated, since R8 Cp/6 grows with the square of the active length. R8 and R9 lengthened until f0 returned to 10 kHz moved the extracted biquad's centre gain from +0.355% to +0.838% at ss_hot_fast_rc and from -0.124% to -0.588% at ff_cold_slow_rc.
      - high
-     - A branch of a rppd and a transmission gate beside Rz1 and Rz2 for every bit of the code, closed with it, so that the lead falls as R8 shortens. The branches' conductances are fitted in the model over the codes at tt, one a bit, and each gate is 2% of its branch (doc/trim.rst). Halving R8 and R9 and doubling C1 and C2 was simulated too and left more than 0.1 point.
+     - A branch of a rppd and a transmission gate beside Rz1 and Rz2 for every bit of the code, closed with it, so that the lead falls as R8 shortens. The branches' conductances, one for every bit, are fitted in the model over the codes at tt, and each gate is 2% of its branch (doc/trim.rst). Halving R8 and R9 and doubling C1 and C2 was simulated too and left more than 0.1 point.
      - test_finding_12_lead_branches_hold_the_centre_gain in tests/test_trim.py runs the trimmed biquad at the four extreme corners with and without the branches in ngspice, and holds the move from the untrimmed biquad within 0.1 point with them and above 0.3 point without. The trimmed rows after extraction come with the second part of the trim.
    * - 13
      - Switches sized to keep their resistance under 0.2% of R8, 15 um or more, sit 0.65 to 1.0 of the way along R8, where a capacitance counts with x(1 - x). Over the codes they would move Q and the centre gain by 0.13% to 0.99%, not monotonic in the code.

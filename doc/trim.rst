@@ -226,9 +226,9 @@ Sizing
 
 1. **Fixed part.** The largest count of units for which the codes still span R8 from 0.80 to 1.25 of its tt value, 13 here. The unit is set so that R8 at tt lies at the geometric middle of the span, 49.53 kOhm.
 2. **Segments and gates.** The segments as above, lengths on a 10 nm step, each gate's width from Ron times width of a 4 um gate at tt, so that Ron is 3% of the segment. The sizing refuses a trim whose span falls short or whose step at tt exceeds 0.5%.
-3. **Lead.** The Rz that holds the centre gain at the untrimmed tt figure is solved in the model at 47 codes from 4 to 123, and the lead's conductance is fitted by least squares as a fixed part plus one conductance a bit. The fit's worst error is 179 Ohm, at the ends of that range, where the square law bends most.
+3. **Lead branches.** The Rz1 = Rz2 that holds the centre gain at the untrimmed tt figure is solved in the model at 47 codes from 4 to 123. The conductance of Rz with its closed branches is fitted to it by least squares, as Rz's own plus one branch conductance for every bit. The fit's worst error is 179 Ohm, at the ends of that range, where the square law bends most.
 
-The model (doc/model.rst) takes each segment with its closed gate in parallel, the capacitance at each segment's HP end (half of each neighbouring segment's body, half of Con of a closed gate and Coff of an open one), the branches' conductance in parallel with Rz, and their bodies and open gates on C's top plate. ``lepsizer trim`` draws a copy of the biquad schematic with the trim, build/trim/biquad_trim.sch, through lepsizer.schematic, and netlists it with xschem into build/trim/biquad_trim.spice, the subcircuit biquad_trim with the ports T0 to T6 after the biquad's own. It checks the copy device by device against a netlist that it generates from build/netlist/biquad.spice with the trim in place of R8, R9, Rz1 and Rz2. It prints the tables above and the predictions below. ``--codes`` adds the model at every code at tt and the span and steps at every corner, ``--sweep`` runs benches/biquad_code.sp at every code at tt in ngspice, and ``--emulate`` runs finding 12's emulation.
+The model (doc/model.rst) takes each segment with its closed gate in parallel, the capacitance at each segment's HP end (half of each neighbouring segment's body, half of Con of a closed gate and Coff of an open one), the branches' conductance in parallel with Rz, and their bodies and open gates on C's top plate. ``lepsizer trim`` draws a copy of the biquad schematic with the trim, build/trim/biquad_trim.sch, through lepsizer.schematic, and netlists it with xschem into build/trim/biquad_trim.spice, the subcircuit biquad_trim with the ports T0 to T6 after the biquad's own. It checks the copy device by device against a netlist that it generates from build/netlist/biquad.spice with the trim in place of R8, R9, Rz1 and Rz2. It prints the tables above and the predictions below. ``--codes`` adds the model at every code at tt and the span and steps at every corner, ``--sweep`` runs benches/biquad_code.sp at every code and corner in ngspice, and ``--emulate`` runs finding 12's emulation.
 
 Results
 -------

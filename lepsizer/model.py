@@ -211,6 +211,8 @@ def trim_drawn(drawn):
         segments = [f"Rt{resistor[1:]}_{k}" in drawn for k in range(SEGMENTS)]
         if any(segments) and not all(segments):
             raise ModelError(f"the trim segments of {resistor} are drawn only in part")
+        if not any(segments) and any(f"Ct{resistor[1:]}_{k}" in drawn for k in range(SEGMENTS)):
+            raise ModelError(f"capacitance at trim segments of {resistor}, which has none")
         if all(segments):
             found.append(resistor)
     if any(name in drawn for name in ("Cm1", "Cm2")) and not all(name in drawn for name in ("Rz1", "Rz2")):

@@ -96,6 +96,22 @@ def parse_measures(log):
     return {match.group(1).lower(): match.group(2) for match in ASSIGNMENT.finditer(log)}
 
 
+def read_numbers(log, names):
+    """{name: float} of the named "name = value" lines of a log; ValueError names the first missing or
+    unreadable one. Whether a value is finite is left to the caller."""
+    found = parse_measures(log)
+    numbers = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None:
+            raise ValueError(f"{name} missing from the log")
+        try:
+            numbers[name] = float(text)
+        except ValueError:
+            raise ValueError(f"{name} = {text} is not a number") from None
+    return numbers
+
+
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_vecnames, by vector name."""
     lines = path.read_text().splitlines()
@@ -155,19 +171,13 @@ def run(deck, root=RUNS, timeout=TIMEOUT, fallback=False):
         raise failure(path, f"ngspice reports: {line}", log)
 
     # Requested numbers
-    found = parse_measures(log)
-    measures = {}
-    for name in deck.measures:
-        text = found.get(name.lower())
-        if text is None:
-            raise failure(path, f"measure {name} missing from the log", log)
-        try:
-            value = float(text)
-        except ValueError:
-            raise failure(path, f"measure {name} = {text} is not a number", log) from None
+    try:
+        measures = read_numbers(log, deck.measures)
+    except ValueError as error:
+        raise failure(path, f"measure {error}", log) from None
+    for name, value in measures.items():
         if not math.isfinite(value):
-            raise failure(path, f"measure {name} = {text} is not finite", log)
-        measures[name] = value
+            raise failure(path, f"measure {name} = {value} is not finite", log)
 
     # Requested wrdata files
     data = {}

@@ -59,19 +59,13 @@ def deck(width_um, case):
 
 def figures(log, source="log"):
     """The five figures of one run's log, each a positive finite number, or SwitchError."""
-    found = spice.parse_measures(log)
-    values = {}
-    for name in FIGURES:
-        text = found.get(name)
-        if text is None:
-            raise SwitchError(f"{source}: {name} missing from the log")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SwitchError(f"{source}: {name} = {text} is not a number") from None
+    try:
+        values = spice.read_numbers(log, FIGURES)
+    except ValueError as error:
+        raise SwitchError(f"{source}: {error}") from None
+    for name, value in values.items():
         if not 0 < value < math.inf:
-            raise SwitchError(f"{source}: {name} = {text} is not a positive finite number")
-        values[name] = value
+            raise SwitchError(f"{source}: {name} = {value:g} is not a positive finite number")
     return values
 
 

@@ -4,8 +4,8 @@ R8 and R9 each become a fixed chain and seven binary-weighted segments at the
 virtual-ground end, on one code T0 to T6. A transmission gate shorts segment k
 when Tk is high, so f0 rises with the code. Every gate's on-resistance is the
 same share of its segment, so the steps stay equal however the gates move over
-the corners. Branches of a resistor and a gate beside Rz1 and Rz2, on the upper
-bits, let the lead follow the body term of R8 and R9 as their active length changes.
+the corners. A branch of a resistor and a gate beside Rz1 and Rz2 for every bit
+lets Rz follow the body term of R8 and R9 as their active length changes.
 """
 
 import argparse
@@ -29,7 +29,8 @@ BITS = model.SEGMENTS
 CODES = 2 ** BITS
 # the segment of one whole unit; the lower bits take a part of a unit, the upper ones several
 UNIT_BIT = 4
-INTEGRATORS = (("R8", "8", "C1", "Rz1", "Cm1", "Cg1"), ("R9", "9", "C2", "Rz2", "Cm2", "Cg2"))
+# resistor, its index, its Rz, C's top plate and the virtual ground's capacitance, by model name
+INTEGRATORS = (("R8", "8", "Rz1", "Cm1", "Cg1"), ("R9", "9", "Rz2", "Cm2", "Cg2"))
 # the search at 27 C of each corner's process, resistor and capacitor corners
 HELD = {corner: (process, res, cap, 27.0) for corner, (process, res, cap, _) in CORNERS.items()}
 
@@ -50,7 +51,7 @@ class TrimTargets:
     smallest_width: float = 0.3e-6
     width_step: float = 0.01e-6
     length_step: float = 0.01e-6
-        # each lead branch's gate this share of its branch
+    # each lead branch's gate this share of its branch
     lead_share: float = 0.02
     branch_width: float = 0.5e-6
     # the search at 27 C aims this far above f0, which centres the drift over temperature
@@ -155,7 +156,7 @@ def size_trim(sizing, ron_width, targets=None):
 def check_range(trim, resistance):
     """R8 at code 0 and 127 against the targets, and the largest step at tt, from the resistances alone."""
     targets = trim.targets
-    values = [integrator_resistance(trim, code, "typ", 27.0, {}) for code in range(CODES)]
+    values = [integrator_resistance(trim, code) for code in range(CODES)]
     low, high = values[-1] / resistance, values[0] / resistance
     if low > targets.low or high < targets.high:
         raise TrimError(f"R8 spans {low:.3f} to {high:.3f} of its tt value, short of {targets.low} to {targets.high}")
@@ -166,26 +167,16 @@ def check_range(trim, resistance):
     return low, high, min(steps), max(steps)
 
 
-def integrator_resistance(trim, code, res, temperature, gates):
-    """R8 from the fixed part through the segments, each closed one in parallel with its gate."""
+def integrator_resistance(trim, code, res="typ", temperature=27.0):
+    """R8 from the fixed part through the segments, each closed one in parallel with its gate at tt."""
     total = trim.fixed_at(res, temperature)
     for segment in trim.segments:
         value = segment.at(res, temperature)
         if closed(code, segment.bit):
-            on = gate_resistance(trim, segment.switch_width, gates)
+            on = trim.ron_width / segment.switch_width
             value = value * on / (value + on)
         total += value
     return total
-
-
-def gate_resistance(trim, width, gates):
-    """Ron of a gate of NMOS width from the characterised widths, or Ron times width at tt."""
-    key = round(width / MICRO, 4)
-    if gates:
-        if key not in gates:
-            raise TrimError(f"no figures of a {key:g} um gate")
-        return gates[key]["ron_ohm"]
-    return trim.ron_width / width
 
 
 # Model values
@@ -207,16 +198,17 @@ def values_at(sizing, trim, code, corner, responses, gates, where=None):
 
     where is (process, res, cap, temperature) and defaults to the corner's own."""
     check_code(code)
-    process, res, cap, temperature = where or CORNERS[corner]
+    _, res, cap, temperature = where or CORNERS[corner]
     values = biquad.model_values(sizing, corner, responses)
-    for name in ("C1", "C2", "Cx"):
-        element = sizing.capacitors[name]
-        values[name] = element.units * devices.cmim_capacitance(element.width, element.length, cap, temperature)
-    for name in ("R1", "R2", "R3", "R"):
-        element = sizing.resistors[name]
-        values[name] = devices.rppd_chain(element.width, element.length, element.units, res, temperature)
+    if where:
+        for name in ("C1", "C2", "Cx"):
+            element = sizing.capacitors[name]
+            values[name] = element.units * devices.cmim_capacitance(element.width, element.length, cap, temperature)
+        for name in ("R1", "R2", "R3", "R"):
+            element = sizing.resistors[name]
+            values[name] = devices.rppd_chain(element.width, element.length, element.units, res, temperature)
     femto = 1e-15
-    for resistor, index, capacitor, lead, top, ground in INTEGRATORS:
+    for resistor, index, lead, top, ground in INTEGRATORS:
         values[resistor] = trim.fixed_at(res, temperature)
         values[ground] = values.get(ground, 0.0)
         values[f"Cp{index}"] = devices.rppd_chain_capacitance(trim.unit_width, trim.unit_length, trim.fixed_units)
@@ -241,30 +233,38 @@ def values_at(sizing, trim, code, corner, responses, gates, where=None):
                 nodes[bit - 1] += body / 2 + far
         for bit in range(BITS):
             values[f"Ct{index}_{bit}"] = nodes[bit]
-        conductance = 1 / devices.rppd_chain(trim.lead_width, trim.lead_length, 1, res, temperature)
         top_capacitance = devices.rppd_chain_capacitance(trim.lead_width, trim.lead_length, 1) / 2
         for branch in trim.branches:
             figures = gates[round(branch.switch_width / MICRO, 4)]
             body = branch.body()
             if closed(code, branch.bit):
-                conductance += 1 / (branch.at(res, temperature) + figures["ron_ohm"])
                 top_capacitance += body / 2
                 values[ground] += body / 2 + figures["con_ff"] * femto
             else:
                 top_capacitance += body + figures["coff_ff"] * femto
-        values[lead] = 1 / conductance
+        values[lead] = lead_at(trim, code, gates, res, temperature)
         values[top] = top_capacitance
     return values
 
 
-def units_of(trim):
-    return (("R8", trim.fixed_units), ("R9", trim.fixed_units), ("R1", None), ("R2", None), ("R3", None), ("R", None))
+def lead_at(trim, code, gates, res="typ", temperature=27.0):
+    """Rz in parallel with the branches closed at a code, each with its gate."""
+    conductance = 1 / devices.rppd_chain(trim.lead_width, trim.lead_length, 1, res, temperature)
+    for branch in trim.branches:
+        if closed(code, branch.bit):
+            conductance += 1 / (branch.at(res, temperature) + gates[round(branch.switch_width / MICRO, 4)]["ron_ohm"])
+    return 1 / conductance
+
+
+def chain_units(sizing, trim):
+    """Units of each resistor the model draws as a chain, R8 and R9 by their fixed part."""
+    return tuple((name, trim.fixed_units if name in ("R8", "R9") else sizing.resistors[name].units)
+                 for name in model.CHAINS)
 
 
 def analyse(sizing, trim, code, corner, responses, gates, where=None):
     values = values_at(sizing, trim, code, corner, responses, gates, where)
-    units = tuple((name, count if count else sizing.resistors[name].units) for name, count in units_of(trim))
-    response = model.analyse(values, units)
+    response = model.analyse(values, chain_units(sizing, trim))
     return {"code": code, "f0_error_pct": 100 * (response.centre / sizing.target.w0 - 1), "q": response.band_q,
             "bp_gain_error_pct": response.bp_gain_error}
 
@@ -274,7 +274,7 @@ def analyse(sizing, trim, code, corner, responses, gates, where=None):
 def lead_needed(sizing, trim, code, responses, gates, goal_pct):
     """Rz1 = Rz2 that puts the centre gain at goal_pct at a code, at tt, with no branch."""
     base = values_at(sizing, trim, code, "tt", responses, gates)
-    units = tuple((name, count if count else sizing.resistors[name].units) for name, count in units_of(trim))
+    units = chain_units(sizing, trim)
 
     def error(resistance):
         values = dict(base, Rz1=resistance, Rz2=resistance)
@@ -292,12 +292,13 @@ def fit_codes():
     return tuple(sorted(code for code in codes if 4 <= code <= CODES - 5))
 
 
-def size_lead(sizing, trim, responses, gates, goal_pct, codes=None, workers=1):
-    """Branches beside Rz, one a bit, fitted so that the lead's conductance follows the need at tt.
+def size_lead(sizing, trim, responses, gates, goal_pct, codes=None):
+    """Branches beside Rz, one for every bit, fitted so that Rz with its closed branches follows at tt the Rz
+    that holds the centre gain.
 
-    The need moves with the square of R8's active length and with each closed
+    That Rz moves with the square of R8's active length and with each closed
     gate's capacitance, so each bit gets its own conductance, fitted by least
-    squares. Returns (code, needed Rz, fitted Rz) over the codes of the fit."""
+    squares. Returns (code, Rz wanted, Rz fitted) over the codes of the fit."""
     codes = fit_codes() if codes is None else tuple(codes)
     targets = trim.targets
     trim.branches = []
@@ -352,21 +353,15 @@ SEARCH_FIGURES = ("code", "f0_error_pct", "q", "bp_gain_error_pct", "f0_held_err
 
 def read_search(log, source="log"):
     """Figures the trim bench prints, each a finite number and the code a whole number within range."""
-    found = spice.parse_measures(log)
-    values = {}
-    for name in SEARCH_FIGURES:
-        text = found.get(name)
-        if text is None:
-            raise TrimError(f"{source}: {name} missing")
-        try:
-            value = float(text)
-        except ValueError:
-            raise TrimError(f"{source}: {name} = {text} is not a number") from None
+    try:
+        values = spice.read_numbers(log, SEARCH_FIGURES)
+    except ValueError as error:
+        raise TrimError(f"{source}: {error}") from None
+    for name, value in values.items():
         if not math.isfinite(value):
-            raise TrimError(f"{source}: {name} = {text} is not finite")
-        values[name] = value
+            raise TrimError(f"{source}: {name} = {value} is not finite")
     if values["code"] != round(values["code"]) or not 0 <= values["code"] < CODES:
-        raise TrimError(f"{source}: code = {found['code']} is not a code from 0 to {CODES - 1}")
+        raise TrimError(f"{source}: code = {values['code']:g} is not a code from 0 to {CODES - 1}")
     values["code"] = int(round(values["code"]))
     return values
 
@@ -378,7 +373,6 @@ class Prediction:
     corners: dict
     held: dict
     codes: list
-    lead: list
 
 
 def predict(sizing, trim, responses, gates, aim_pct=None, sweep=True):
@@ -411,7 +405,7 @@ def predict(sizing, trim, responses, gates, aim_pct=None, sweep=True):
         held[corner] = dict(analyse(sizing, trim, code_27, corner, responses[corner], gates[corner]),
                             f0_at_27_pct=measure_cold(code_27))
     codes = [analyse(sizing, trim, code, "tt", responses["tt"], gates["tt"]) for code in range(CODES)] if sweep else []
-    return Prediction(corners, held, codes, [])
+    return Prediction(corners, held, codes)
 
 
 def held_case(process):
@@ -458,7 +452,7 @@ def trimmed_lines(trim):
                   f"ng=1 m=1",
                   f"XMIP{bit} T{bit}B T{bit} VDD VDD sg13_hv_pmos w={number(2 * INVERTER_WIDTH)} "
                   f"l={number(length)} ng=1 m=1"]
-    for resistor, index, _, lead, _, _ in INTEGRATORS:
+    for resistor, index, lead, _, _ in INTEGRATORS:
         source, ground, top = ("HP", "n1", "m1") if resistor == "R8" else ("BP", "n2", "m2")
         fixed_end = f"f{index}"
         lines.append(f"* {resistor} fixed part and segments")
@@ -528,16 +522,7 @@ def code_deck(code, netlist, corner="tt", name=None):
 def simulate_codes(codes, netlist, corner="tt", workers=4, root=RUNS):
     decks = [code_deck(code, netlist, corner) for code in codes]
     results = spice.run_all(decks, workers, root=Path(root) / "codes", fallback=True)
-    rows = []
-    for code, result in zip(codes, results):
-        row = {"code": code}
-        for name in CODE_FIGURES:
-            try:
-                row[name] = float(result.measures[name])
-            except (KeyError, ValueError):
-                raise TrimError(f"{result.deck}: {name} not read") from None
-        rows.append(row)
-    return rows
+    return [{"code": code, **result.measures} for code, result in zip(codes, results)]
 
 
 # Design and record
@@ -586,15 +571,6 @@ def from_record(found):
     if missing:
         raise TrimError(f"the trim entry has no gate figures at {missing[0]}")
     return trim, gates
-
-
-def lead_at(trim, code, gates, res="typ", temperature=27.0):
-    """Rz with the branches closed at a code."""
-    conductance = 1 / devices.rppd_chain(trim.lead_width, trim.lead_length, 1, res, temperature)
-    for branch in trim.branches:
-        if closed(code, branch.bit):
-            conductance += 1 / (branch.at(res, temperature) + gates[round(branch.switch_width / MICRO, 4)]["ron_ohm"])
-    return 1 / conductance
 
 
 def without_branches(trim, code, gates):
@@ -776,13 +752,10 @@ def emulate(sizing, trim, gates, netlist_path, root=RUNS, workers=2, corners=EXT
     results = spice.run_all(decks, workers, root=root / "runs", fallback=True)
     rows = []
     for index, corner in enumerate(corners):
+        # every deck asks for CODE_FIGURES, so spice.run has read them
         figures = [results[3 * index + k].measures for k in range(3)]
-        try:
-            gains = [float(found["bp_gain_error_pct"]) for found in figures]
-            f0 = float(figures[1]["f0_error_pct"])
-        except (KeyError, ValueError):
-            raise TrimError(f"the emulation at {corner} printed no figure") from None
-        rows.append((corner, prediction.corners[corner]["code"], *gains, f0))
+        gains = [found["bp_gain_error_pct"] for found in figures]
+        rows.append((corner, prediction.corners[corner]["code"], *gains, figures[1]["f0_error_pct"]))
     return rows
 
 

@@ -11,11 +11,11 @@ from lepsizer.crossings import Case, CrossingError, Limit
 ROOT = Path(__file__).parent.parent
 
 TYPICAL = """* run at tt, 3 V, 27 C, res typ, cap typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib kit/models/cornerMOSlv.lib mos_tt
+.lib kit/models/cornerMOShv.lib mos_tt
+.lib kit/models/cornerRES.lib res_typ
+.lib kit/models/cornerCAP.lib cap_typ
+.lib kit/models/cornerHBT.lib hbt_typ
 .option seed=1 reltol=1e-5
 .temp 27
 .param vdd=3.0
@@ -123,7 +123,7 @@ def test_skewed_deck_from_the_typical():
 
 
 @pytest.mark.parametrize("old, says", [
-    (".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n", "sections"),
+    (".lib kit/models/cornerCAP.lib cap_typ\n", "sections"),
     (".temp 27\n", "no line .temp"),
 ])
 def test_garbled_typical_deck_fails(old, says):

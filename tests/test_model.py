@@ -428,3 +428,31 @@ def test_model_and_paper_derive_the_same_d(finite_gain):
     ours = at(model.symbolic(finite_gain)["D"])
     theirs = at(paper.denominator(finite_gain))
     assert ours == pytest.approx(theirs, rel=1e-9)
+
+
+def trimmed_plan():
+    values = dict(model.plan(), R8=796e3 * 0.8, R9=796e3 * 0.8, Cm1=50e-15, Cm2=50e-15)
+    for index in (8, 9):
+        for k in range(model.SEGMENTS):
+            values[f"Rt{index}_{k}"] = 796e3 * 0.45 / 127 * 2 ** k
+            values[f"Ct{index}_{k}"] = 5e-15
+    return values
+
+
+def test_trim_segments_keep_f0_at_their_sum():
+    trimmed = model.analyse(trimmed_plan())
+    plain = model.analyse(dict(model.plan(), R8=796e3 * 1.25, R9=796e3 * 1.25))
+    assert trimmed.w0 == pytest.approx(plain.w0, rel=0.01)
+
+
+@pytest.mark.parametrize("change, says", [({"Rt8_3": 0.0}, "drawn only in part"),
+                                          ("segments", "which has none"),
+                                          ({"Rz1": 0.0, "Rz2": 0.0}, "need Rz1 and Rz2")])
+def test_trim_drawn_in_part_fails(change, says):
+    values = trimmed_plan()
+    if change == "segments":
+        values.update({f"Rt8_{k}": 0.0 for k in range(model.SEGMENTS)})
+    else:
+        values.update(change)
+    with pytest.raises(model.ModelError, match=says):
+        model.analyse(values)
