@@ -11,7 +11,7 @@ Vt3 t3 0 {vdd*b3}
 Vt4 t4 0 {vdd*b4}
 Vt5 t5 0 {vdd*b5}
 Vt6 t6 0 {vdd*b6}
-X1 vdd 0 in hp bp lp t0 t1 t2 t3 t4 t5 t6 biquad_trim
+X1 vdd 0 in hp bp lp t0 t1 t2 t3 t4 t5 t6 biquad
 .nodeset v(hp)={vcm} v(bp)={vcm} v(lp)={vcm} v(x1.p0)={vcm} v(x1.n0)={vcm} v(x1.n1)={vcm} v(x1.n2)={vcm} v(x1.vcm)={vcm}
 
 .control

@@ -1,4 +1,4 @@
-* biquad_swing: output noise of BP and LP from 10 Hz to 100 kHz, and BP at the centre for four input amplitudes
+* biquad_swing: output noise of BP and LP from 10 Hz to 100 kHz, and BP at the centre for two input amplitudes around the 1% THD point
 * lepsizer.swing, the post script, finds the BP amplitude of 1% THD and the dynamic range from the waveforms.
 .param vcm={vdd/2}
 .csparam vcm={vcm}
@@ -7,7 +7,8 @@
 .csparam points={points}
 Vdd vdd 0 {vdd}
 Vin in 0 dc {vcm} ac 1 sin({vcm} 0 10k)
-X1 vdd 0 in hp bp lp biquad
+* trim code 71 (T6, T2, T1 and T0 high), at which R8 and R9 take their untrimmed value at tt
+X1 vdd 0 in hp bp lp vdd vdd vdd 0 0 0 vdd biquad
 * outputs and virtual grounds start at VCM; without this some draws find no operating point
 .nodeset v(hp)={vcm} v(bp)={vcm} v(lp)={vcm} v(x1.p0)={vcm} v(x1.n0)={vcm} v(x1.n1)={vcm} v(x1.n2)={vcm} v(x1.vcm)={vcm}
 
@@ -36,7 +37,7 @@ let stop = 1.2m + 4/$centre
 set step = "$&step"
 set stop = "$&stop"
 * input amplitudes in V; BP is nine times as large
-foreach amplitude 0.17 0.185 0.2 0.215
+foreach amplitude 0.19 0.205
   alter @vin[sin] = [ $middle $amplitude $centre ]
   tran $step $stop 1.2m $step
   linearize v(bp)

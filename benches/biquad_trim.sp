@@ -11,7 +11,7 @@ Vt3 t3 0 {vdd*b3}
 Vt4 t4 0 {vdd*b4}
 Vt5 t5 0 {vdd*b5}
 Vt6 t6 0 {vdd*b6}
-X1 vdd 0 in hp bp lp t0 t1 t2 t3 t4 t5 t6 biquad_trim
+X1 vdd 0 in hp bp lp t0 t1 t2 t3 t4 t5 t6 biquad
 * outputs and virtual grounds start at VCM; without this some mismatch draws find no operating point
 .nodeset v(hp)={vcm} v(bp)={vcm} v(lp)={vcm} v(x1.p0)={vcm} v(x1.n0)={vcm} v(x1.n1)={vcm} v(x1.n2)={vcm} v(x1.vcm)={vcm}
 
@@ -60,8 +60,8 @@ while pass < 2
         end
         reset
         option temp=$&temperature
-        * log steps of 0.23 % over every code at every corner
-        ac dec 1000 6.3k 16k
+        * log steps of 1.2 % over every code at every corner; the zero crossing is interpolated
+        ac dec 200 6.3k 16k
         let bpim = imag(v(bp))
         meas ac centre when bpim=0
         let error = 100*(centre/10k - 1)
@@ -93,8 +93,8 @@ while pass < 2
   end
   reset
   option temp=$&own
-  * 5 Hz steps over every corner's band
-  ac lin 2001 6k 16k
+  * 10 Hz steps around 10 kHz, where every trimmed and held centre lies
+  ac lin 451 8k 12.5k
   let bpre = real(v(bp))
   let bpim = imag(v(bp))
   let bpmag = mag(v(bp))

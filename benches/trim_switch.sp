@@ -2,14 +2,14 @@
 * con_ff is both terminals, joined by the on switch, to AC ground. coff_ff is one terminal of the off switch
 * with the other AC-grounded. Both come from the imaginary part of the admittance at 10 kHz.
 .param vcm={vdd/2}
-.param wn=1u wp=2u l=0.45u
+.param wn=1u wp=2u l=0.45u ngn=1 ngp=1
 .param step=1m swing=0.3 fc=10k
 .csparam step={step}
 .csparam fc={fc}
 
 .subckt tgate a b on off vdd vss
-XMn a on b vss sg13_hv_nmos w={wn} l={l} ng=1
-XMp a off b vdd sg13_hv_pmos w={wp} l={l} ng=1
+XMn a on b vss sg13_hv_nmos w={wn} l={l} ng={ngn}
+XMp a off b vdd sg13_hv_pmos w={wp} l={l} ng={ngp}
 .ends
 
 Vdd vdd 0 {vdd}

@@ -27,6 +27,9 @@ The biquad is the three-op-amp state-variable circuit of Fig. 6 of State-Variabl
    * - LP
      - output
      - low-pass output
+   * - T0 to T6
+     - input
+     - f0 trim code, 0 V or VDD, T0 the least significant bit; a higher code raises f0
 
 Circuit
 -------
@@ -35,7 +38,9 @@ R1 from IN and R2 from BP feed A0's non-inverting input p0. R3 from LP and R fro
 
 With R = R3 and equal integrators, w0 = 1/(R8 C1) and Q = (1 + R2/R1)/2, so R2/R1 = 2Q - 1 = 9. The band-pass centre gain is -R2/R1 and the low-pass DC gain (1 + R/R3) R2/(R1 + R2) = 1.8, which are the target's gains.
 
-Every resistor is a series chain of one rppd unit per kind, and every capacitor a set of parallel cap_cmim units, so that the layout can draw matched arrays and LVS merges the units. The schematic shows each as an xschem instance array. It also holds the dummy units of the layout with both terminals on VSS: two for each resistor row (RD1, RD3, RD8 and RDZ, copies of R1, R3, R8 and Rz1) and 36 capacitor units (CD) for the ring around the 8 x 8 grid of C1 and C2.
+Every resistor is a series chain of one rppd unit per kind, and every capacitor a set of parallel cap_cmim units, so that the layout can draw matched arrays and LVS merges the units. The schematic shows each as an xschem instance array. It also holds the dummy units of the layout with both terminals on VSS: two for each resistor row (RD1 and RD3, copies of R1 and R3) and 36 capacitor units (CD) for the ring around the 8 x 8 grid of C1 and C2.
+
+R8 with Rz1 and R9 with Rz2 sit in two instances of the trim cell (xschem/trim.sch), xT1 on HP, n1 and m1 and xT2 on BP, n2 and m2, both on the code pins T0 to T6. Each cell holds a fixed part of 13 units, seven binary segments with a transmission gate across each, Rz with one branch a bit beside it, the seven code inverters and the two dummy units of its row. doc/trim.rst describes the trim. The table below gives the sizing's untrimmed R8, R9, Rz1 and Rz2, which the trim is sized from. Every bench of the untrimmed biquad (biquad_ac, biquad_op, biquad_swing and biquad_psrr) ties the code pins to code 71, T6, T2, T1 and T0 high, at which R8 and R9 take their untrimmed value at tt.
 
 .. list-table:: Elements, from ``lepsizer size``
    :header-rows: 1

@@ -141,12 +141,12 @@ Review of the studies and the f0 trim
      - Trimming R8 and R9 alone leaves the body-capacitance term uncompensated, since R8 Cp/6 grows with the square of the active length. R8 and R9 lengthened until f0 returned to 10 kHz moved the extracted biquad's centre gain from +0.355% to +0.838% at ss_hot_fast_rc and from -0.124% to -0.588% at ff_cold_slow_rc.
      - high
      - A branch of a rppd and a transmission gate beside Rz1 and Rz2 for every bit of the code, closed with it, so that the lead falls as R8 shortens. The branches' conductances, one for every bit, are fitted in the model over the codes at tt, and each gate is 2% of its branch (doc/trim.rst). Halving R8 and R9 and doubling C1 and C2 was simulated too and left more than 0.1 point.
-     - test_finding_12_lead_branches_hold_the_centre_gain in tests/test_trim.py runs the trimmed biquad at the four extreme corners with and without the branches in ngspice, and holds the move from the untrimmed biquad within 0.1 point with them and above 0.3 point without. The trimmed rows after extraction come with the second part of the trim.
+     - ``lepsizer trim --emulate`` at commit 3cff0ee ran the trimmed biquad at the four extreme corners with and without the branches in ngspice, on the design-time netlist of that commit (doc/trim.rst); the option left with the design-time copy. The sign-off rows bp_gain_trimmed and bp_gain_trimmed_mismatch hold the trimmed centre gain after extraction at every corner and sample (doc/biquad.rst).
    * - 13
      - Switches sized to keep their resistance under 0.2% of R8, 15 um or more, sit 0.65 to 1.0 of the way along R8, where a capacitance counts with x(1 - x). Over the codes they would move Q and the centre gain by 0.13% to 0.99%, not monotonic in the code.
      - high
      - Each gate's resistance is 3% of its own segment, so the gates follow the binary weights, from 0.47 um at T6 next to the fixed part to 29.9 um at T0 next to the virtual ground, where a capacitance counts least. The gates' capacitance, on and off, is in the model, and the lead branches take the centre gain's move with each bit.
-     - The sweep of every code at every corner on the design-time copy of the schematic, ``lepsizer trim --sweep`` (doc/trim.rst), and test_model_against_ngspice_at_eight_codes in tests/test_trim.py, which holds the model's Q within 0.1% and its centre gain within 0.1 point of ngspice.
+     - The sweep of every code at every corner on the biquad's schematic, ``lepsizer trim --sweep`` (doc/trim.rst), and test_model_against_ngspice_at_eight_codes in tests/test_trim.py, which holds the model's Q within 0.1% and its centre gain within 0.1 point of ngspice.
    * - 14
      - With the kit's _stat sections loaded before its _mismatch sections, every seed simulates the typical circuit, and the only sign is a "redefinition of .subckt ... ignored" warning. The study would report an f0 sigma of zero and full yield.
      - medium
@@ -156,7 +156,7 @@ Review of the studies and the f0 trim
      - The drift budget of the row with the code found at 27 C took 170 ppm/K alone, while the extracted f0 falls 2.02% to 125 C and rises 0.97% to -40 C. With half of a 6-bit step this gave -2.46% at ff, wcs, 125 C against the 2.5% limit, before the switches' drift.
      - medium
      - 7 bits with every step under 0.5% at every corner, and the search at 27 C aimed at 0.5% above 10 kHz. The gates' share of 3% keeps their drift small where most are closed, at the cold corners.
-     - benches/biquad_trim.sp holds the search and the held figure, proven at the five corners on the design-time copy of the schematic, and test_search_bench_finds_the_predicted_code_at_tt in tests/test_trim.py. The model predicts the held f0 from -1.450% to +1.966% (doc/trim.rst). The row itself is met only in sign-off, with the second part of the trim.
+     - benches/biquad_trim.sp, a sign-off bench, holds the search and the held figure, and test_search_bench_finds_the_predicted_code_at_tt in tests/test_trim.py runs it on the schematic. The row f0_trim_held is met after extraction at the five corners (doc/biquad.rst).
    * - 16
      - Two crossing cases cannot run as written. ``signoff sim --corner`` takes only the configuration's corners and ``--at`` cannot change the process, so sf and fs need another route. bias_tran hard-coded a 10 us ramp and read the current at 200 us, where a 1 ms ramp has VDD at 0.66 V, a false start-up failure.
      - low

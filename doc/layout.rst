@@ -10,20 +10,20 @@ Each cell has a floorplan module, named in ``CELLS`` of lepsizer/layout/__init__
 
    * - Module
      - Contents
-   * - opamp.py, bias.py, biquad.py
+   * - opamp.py, bias.py, trim.py, biquad.py
      - the floorplans
    * - cell.py
      - the laygo2 design of a cell, the checks of its netlist, the substrate and well nets
    * - rows.py
-     - transistor rows from the connections, their finger order, straps, gate bars and end dummies
+     - transistor rows from the connections, their finger widths and order, straps, gate bars and end dummies
    * - rings.py
      - ptap1 and ntap1 rings
    * - channel.py
-     - Metal3 trunks, the Metal2 straps into them, and the port labels
+     - Metal3 trunks, the Metal2 straps into them, Metal4 straps over other cells, and the port labels
    * - passives.py
      - rppd resistors and chains, cap_cmim capacitors, and their Metal2 connections
    * - arrays.py
-     - the biquad's matched arrays, interleaved resistor rows and the capacitor array with its ring of dummies
+     - the matched arrays, resistor rows interleaved or in an order the floorplan gives, and the capacitor array with its ring of dummies
    * - wells.py
      - the merged NWell, ThickGateOx and pSD
    * - tech.py, draw.py
@@ -36,7 +36,7 @@ The transistors sit in rows, one multi-finger PCell each, unless a floorplan spl
 
 Each row has a one-finger dummy at each end, on its own Activ. Its gate, drain and source are tied by Metal1 to the tap ring of the region, so LVS drops it.
 
-Each row brings every source, drain and gate net out on its own horizontal Metal2 strap. Source and drain straps run over the Activ with a Via1 on each column of their net. Gate straps run above and below the row over a poly bar that joins the gates of one net. The straps of a rail also take a Via1 where they cross the tap ring.
+Each row brings every source, drain and gate net out on its own horizontal Metal2 strap. Source and drain straps run over the Activ with a Via1 on each column of their net. Gate straps run above and below the row over a poly bar that joins the gates of one net. The straps of a rail also take a Via1 where they cross the tap ring. A narrow finger may hold fewer Metal2 tracks than its row has nets. In a row with one gate net, the nets of the left columns then take tracks below the Activ and reach their columns on Metal1. They do so as well where the floorplan keeps two of the row's nets a track apart and the finger has no room for that.
 
 Channel and passives
 --------------------
@@ -95,14 +95,78 @@ RB and the VCM divider are chains. The divider's two halves meet at VCM and so f
    * - VCM
      - the divider's middle, top plate of XC1, gate of XM8
 
+Trim floorplan
+--------------
+
+``python3 -m lepsizer.layout trim build/netlist/biquad.spice build/gds/trim.gds`` writes the trim cell on its own, from the subcircuit trim of the biquad's netlist. The cell holds the trimmed resistors of one integrator (f0 trim, Circuit). A chain of equal rppd units runs from IN through the fixed part and the segments S6, S5 and S4 to tap3, and the shorter segments S3 to S0 continue it to the virtual ground VG. A transmission gate lies across each segment. Rz runs from VG to CAP, and beside it each branch RB0 to RB6 runs to CAP from a gate of its own at VG. An inverter a bit makes the complement of each code bit. As drawn, the cell is 100.63 um wide and 275.69 um tall.
+
+Each transistor stands in a row of its own. Only XMP0, whose twelve fingers would make a row longer than the longest NMOS row, is folded into two rows of six. The NMOS rows stand in a ptap1 ring on VSS and the PMOS rows in an ntap1 ring on VDD east of it. The rows of the two rings take turns upward, so that the Metal2 straps of each NMOS row cross the PMOS ring between two of its rows on their way to the channel. From the top down come the gates across the segments in series order, from S6's next to the fixed part to S0's at the virtual ground, then the branch gates from RB0's to RB6's, and last the inverters. The NMOS row of each pair stands above the PMOS row of the same nets. A capacitance on the nodes next to the fixed part moves the centre gain most (f0 trim, Circuit), and the row of equal units holds those nodes at its top, so their gates stand highest.
+
+Six gates, XMN0, XMP0, XMN1, XMP1, XMZN6 and XMZP6, have a finger width off the 10 nm grid. rows.py draws such a finger rounded onto the grid if that moves w by no more than 0.2%, and refuses the device otherwise. XMN0's 29.75 um over six fingers is thus drawn as 29.76 um.
+
+The channel runs east of the PMOS ring. West to east it holds IN and the segment nodes F, tap5 to tap0 and VG, each followed by an empty pitch, then the branch nodes z0 to z6, an empty pitch, VDD with the gate nets T0 to T6 and their complements, an empty pitch, VSS, an empty pitch and CAP. The segment nodes stand near the rings, so that their straps from the rows are the shortest, and the empty pitches keep their trunks apart. The op-amp's output at IN and the far end of the branches at CAP take the two ends of the channel. The trunks' places are planned before the rows are drawn, so that a strap takes its Metal2 track only as far as its own trunk, and the tracks beside a segment node's strap are kept free of other leads.
+
+East of the channel stand, west to east, the segments S3 to S0 in one column, the row of equal units, and Rz with RB0 to RB6. Every resistor hangs from one top line, set high enough for the tallest resistor, and the gate rows stand right under it. The row of equal units and S0 have their top heads on the line. S1 to S3 stack down below S0, each joined head to head on Metal1 to the one above, so S3 stands lowest. Rz and each branch hang from the line with their own end (VG or the branch's z node) up and CAP down. So F, tap5, tap4, VG and the branch ends all leave their resistors at the line, and the gates across the segments stand just below it.
+
+The row of equal units holds the 13 units of the fixed part and the seven of S6, S5 and S4 between the dummies XRD[1] and XRD[2]. The fixed part stands on both sides, six units west and seven east, joined by one jumper. The segments nest in the middle, S4's one unit at the centre, S5's two on either side of it and S6's four outside those, two a side. F, tap5 and tap4 are therefore Metal1 joins between neighbouring heads, and they leave the row at its top. Within the nesting, trim.py orders each segment's units for the fewest jumps where one segment meets the next, then for the fewest jumps in all. The row is otherwise drawn like the biquad's resistor rows (Biquad floorplan, Resistor arrays), in a ptap1 ring on VSS with the dummies' heads on VSS.
+
+.. list-table:: Trim ports, labelled on the top end of their Metal3 trunks
+   :header-rows: 1
+
+   * - Port
+     - Reaches
+   * - VDD
+     - sources of the inverters' PMOS, ntap1 ring, PMOS dummies
+   * - VSS
+     - sources of the inverters' NMOS, ptap1 rings, NMOS dummies, rppd dummies, substrate
+   * - IN
+     - the fixed part's first unit
+   * - VG
+     - the end of S0, the gates across S0, the upper end of Rz, the branch gates
+   * - CAP
+     - the lower ends of Rz and RB0 to RB6
+   * - T0 to T6
+     - the NMOS gates across the segments and of the branches, the inverters' inputs
+
+Weaknesses
+^^^^^^^^^^
+
+The trim's wiring is much heavier than that of the plain chain it replaces. Extracted from the trim cell alone, the segment nodes carry the wiring capacitance in the table below. In the biquad, the coupling bench of the sign-off run (lepsizer.coupling) counts 108 fF of wiring on the inner nodes of R8, against 12 fF when R8 was a plain chain. It comes from three things. Each node reaches its trunk on straps from its gate rows, which cross the PMOS ring. The node trunks run long past each other in the channel. Last, the branch gates sit below the segment gates, so VG's trunk runs 178 um, from the lowest branch gate past the top line to its label, and the trunks of z0 to z6 run 104 um to 181 um for the same reason.
+
+.. list-table:: Wiring capacitance of the segment nodes, extracted from the trim cell
+   :header-rows: 1
+
+   * - Node
+     - fF
+   * - F
+     - 11.3
+   * - tap5
+     - 16.4
+   * - tap4
+     - 17.9
+   * - tap3
+     - 26.8
+   * - tap2
+     - 19.3
+   * - tap1
+     - 23.8
+   * - tap0
+     - 33.1
+   * - VG
+     - 84.8
+
+The row is not a common centroid. Its seven segment units fill one block in a row of 20 slots, whose middle falls between two slots, so the cluster's centroid lies 0.77 unit from that of the fixed units. The fixed part's two blocks are joined by one long jumper on r_6, which spans 14 slots. S3 hangs lowest among the stacked segments, well below its gates, so tap3's trunk runs 84 um.
+
 Biquad floorplan
 ----------------
 
-``python3 -m lepsizer.layout biquad build/netlist/biquad.spice build/gds/biquad.gds`` writes the biquad. It reads the op-amp and the bias subcircuits from the same netlist, generates their layouts as above, and places them as instances of the cells opamp and bias. Their labels are taken off, because LVS flattens the biquad and the port names of three op-amps would repeat. Every other shape of the two cells is kept as generated.
+``python3 -m lepsizer.layout biquad build/netlist/biquad.spice build/gds/biquad.gds`` writes the biquad. It reads the op-amp, bias and trim subcircuits from the same netlist, generates their layouts as above, and places them as instances of the cells opamp, bias and trim. Their labels are taken off, because LVS flattens the biquad and the port names of the three op-amps and the two trims would repeat. Every other shape of the three cells is kept as generated.
 
-The bias stands at the bottom of the west column and A0, A1 and A2 above it, right-aligned. Each port of a placed cell leads up past its cell on a Metal3 extension of its trunk, to a Metal2 strap of its own into the biquad's channel.
+The bias stands at the bottom of the west column and A0, A1 and A2 above it, right-aligned. Each port of these four cells leads up past its cell on a Metal3 extension of its trunk, to a Metal2 strap of its own into the biquad's channel.
 
-The channel holds the trunks in groups, west to east: the outputs IN, HP, BP and LP, then VDD, VSS, the bias currents and VCM, then each op-amp's virtual grounds (p0 and n0 of A0, n1 and m1 of A1, n2 and m2 of A2). Two empty pitches lie between groups, so that no output trunk runs beside a virtual ground. A trunk spans only its own straps. Those of n1 and n2 run 146 um and 215 um, from their op-amp's port down to the ends of R8 and R9 and to Rz1 and Rz2, and those of m1 and m2 131 um and 133 um, from Rz1 and Rz2 to the buses of C1 north of the capacitor array and of C2 south of it. The height of the column of op-amps and of the capacitor array sets these lengths, and the spacing keeps them from the outputs. East of the channel stand the resistor arrays and Cx in columns, tallest first, and the capacitor array last, so that its buses reach the channel over the resistors and not under the capacitor plates.
+The trims stand above the bias and west of the op-amp column, xT1 (on HP, n1 and m1) below xT2 (on BP, n2 and m2). Each is placed mirrored about the diagonal, so that it lies on its side, as wide as the trim cell is tall, with its channel's ports facing the column. Each port of a trim reaches the biquad's channel on a Metal4 strap over the op-amp column, with a Via3 onto its Metal3 trunk. A virtual ground or an op-amp's output crosses the column only over its own op-amp, where it couples to that op-amp's own nets. The straps of m1 and n1 cross over A1 at y 202.5 um and 203.4 um, n2 and m2 over A2 at 270.6 um and 281.9 um, HP over A0 at 157.4 um and BP over A1 at 259.9 um. A port that would face another op-amp, or come within 0.7 um of the Metal4 of an op-amp's via stack, first jogs on a Metal3 lane between the trims and the column to a free track over its own op-amp. Lanes of ports that jog upward are taken from the top port down and those of ports that jog downward from the bottom up, so that no lane crosses the lead of another. In this layout HP, n1 and m1 of xT1 and n2 of xT2 jog. T0 to T6, VDD and VSS go straight across, each trim with its own strap for each net.
+
+The channel holds the trunks in groups, west to east: the outputs IN, HP, BP and LP with the code bits T0 to T6, then VDD, VSS, the bias currents and VCM, then each op-amp's virtual grounds with the nets of its trim (p0 and n0 of A0, n1 and m1 of A1, n2 and m2 of A2). Two empty pitches lie between groups, so that no output trunk runs beside a virtual ground. The trunks of T0 to T6 carry their port labels at the top like those of the other ports. A trunk spans only its own straps. Those of n1 and n2 run 62 um and 63 um, from their trim's strap over the op-amp up to the op-amp's port. That of m1 runs 65 um, from xT1's strap to the buses of C1 north of the capacitor array, and that of m2 279 um, from the buses of C2 south of the array up to xT2's strap over A2. The height of the column of op-amps and of the capacitor array sets these lengths, and the spacing keeps them from the outputs. East of the channel stand the resistor arrays and Cx in columns, tallest first, and the capacitor array last, so that its buses reach the channel over the resistors and not under the capacitor plates.
 
 Resistor arrays
 ^^^^^^^^^^^^^^^
@@ -118,10 +182,6 @@ Chains of equal units form one row, and the generator interleaves the two chains
      - nine R2, two R1, nine R2
    * - R with R3
      - ABBA twice
-   * - R8 with R9
-     - ABBA eight times
-   * - Rz1 with Rz2
-     - side by side
 
 Every unit is drawn straight and in the same orientation, with a dummy unit at each end of the row whose heads go to VSS. Units of one chain that stand side by side are joined head to head on Metal1. Units of one chain that stand apart are joined by a Metal2 jumper on a track above or below the row, with Metal1 from each head to it. Jumpers whose spans overlap take different tracks. Each row stands in a ptap1 ring on VSS with eight Metal2 tracks kept inside it above and below the heads, so that every jumper and lead stays inside the ring, and the generator refuses a lead that would leave it. A Via1 joins the ring to the strap of each dummy's head where the strap crosses it.
 
@@ -140,17 +200,19 @@ Cx stands alone beside the resistor rows.
    * - Port
      - Reaches
    * - VDD
-     - VDD of the four placed cells
+     - VDD of the six placed cells
    * - VSS
-     - VSS of the four placed cells, the resistor rings, the resistor and capacitor dummies
+     - VSS of the six placed cells, the resistor rings, the resistor and capacitor dummies
    * - IN
      - the end of R1
    * - HP
-     - A0's output, the ends of R and R8
+     - A0's output, the end of R, the IN port of xT1
    * - BP
-     - A1's output, the ends of R2 and R9, C1's bottom plates
+     - A1's output, the end of R2, C1's bottom plates, the IN port of xT2
    * - LP
      - A2's output, the end of R3, C2's and Cx's bottom plates
+   * - T0 to T6
+     - the gates and inverters of both trim cells
 
 Own layout rules
 ----------------
@@ -211,7 +273,7 @@ Neighbouring PCells each draw their own NWell, pSD and ThickGateOx, and the gaps
 Kit traps that the generator guards
 -----------------------------------
 
-- A finger under 0.3 um is refused, and every finger width must be a multiple of 10 nm, since the PCell leaves such fingers without contacts.
+- A finger under 0.3 um is refused. A finger width off the 10 nm grid, which the PCell would leave without contacts, is rounded onto the grid or refused (Trim floorplan).
 - An rppd with an even b and ps of 0.4 um or more is refused; the PCell draws it broken. A bent rppd is drawn with the netlist's l, which is the PCell's own. Units of a chain are drawn straight.
 - Units of a chain keep Sal.b between their SalBlocks. The rppd PCell's EXTBlock is 20 nm narrower at the heads than along the body, so abutting units would leave 40 nm gaps in it.
 - The cap_cmim top plate is the first terminal, as LVS expects.
@@ -221,7 +283,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` of .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps and bias.
+The table comes from ``make rules`` and the ``signoff run signoff/biquad.toml`` of the lead engineer's working tree at the commit that added the trim. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps, bias and trims.
 
 .. list-table::
    :header-rows: 1
@@ -237,19 +299,19 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
    * - lvs
      - 10 devices and 6 ports match
      - 35 devices and 6 ports match
-     - 236 devices and 6 ports match
+     - 350 devices and 13 ports match
    * - pex
      - 464 fF of wiring capacitance
      - 2668 fF of wiring capacitance
-     - 7089 fF of wiring capacitance
+     - 10621 fF of wiring capacitance
    * - size
      - 117.87 um x 61.20 um, 7213.6 um^2
      - 446.69 um x 126.86 um, 56667 um^2
-     - 780.33 um x 335.07 um, 261465 um^2
+     - 778.36 um x 335.07 um, 260805 um^2
    * - guard-ring rule
      - 15 NMOS, 9 PMOS in closed rings, the farthest 10.79 um from its ring
      - 20 NMOS, 6 PMOS in closed rings, the farthest 2.83 um from its ring (a PMOS)
-     - 65 NMOS, 33 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
+     - 191 NMOS, 165 PMOS in closed rings, the farthest 10.79 um from its ring (in an op-amp)
    * - LU.b, farthest N+ from a tie
      - 12.785 um, margin 7.215 um
      - 11.605 um, margin 8.395 um
@@ -257,12 +319,12 @@ The table comes from the ``signoff run signoff/biquad.toml`` and ``make rules`` 
    * - M1.e, least space
      - 1.150 um, margin 0.930 um
      - 0.860 um between the head pads of two RB units, margin 0.640 um
-     - 0.860 um between two head leads of the R8 and R9 row, margin 0.640 um
+     - 0.860 um between two head leads of the R1 and R2 row, margin 0.640 um
    * - M5.e, least space
      - none under 2.24 um
      - none under 2.24 um
      - 1.800 um on the bottom plates of the capacitor array, margin 1.560 um
 
-The port order of each cell is the configuration's. The integrator_capacitor fault of the sign-off configuration applies tests/faults/integrator_capacitor.patch, which leaves the first unit of C1 out, and LVS then fails the biquad on C1's area (12400 um^2 against 12800 um^2).
+The port order of each cell is the configuration's. The integrator_capacitor fault of the sign-off configuration applies tests/faults/integrator_capacitor.patch, which leaves the first unit of C1 out, and LVS then fails the biquad on C1's area (12400 um^2 against 12800 um^2). The trim_bits_swapped fault applies tests/faults/trim_bits_swapped.patch, which swaps T0 and T1 on the NMOS gates across the segments in lepsizer/layout/trim.py. LVS then fails the biquad and names n1, n2 and tap1 of both trims as wired differently.
 
-tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of each of the two bias core rows and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K, of a core that does not fold into rows of an even finger count and of a chain short of a dummy. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the six labels and the placed cells, both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each resistor row, a dummy at each end of every row with equal orientation, the guard-ring rule and both kit-rule margins on the biquad, each resistor ring's Via1 to the four dummy straps, and the refusals of a lead outside its ring, a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files. For LU.b it draws N+ whose far corner lies 19.9 um and 20.1 um from a tie, two areas at unequal distances in both orders, N+ in NWell, N+ without a tie, and a rectangle and a triangle between two tie strips, where the farthest point lies inside the area. For the wide-metal rules it draws each rule's case just inside and just past the space, lines at the width and runs at the length that do not count, two wide lines, and two spaces in both orders. It holds every limit equal to the kit's deck, and fails a missing, zero-byte, garbled or cell-less GDS, an empty cell and a cell name the file does not hold. On the generated op-amp the LU.b figure is checked against the Minkowski sum of the ties with a circle, which covers every N+ at the figure plus 20 nm and not at the figure less 20 nm, and the M1.e figure against the deck's check, which flags a space only when its limit is set 2 nm above the figure.
+tests/test_layout.py covers the failures without GDS, the six labels of the top cells opamp and bias from the stand-in netlists tests/cases/layout_opamp.spice and tests/cases/layout_bias.spice, the common centroid of the op-amp's pair, of each of the two bias core rows and of the bias mirror, a dummy unit at each end of every bias chain, and the bias refusals of an odd K, of a core that does not fold into rows of an even finger count and of a chain short of a dummy. For the trim it checks the nesting of the segments, and on a stand-in chain of 13 fixed units and segments of four, two and one units it checks that the row holds each unit once, that the segment units stand inside the row with their centroid within one slot of its middle, that F, tap5 and tap4 join neighbouring units, that either end of the chain gives the same row, and that a fixed part inside the chain is refused. It also checks finger widths rounded onto the grid and the refusal of one too far off it. tests/test_layout_biquad.py draws the biquad from the committed schematic and covers the interleaving patterns and their refusals, the thirteen labels and the placed cells (the bias, three op-amps and two trims, none with a label of its own), both capacitors' centroids within a tenth of a pitch of the array's centre in x and y, the ring of 36 dummies, the shared centroid of each of the two resistor rows, a dummy at each end of every row with equal orientation, the guard-ring rule and both kit-rule margins on the biquad, each resistor ring's Via1 to the four dummy straps, a biquad no larger than the one before the trim, the trims' Metal4 straps (two for each code bit, and one for each of n1, m1, n2 and m2, over its own op-amp), and the refusals of a lead outside its ring, a capacitor ring short of a dummy, a resistor row short of a dummy and unequal capacitors. On the trim cell from the same netlist it checks the twelve labels, the row of equal units at one height with a dummy at each end and the segment units inside it, the gates across the segments above every other row with short straps for F, tap5 and tap4, the guard-ring rule (63 NMOS and 66 PMOS) and both kit-rule margins, and the refusals of a dummy of another length and of a finger off the grid. tests/test_rules.py covers the guard-ring rule on small layouts that it draws: a closed ring, a gap of one grid step, rings of the wrong kind, a device outside any ring, the farther of two devices in both orders, and missing or garbled files. For LU.b it draws N+ whose far corner lies 19.9 um and 20.1 um from a tie, two areas at unequal distances in both orders, N+ in NWell, N+ without a tie, and a rectangle and a triangle between two tie strips, where the farthest point lies inside the area. For the wide-metal rules it draws each rule's case just inside and just past the space, lines at the width and runs at the length that do not count, two wide lines, and two spaces in both orders. It holds every limit equal to the kit's deck, and fails a missing, zero-byte, garbled or cell-less GDS, an empty cell and a cell name the file does not hold. On the generated op-amp the LU.b figure is checked against the Minkowski sum of the ties with a circle, which covers every N+ at the figure plus 20 nm and not at the figure less 20 nm, and the M1.e figure against the deck's check, which flags a space only when its limit is set 2 nm above the figure.

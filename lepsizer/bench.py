@@ -8,10 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def deck(name, bench, netlist, measures=(), process="tt", res="typ", cap="typ", temperature=27, vdd=3.3,
-         seed=None):
+         seed=None, options=None):
     """A bench with the kit's corner sections, the cell netlists and VDD put in.
 
-    netlist is one path or a list of them. A seed selects the mismatch sections and fixes the draw.
+    netlist is one path or a list of them. A seed selects the mismatch sections and fixes the draw;
+    options go on an .options line, as sign-off's [spice] options do.
     """
     mismatch = "_mismatch" if seed is not None else ""
     lines = Path(bench).read_text().splitlines()
@@ -25,6 +26,8 @@ def deck(name, bench, netlist, measures=(), process="tt", res="typ", cap="typ", 
     header += [f".include {Path(path).resolve()}" for path in netlists]
     if seed is not None:
         header.append(f".options seed={seed}")
+    if options:
+        header.append(f".options {options}")
     return spice.Deck(name, "\n".join(header + lines[1:]) + "\n", measures=tuple(measures))
 
 

@@ -36,7 +36,7 @@ CAPACITORS = {"C1": ("integrator", "m1", "BP"), "C2": ("integrator", "m2", "LP")
 CONNECTIONS = {"A0": ("p0", "n0", "HP", "ib1"), "A1": ("vcm", "n1", "BP", "ib2"), "A2": ("vcm", "n2", "LP", "ib3")}
 PORTS = ("VDD", "VSS", "IN", "HP", "BP", "LP")
 # elements that extracted wiring adds to
-ADDED = ("C1", "C2", "Cx", "Cp8", "Cp9")
+ADDED = ("C1", "C2", "Cx", "Cp8", "Cp9", *(f"Ct{index}_{bit}" for index in (8, 9) for bit in range(7)))
 # dummy units on VSS: the element whose unit they copy, one pair for each resistor array
 DUMMIES = {"RD1": "R1", "RD3": "R3", "RD8": "R8", "RDZ": "Rz1", "CD": "C1"}
 
@@ -382,7 +382,7 @@ def model_values(sizing, corner, responses):
         values[body] = devices.rppd_chain_capacitance(resistor.width, resistor.length, resistor.units)
     for name, value in sizing.couplings.items():
         if name in ADDED:
-            values[name] += value
+            values[name] = values.get(name, 0.0) + value
         elif name in model.BYPASS + model.WIRING:
             values[name] = value
         else:
@@ -418,6 +418,9 @@ def wiring(found):
                 "Cg0": found.wiring_n0_ff - found.lp_n0_ff - found.hp_n0_ff - found.n0_n1_ff - found.n0_n2_ff,
                 "Cg1": found.wiring_n1_ff - found.hp_n1_ff - found.lp_n1_ff - found.bp_n1_ff - found.n0_n1_ff,
                 "Cg2": found.wiring_n2_ff - found.bp_n2_ff - found.lp_n2_ff - found.hp_n2_ff - found.n0_n2_ff}
+    # the segment nodes of a trim cell, named as the model names them
+    for (chain, bit), value in found.taps.items():
+        elements[f"Ct{chain[1:]}_{bit}"] = value
     if any(value < 0 for value in elements.values()):
         raise PassiveError("the extracted wiring gives a negative element")
     return {name: value * femto for name, value in elements.items()}
@@ -437,8 +440,10 @@ def predict(sizing, corner, responses=None):
             "bp_gain_error_pct": response.bp_gain_error}
 
 
-def from_netlist(path, target, targets=None):
-    """The passives of the biquad subcircuit of a netlist, unit by unit, as a PassiveSizing."""
+def from_netlist(path, target, targets=None, trimmed=()):
+    """The passives of the biquad subcircuit of a netlist, unit by unit, as a PassiveSizing.
+
+    Elements named in trimmed are left out; lepsizer.trim reads them from its cells."""
     circuit = netlist.read(path, "biquad")
     names = {name.upper(): name for name in (*RESISTORS, *CAPACITORS)}
     found = {}
@@ -454,6 +459,8 @@ def from_netlist(path, target, targets=None):
     sizing = PassiveSizing(target, targets or PassiveTargets())
     for name in (*RESISTORS, *CAPACITORS):
         units = found.get(name)
+        if not units and name in trimmed:
+            continue
         if not units:
             raise PassiveError(f"{path}: the biquad has no {name}")
         sizes = {(unit.value("w"), unit.value("l")) for unit in units}
@@ -544,8 +551,15 @@ def subcircuit(sizing):
     return "\n".join(lines) + "\n"
 
 
-def response_deck(sizing, corner, netlists, name=None):
-    """Inverse gain of each op-amp in the biquad at the target's f0, from its own input and output nodes."""
+def code_nets(code):
+    """The trim pins T0 to T6 tied to VDD or ground for a code, as the untrimmed benches tie them."""
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7))
+
+
+def response_deck(sizing, corner, netlists, name=None, code=None):
+    """Inverse gain of each op-amp in the biquad at the target's f0, from its own input and output nodes.
+
+    With a code, the biquad is the trimmed one and its pins T0 to T6 hold that code."""
     process, res, cap, temperature = CORNERS[corner]
     f0 = f"{sizing.target.f0:.9g}"
     text = "\n".join([
@@ -560,7 +574,7 @@ def response_deck(sizing, corner, netlists, name=None):
         "* outputs and virtual grounds start at VCM, as in benches/biquad_ac.sp",
         ".nodeset v(hp)=1.65 v(bp)=1.65 v(lp)=1.65 v(x1.p0)=1.65 v(x1.n0)=1.65 v(x1.n1)=1.65 v(x1.n2)=1.65 "
         "v(x1.vcm)=1.65",
-        "X1 vdd 0 in hp bp lp biquad",
+        "X1 vdd 0 in hp bp lp biquad" if code is None else f"X1 vdd 0 in hp bp lp {code_nets(code)} biquad",
         ".control",
         "set num_threads=1",
         f"ac lin 1 {f0} {f0}",
@@ -592,8 +606,8 @@ def cell_netlists(record, root):
     return [netlist.build(root / "xschem" / f"{cell}.sch", root / f"{cell}.spice") for cell in ("opamp", "bias")]
 
 
-def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2, extracted=None):
-    """1/A of each op-amp at f0 and each corner, in the sized biquad or in an extracted one."""
+def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2, extracted=None, code=None):
+    """1/A of each op-amp at f0 and each corner, in the sized biquad or in a trimmed netlist at a code."""
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     path = root / "biquad.spice"
@@ -601,7 +615,7 @@ def simulate_responses(sizing, netlists, root, corners=tuple(CORNERS), workers=2
         netlists, path = [], Path(extracted)
     else:
         path.write_text(subcircuit(sizing))
-    decks = [response_deck(sizing, corner, [*netlists, path]) for corner in corners]
+    decks = [response_deck(sizing, corner, [*netlists, path], code=code) for corner in corners]
     # an operating point that gmin stepping reached counts, as in sign-off
     results = spice.run_all(decks, workers, root=root, fallback=True)
     responses = {}
@@ -760,8 +774,9 @@ def noise_report(sizing):
 SIGNED_OFF = {"q": "q", "bp_gain": "bp_gain_error_pct", "f0_untrimmed": "f0_error_pct"}
 
 
-def signed_off(path):
+def signed_off(path, rows=None):
     """{corner: {figure: value}} of the biquad rows at the corners, from sign-off's values.csv."""
+    rows = SIGNED_OFF if rows is None else rows
     import csv
     path = Path(path)
     if not path.is_file():
@@ -769,38 +784,12 @@ def signed_off(path):
     found = {}
     with path.open(newline="") as handle:
         for row in csv.DictReader(handle):
-            if row.get("row") in SIGNED_OFF and row.get("where") in CORNERS:
+            if row.get("row") in rows and row.get("where") in CORNERS:
                 try:
-                    found.setdefault(row["where"], {})[SIGNED_OFF[row["row"]]] = float(row["value"])
+                    found.setdefault(row["where"], {})[rows[row["row"]]] = float(row["value"])
                 except (TypeError, ValueError):
                     raise PassiveError(f"{path}: cannot read the value of {row['row']} at {row['where']}") from None
     for corner in CORNERS:
-        if set(found.get(corner, {})) != set(SIGNED_OFF.values()):
+        if set(found.get(corner, {})) != set(rows.values()):
             raise PassiveError(f"{path} lacks the biquad rows at {corner}")
     return found
-
-
-def compare_extracted(sizing, extracted, values, root, workers=2):
-    """Model without and with the extracted wiring, both with the op-amps as extracted, against sign-off.
-
-    Rows of (corner, figure, model, model with wiring, extracted); Q is read as
-    biquad_ac reads it, and the pole pair's Q follows with no extracted figure."""
-    from lepsizer import coupling
-    measured = signed_off(values)
-    try:
-        found = coupling.read(extracted)
-    except coupling.CouplingError as error:
-        raise PassiveError(str(error)) from None
-    sizing.responses = simulate_responses(sizing, [], root, workers=workers, extracted=extracted)
-    rows = []
-    for corner in CORNERS:
-        sizing.couplings = {}
-        plain = predict(sizing, corner)
-        sizing.couplings = wiring(found)
-        wired = predict(sizing, corner)
-        for figure in SIGNED_OFF.values():
-            rows.append((corner, figure, plain[figure], wired[figure], measured[corner][figure]))
-        # the bench reads no pole pair
-        rows.append((corner, "pole_q", plain["pole_q"], wired["pole_q"], None))
-    sizing.couplings = {}
-    return rows

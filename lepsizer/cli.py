@@ -61,6 +61,8 @@ def command_size(arguments):
     print()
     print("\n".join(trim.design_report(design, gates) + [""] + trim.prediction_report(prediction)))
     record["biquad"]["trim"] = trim.record(design, gates, fit, prediction)
+    record["biquad"]["instances"] = trim.biquad_instances(record["biquad"]["instances"])
+    record["trim"] = {"instances": trim.instances(design)}
     partial = output.with_name(f".{output.name}.partial")
     partial.write_text(json.dumps(record, indent=2) + "\n")
     partial.replace(output)
@@ -98,13 +100,14 @@ def compare_bias(root, samples=30, workers=3):
 
 def command_compare(arguments):
     if arguments.cell == "biquad":
-        sizing = biquad.from_netlist(ROOT / "build" / "netlist" / "biquad.spice", target.load(arguments.target))
-        rows = biquad.compare_extracted(sizing, Path(arguments.extracted), Path(arguments.values),
-                                        Path(arguments.runs), arguments.workers)
-        print(f"{'corner':16s} {'figure':20s} {'model':>9s} {'+ wiring':>9s} {'extracted':>9s}")
+        sizing, design, gates = trim.load(ROOT / "build" / "sizing.json", ROOT / "build" / "netlist" / "biquad.spice",
+                                          arguments.target)
+        rows = trim.compare_extracted(sizing, design, gates, Path(arguments.extracted), Path(arguments.values),
+                                      Path(arguments.runs), arguments.workers)
+        print(f"{'corner':16s} {'figure':24s} {'model':>9s} {'+ wiring':>9s} {'extracted':>9s}")
         for corner, figure, plain, wired, measured in rows:
             shown = "" if measured is None else f"{measured:.4f}"
-            print(f"{corner:16s} {figure:20s} {plain:9.4f} {wired:9.4f} {shown:>9s}")
+            print(f"{corner:16s} {figure:24s} {plain:9.4f} {wired:9.4f} {shown:>9s}")
         return 0
     if arguments.cell == "bias":
         rows = compare_bias(Path(arguments.runs), arguments.samples, arguments.workers)

@@ -9,7 +9,7 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from lepsizer import netlist
@@ -39,6 +39,10 @@ PARALLEL = {
 
 # chains whose inner nodes add to the body capacitance: start, end, the model's element
 CHAINS = {"r8": ("hp", "n1", "Cp8"), "r9": ("bp", "n2", "Cp9")}
+
+# nodes of a trim cell's segments, as flattened from its instance: the HP end of segment 6 down to segment 0's
+TAPS = {"r8": "xt1", "r9": "xt2"}
+TAP_NODES = {6: "f", **{bit: f"tap{bit}" for bit in range(6)}}
 
 NEEDED = ("HP", "BP", "LP", "n1", "n2", "m1", "m2", "n0", "p0")
 
@@ -70,6 +74,8 @@ class Couplings:
     n0_n2_ff: float = 0.0
     wiring_r8_ff: float = 0.0
     wiring_r9_ff: float = 0.0
+    # wiring of each trim segment's HP end, by chain and bit; the chain's own figure leaves them out
+    taps: dict = field(default_factory=dict)
 
     @property
     def net_ff(self):
@@ -82,6 +88,7 @@ class Couplings:
         figures.update({f"wiring_{group}_ff": getattr(self, f"wiring_{group}_ff") for group in GROUPS})
         figures.update({f"c_{name}_ff": getattr(self, f"{name}_ff") for name in PARALLEL})
         figures.update({f"wiring_{name}_ff": getattr(self, f"wiring_{name}_ff") for name in CHAINS})
+        figures.update({f"wiring_{name}_tap{bit}_ff": value for (name, bit), value in sorted(self.taps.items())})
         return figures
 
 
@@ -193,11 +200,24 @@ def couplings(text, cell=CELL, source="netlist"):
     for name, (output, group) in pairs.items():
         values[f"{name}_ff"] = between.get((output, group), 0.0) + between.get((group, output), 0.0)
     values.update({f"wiring_{group}_ff": value for group, value in wiring.items()})
+    taps = {}
     for name, (start, end, _) in CHAINS.items():
         inner = chain_nodes(resistors, start, end, set(group_of) | {start, end})
+        # a capacitance between two inner nodes lies across part of the chain and counts nowhere
+        chain = set(inner)
+        for bit, node in TAP_NODES.items():
+            net = f"{TAPS[name]}_{node}"
+            if net in inner:
+                inner.discard(net)
+                taps[name, bit] = sum(value for first, second, value in capacitors
+                                      if (first == net and second not in chain) or (second == net and first not in chain))
+        held = [key for key in taps if key[0] == name]
+        if held and len(held) != len(TAP_NODES):
+            raise CouplingError(f"the chain of {name.upper()} holds only some of its trim cell's segment nodes")
         values[f"wiring_{name}_ff"] = sum(value for first, second, value in capacitors
-                                          if (first in inner) != (second in inner))
-    return Couplings(**values)
+                                          if (first in inner and second not in chain)
+                                          or (second in inner and first not in chain))
+    return Couplings(**values, taps=taps)
 
 
 def chain_nodes(resistors, start, end, named):

@@ -28,13 +28,14 @@ CHARACTERISATION = ("noise_bp", "noise_lp", "bp_swing", "dynamic_range", "psrr_b
 
 PORTS = (("VDD", "supply", "3.3 V"), ("VSS", "supply", "ground and substrate"),
          ("IN", "input", "signal input, biased at mid-supply"), ("HP", "output", "high-pass output of the summer"),
-         ("BP", "output", "band-pass output"), ("LP", "output", "low-pass output"))
+         ("BP", "output", "band-pass output"), ("LP", "output", "low-pass output"),
+         ("T0 to T6", "input", "f0 trim code, T0 the least significant bit, 0 V or VDD; a higher code raises f0"))
 
-BODE = """* bode: BP and LP over IN of the extracted biquad
+BODE = """* bode: BP and LP over IN of the extracted biquad at trim code 71
 .param vcm={vdd/2}
 Vdd vdd 0 {vdd}
 Vin in 0 dc {vcm} ac 1
-X1 vdd 0 in hp bp lp biquad
+X1 vdd 0 in hp bp lp vdd vdd vdd 0 0 0 vdd biquad
 .nodeset v(hp)={vcm} v(bp)={vcm} v(lp)={vcm} v(x1.p0)={vcm} v(x1.n0)={vcm} v(x1.n1)={vcm} v(x1.n2)={vcm} v(x1.vcm)={vcm}
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import scipy.stats
 
-from lepsizer import bench, biquad, devices, kit, model, spice, target
+from lepsizer import bench, biquad, devices, kit, model, spice, target, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/biquad.toml"
@@ -407,13 +407,15 @@ def element_sigmas(sizing, opamp_sigma_pct):
 
 def biquad_sigmas(sizing, corner, responses, opamp_sigma_pct):
     """Predicted mismatch sigma of Q, the centre-gain error (points) and f0 error (points) at a corner."""
-    values = biquad.model_values(sizing, corner, responses)
-    found = model.sensitivities(values, biquad.chain_units(sizing))
+    design, gates = sizing.trim
+    values = trim.values_at(sizing, design, trim.NOMINAL_CODE, corner, responses, gates[corner])
+    units = trim.chain_units(sizing, design)
+    found = model.sensitivities(values, units)
     sigmas = element_sigmas(sizing, opamp_sigma_pct)
     totals = {}
     for key in ("q", "centre_gain", "w0"):
         totals[key] = math.sqrt(sum((found[name][key] * sigma) ** 2 for name, sigma in sigmas.items()))
-    response = model.analyse(values, biquad.chain_units(sizing))
+    response = model.analyse(values, units)
     # f0 error is in points of the target's f0, so a relative sigma scales with the corner's f0
     return {"q": response.band_q * totals["q"] / 100, "bp_gain_error_pct": totals["centre_gain"],
             "f0_error_pct": totals["w0"] * response.centre / sizing.target.w0}
@@ -439,7 +441,13 @@ def sizing_of(record_path=SIZING, netlist=SCHEMATIC, target_path=TARGET):
         record = json.loads(Path(record_path).read_text())
     except (OSError, ValueError) as error:
         raise StudyError(f"cannot read the sizing record {record_path}: {error}") from None
-    sizing = biquad.from_netlist(netlist, target.load(target_path))
+    try:
+        sizing, design = trim.from_netlist(netlist, target.load(target_path))
+        _, gates = trim.from_record(record["biquad"]["trim"])
+    except (KeyError, TypeError, trim.TrimError) as error:
+        raise StudyError(f"cannot read the trim: {error}") from None
+    # the benches hold the nominal code
+    sizing.trim = (design, gates)
     sizing.responses = {corner: {opamp: tuple(value) for opamp, value in responses.items()}
                         for corner, responses in record["biquad"]["responses"].items()}
     return record, sizing

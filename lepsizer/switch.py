@@ -15,7 +15,9 @@ PMOS_RATIO = 2
 WIDTHS_UM = (0.5, 1, 2, 4, 8, 16, 32)
 FIGURES = ("ron_ohm", "ron_low_ohm", "ron_high_ohm", "con_ff", "coff_ff")
 WORKERS = 4
-SIZES = re.compile(r"^\.param wn=\S+ wp=\S+ l=\S+$", re.MULTILINE)
+SIZES = re.compile(r"^\.param wn=\S+ wp=\S+ l=\S+ ngn=\S+ ngp=\S+$", re.MULTILINE)
+# widest finger of a gate, as drawn
+FINGER_UM = 5.0
 
 # The five corners at 3.3 V and tt at the low end of the supply
 CASES = {corner: (*where, 3.3) for corner, where in bench.CORNERS.items()}
@@ -37,6 +39,11 @@ def checked_width(width_um):
     return float(width_um)
 
 
+def fingers(width_um):
+    """Fingers of a gate's transistor of this width, each at most FINGER_UM wide."""
+    return max(1, math.ceil(round(width_um / FINGER_UM, 6)))
+
+
 def deck_name(width_um, case):
     return f"wn_{width_um:g}um_{case}".replace(".", "p")
 
@@ -51,9 +58,9 @@ def deck(width_um, case):
                       temperature=temperature, vdd=vdd)
     sizes = SIZES.findall(base.text)
     if len(sizes) != 1:
-        raise SwitchError(f"{BENCH.name} holds {len(sizes)} lines '.param wn= wp= l=', one is needed")
+        raise SwitchError(f"{BENCH.name} holds {len(sizes)} lines '.param wn= wp= l= ngn= ngp=', one is needed")
     line = (f".param wn={spice.spice_number(width_um * 1e-6)} wp={spice.spice_number(PMOS_RATIO * width_um * 1e-6)}"
-            f" l={spice.spice_number(LENGTH_UM * 1e-6)}")
+            f" l={spice.spice_number(LENGTH_UM * 1e-6)} ngn={fingers(width_um)} ngp={fingers(PMOS_RATIO * width_um)}")
     return replace(base, text=SIZES.sub(line, base.text))
 
 

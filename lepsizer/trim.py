@@ -203,7 +203,8 @@ def values_at(sizing, trim, code, corner, responses, gates, where=None):
     if where:
         for name in ("C1", "C2", "Cx"):
             element = sizing.capacitors[name]
-            values[name] = element.units * devices.cmim_capacitance(element.width, element.length, cap, temperature)
+            values[name] = (element.units * devices.cmim_capacitance(element.width, element.length, cap, temperature)
+                            + sizing.couplings.get(name, 0.0))
         for name in ("R1", "R2", "R3", "R"):
             element = sizing.resistors[name]
             values[name] = devices.rppd_chain(element.width, element.length, element.units, res, temperature)
@@ -211,7 +212,9 @@ def values_at(sizing, trim, code, corner, responses, gates, where=None):
     for resistor, index, lead, top, ground in INTEGRATORS:
         values[resistor] = trim.fixed_at(res, temperature)
         values[ground] = values.get(ground, 0.0)
-        values[f"Cp{index}"] = devices.rppd_chain_capacitance(trim.unit_width, trim.unit_length, trim.fixed_units)
+        # wiring of the fixed part's inner nodes counts with its body
+        values[f"Cp{index}"] = (devices.rppd_chain_capacitance(trim.unit_width, trim.unit_length, trim.fixed_units)
+                                + sizing.couplings.get(f"Cp{index}", 0.0))
         nodes = [0.0] * BITS
         for segment in trim.segments:
             bit = segment.bit
@@ -232,7 +235,7 @@ def values_at(sizing, trim, code, corner, responses, gates, where=None):
             else:
                 nodes[bit - 1] += body / 2 + far
         for bit in range(BITS):
-            values[f"Ct{index}_{bit}"] = nodes[bit]
+            values[f"Ct{index}_{bit}"] = nodes[bit] + sizing.couplings.get(f"Ct{index}_{bit}", 0.0)
         top_capacitance = devices.rppd_chain_capacitance(trim.lead_width, trim.lead_length, 1) / 2
         for branch in trim.branches:
             figures = gates[round(branch.switch_width / MICRO, 4)]
@@ -421,18 +424,33 @@ def steps(codes):
 # Design-time netlist
 
 PINS = tuple(f"T{bit}" for bit in range(BITS))
-REMOVED = re.compile(r"^X(R8|R9)\[\d+\] |^X(RZ1|RZ2) ", re.IGNORECASE)
 INVERTER_WIDTH = 0.5e-6
+BIQUAD_REMOVED = re.compile(r"^(R8|R9|RD8|RDZ)\[|^(RZ1|RZ2)$")
+# the trim cell's ports: R8's driven end, the virtual ground, C's plate beyond Rz, the code
+CELL_PORTS = ("VDD", "VSS", "IN", "VG", "CAP", *PINS)
+# each integrator's trim instance and its nets
+INSTANCES = (("T1", "HP", "n1", "m1"), ("T2", "BP", "n2", "m2"))
+# elements of the untrimmed biquad that the trim cells hold
+TRIMMED = ("R8", "R9", "Rz1", "Rz2")
+# the untrimmed benches' code, at which R8 and R9 take their untrimmed value at tt
+NOMINAL_CODE = 71
 
 
 def number(value):
     return f"{value / MICRO:.6g}e-6"
 
 
-def gate_lines(name, first, second, bit, width, length):
-    return [f"XM{name}N{bit} {first} T{bit} {second} VSS sg13_hv_nmos w={number(width)} l={number(length)} ng=1 m=1",
-            f"XM{name}P{bit} {first} T{bit}B {second} VDD sg13_hv_pmos w={number(2 * width)} l={number(length)} "
-            f"ng=1 m=1"]
+def fingers(width):
+    return switch.fingers(width / MICRO)
+
+
+def mos_line(name, nets, model, width, length):
+    return (f"X{name} {' '.join(nets)} {model} w={number(width)} l={number(length)} ng={fingers(width)} m=1")
+
+
+def gate_lines(prefix, first, second, bit, width, length):
+    return [mos_line(f"{prefix}N{bit}", (first, f"T{bit}", second, "VSS"), "sg13_hv_nmos", width, length),
+            mos_line(f"{prefix}P{bit}", (first, f"T{bit}B", second, "VDD"), "sg13_hv_pmos", 2 * width, length)]
 
 
 def chain_lines(name, first, last, units, width, length, prefix):
@@ -443,62 +461,76 @@ def chain_lines(name, first, last, units, width, length, prefix):
             for k in range(units)]
 
 
-def trimmed_lines(trim):
-    """The trim's devices inside the biquad subcircuit."""
+def segment_nodes():
+    """Nodes from the fixed part's end to the virtual ground, one more than the segments."""
+    return ["F"] + [f"tap{bit}" for bit in range(BITS - 2, -1, -1)] + ["VG"]
+
+
+def cell_lines(trim):
+    """The trim cell of one integrator, as xschem netlists xschem/trim.sch."""
     length = trim.targets.switch_length
-    lines = ["* code inverters"]
-    for bit in range(BITS):
-        lines += [f"XMIN{bit} T{bit}B T{bit} VSS VSS sg13_hv_nmos w={number(INVERTER_WIDTH)} l={number(length)} "
-                  f"ng=1 m=1",
-                  f"XMIP{bit} T{bit}B T{bit} VDD VDD sg13_hv_pmos w={number(2 * INVERTER_WIDTH)} "
-                  f"l={number(length)} ng=1 m=1"]
-    for resistor, index, lead, _, _ in INTEGRATORS:
-        source, ground, top = ("HP", "n1", "m1") if resistor == "R8" else ("BP", "n2", "m2")
-        fixed_end = f"f{index}"
-        lines.append(f"* {resistor} fixed part and segments")
-        lines += chain_lines(resistor, source, fixed_end, trim.fixed_units, trim.unit_width, trim.unit_length,
-                             f"r{index}")
-        nodes = [fixed_end] + [f"t{index}_{bit}" for bit in range(BITS - 2, -1, -1)] + [ground]
-        for position, bit in enumerate(range(BITS - 1, -1, -1)):
-            segment = trim.segments[bit]
-            first, second = nodes[position], nodes[position + 1]
-            lines += chain_lines(f"{resistor}S{bit}", first, second, segment.units, segment.width, segment.length,
-                                 f"s{index}_{bit}")
-            lines += gate_lines(f"{index}", first, second, bit, segment.switch_width, length)
-        lines.append(f"* {lead} and its branches")
-        lines.append(f"X{lead.upper()} {ground} {top} VSS rppd w={number(trim.lead_width)} l={number(trim.lead_length)} "
+    lines = [f".subckt trim {' '.join(CELL_PORTS)}", "* fixed part and segments"]
+    lines += chain_lines("R", "IN", "F", trim.fixed_units, trim.unit_width, trim.unit_length, "r")
+    nodes = segment_nodes()
+    for position, bit in enumerate(range(BITS - 1, -1, -1)):
+        segment = trim.segments[bit]
+        first, second = nodes[position], nodes[position + 1]
+        lines += chain_lines(f"S{bit}", first, second, segment.units, segment.width, segment.length, f"s{bit}")
+        lines += gate_lines("M", first, second, bit, segment.switch_width, length)
+    lines.append("* Rz and its branches")
+    lines.append(f"XRZ VG CAP VSS rppd w={number(trim.lead_width)} l={number(trim.lead_length)} m=1 b=0")
+    for branch in trim.branches:
+        middle = f"z{branch.bit}"
+        lines += gate_lines("MZ", "VG", middle, branch.bit, branch.switch_width, length)
+        lines.append(f"XRB{branch.bit} {middle} CAP VSS rppd w={number(branch.width)} l={number(branch.length)} "
                      f"m=1 b=0")
-        for branch in trim.branches:
-            middle = f"{lead.lower()}_{branch.bit}"
-            lines += gate_lines(lead.upper(), ground, middle, branch.bit, branch.switch_width, length)
-            lines.append(f"X{lead.upper()}B{branch.bit} {middle} {top} VSS rppd w={number(branch.width)} "
-                         f"l={number(branch.length)} m=1 b=0")
+    lines.append("* code inverters")
+    for bit in range(BITS):
+        lines += [mos_line(f"MIN{bit}", (f"T{bit}B", f"T{bit}", "VSS", "VSS"), "sg13_hv_nmos", INVERTER_WIDTH,
+                           length),
+                  mos_line(f"MIP{bit}", (f"T{bit}B", f"T{bit}", "VDD", "VDD"), "sg13_hv_pmos",
+                           2 * INVERTER_WIDTH, length)]
+    lines.append("* dummies of the fixed unit at both ends of the row")
+    lines += [f"XRD[{k}] VSS VSS VSS rppd w={number(trim.unit_width)} l={number(trim.unit_length)} m=1 b=0"
+              for k in (1, 2)]
+    lines.append(".ends")
     return lines
 
 
-def design_netlist(text, trim):
-    """The biquad netlist with R8, R9, Rz1 and Rz2 replaced by the trim, as subcircuit biquad_trim."""
-    lines = text.splitlines()
-    heads = [k for k, line in enumerate(lines) if re.match(r"^\.subckt biquad\s", line, re.IGNORECASE)]
-    if len(heads) != 1:
-        raise TrimError("the netlist holds no single .subckt biquad")
-    start = heads[0]
-    ends = [k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")]
-    if not ends:
-        raise TrimError("the biquad subcircuit has no .ends")
-    end = ends[0]
-    body = [line for line in lines[start + 1:end] if not REMOVED.match(line)]
-    removed = end - start - 1 - len(body)
-    expected = 2 * sum(1 for line in lines[start + 1:end] if re.match(r"^XR8\[", line, re.IGNORECASE)) + 2
-    if removed != expected or removed < 4:
-        raise TrimError("the biquad subcircuit does not hold R8, R9, Rz1 and Rz2 as expected")
-    head = lines[start].split()
-    header = ["* generated by lepsizer trim: the biquad with the f0 trim, for design-time benches",
-              " ".join([".subckt", "biquad_trim", *head[2:], *PINS])]
-    return "\n".join(lines[:start] + header + body + trimmed_lines(trim) + lines[end:]) + "\n"
+def instances(trim):
+    """Attribute strings of xschem/trim.sch, by instance name, as lepsizer annotate writes them."""
+    def resistor(width, length):
+        return {"w": f"{width / MICRO:g}e-6", "l": f"{length / MICRO:g}e-6"}
+
+    def transistor(width):
+        return {"w": f"{width / MICRO:g}u", "l": f"{trim.targets.switch_length / MICRO:g}u", "ng": str(fingers(width))}
+
+    def array(name, units):
+        return f"{name}[1:{units}]" if units > 1 else name
+
+    found = {array("R", trim.fixed_units): resistor(trim.unit_width, trim.unit_length)}
+    for segment in trim.segments:
+        found[array(f"S{segment.bit}", segment.units)] = resistor(segment.width, segment.length)
+        found[f"MN{segment.bit}"] = transistor(segment.switch_width)
+        found[f"MP{segment.bit}"] = transistor(2 * segment.switch_width)
+    found["RZ"] = resistor(trim.lead_width, trim.lead_length)
+    for branch in trim.branches:
+        found[f"RB{branch.bit}"] = resistor(branch.width, branch.length)
+        found[f"MZN{branch.bit}"] = transistor(branch.switch_width)
+        found[f"MZP{branch.bit}"] = transistor(2 * branch.switch_width)
+    for bit in range(BITS):
+        found[f"MIN{bit}"] = transistor(INVERTER_WIDTH)
+        found[f"MIP{bit}"] = transistor(2 * INVERTER_WIDTH)
+    found["RD[1:2]"] = resistor(trim.unit_width, trim.unit_length)
+    return found
 
 
-# Benches on the design-time netlist
+def biquad_instances(found):
+    """The biquad's instances without R8, R9, Rz1, Rz2 and their dummies, which the trim cells hold."""
+    return {name: value for name, value in found.items() if not BIQUAD_REMOVED.match(name)}
+
+
+# Benches on the trimmed netlist
 
 CODE_BENCH = ROOT / "benches" / "biquad_code.sp"
 CODE_FIGURES = ("q", "bp_gain_error_pct", "f0_error_pct")
@@ -573,50 +605,10 @@ def from_record(found):
     return trim, gates
 
 
-def without_branches(trim, code, gates):
-    """A copy of the trim with Rz fixed at its value at a code and no branch, R8 and R9 trimmed alone."""
-    from copy import deepcopy
-    plain = deepcopy(trim)
-    plain.branches = []
-    plain.lead_length = snap(devices.rppd_length(lead_at(trim, code, gates), trim.lead_width),
-                             trim.targets.length_step)
-    return plain
-
-
 def corner_steps(sizing, trim, responses, gates, corner):
     """f0 error at every code at a corner from the model."""
     return [analyse(sizing, trim, code, corner, responses[corner], gates[corner])["f0_error_pct"]
             for code in range(CODES)]
-
-
-# Design-time schematic
-
-def draw_schematic(record, trim, folder, source=ROOT / "build" / "xschem"):
-    """A copy of the biquad schematic with the trim, beside copies of the annotated op-amp and bias, netlisted
-    by xschem into folder/biquad_trim.spice."""
-    from lepsizer import netlist, schematic
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in ("opamp", "bias"):
-        for suffix in (".sch", ".sym"):
-            path = Path(source) / f"{cell}{suffix}"
-            if not path.is_file():
-                raise TrimError(f"{path} not found; run make netlist first")
-            (folder / path.name).write_bytes(path.read_bytes())
-    try:
-        text = schematic.draw(record, source, trim)
-    except schematic.SchematicError as error:
-        raise TrimError(str(error)) from None
-    (folder / "biquad_trim.sch").write_text(text)
-    try:
-        output = netlist.build(folder / "biquad_trim.sch", folder / "biquad_trim.spice")
-        ports = netlist.read(output, "biquad_trim").ports
-    except netlist.NetlistError as error:
-        raise TrimError(str(error)) from None
-    wanted = ("VDD", "VSS", "IN", "HP", "BP", "LP", *PINS)
-    if tuple(port.upper() for port in ports) != wanted:
-        raise TrimError(f"the drawn biquad_trim has ports {' '.join(ports)}, not {' '.join(wanted)}")
-    return output
 
 
 def same_devices(first, second, cell="biquad_trim"):
@@ -722,40 +714,46 @@ def run_search(netlist, corners=tuple(CORNERS), workers=4, root=RUNS):
     return {corner: read_search(result.log, result.deck) for corner, result in zip(corners, results)}
 
 
-# Finding 12 emulated
+# Model against the extracted biquad
 
-EXTREME = ("ss_cold", "ff_hot", "ss_hot_fast_rc", "ff_cold_slow_rc")
+TRIMMED_ROWS = {"q_trimmed": "q", "bp_gain_trimmed": "bp_gain_error_pct", "f0_trimmed": "f0_error_pct",
+                "f0_trim_held": "f0_held_error_pct"}
 
 
-def emulate(sizing, trim, gates, netlist_path, root=RUNS, workers=2, corners=EXTREME, prediction=None):
-    """The untrimmed biquad against the trimmed one at each corner's predicted code, with the lead branches
-    and with R8 and R9 trimmed alone, Rz held at its value at the tt code, in ngspice.
+def compare_extracted(sizing, trim, gates, extracted, values, root, workers=2):
+    """The model without and with the extracted wiring, the op-amps as extracted, against sign-off.
 
-    Rows of (corner, code, untrimmed, with branches, alone) centre-gain errors and the trimmed f0 error."""
-    from lepsizer import bench
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    netlist_path = Path(netlist_path)
-    text = netlist_path.read_text()
-    prediction = prediction or predict(sizing, trim, sizing.responses, gates, sweep=False)
-    paths = {"lead": root / "biquad_trim.spice", "plain": root / "biquad_trim_plain.spice"}
-    paths["lead"].write_text(design_netlist(text, trim))
-    paths["plain"].write_text(design_netlist(text, without_branches(trim, prediction.corners["tt"]["code"],
-                                                                    gates["tt"])))
-    decks = []
-    for corner in corners:
-        process, res, cap, temperature = CORNERS[corner]
-        decks.append(bench.deck(f"untrimmed_{corner}", ROOT / "benches" / "biquad_ac.sp", netlist_path,
-                                CODE_FIGURES, process, res, cap, temperature))
-        code = prediction.corners[corner]["code"]
-        decks += [code_deck(code, paths[kind], corner, f"{kind}_{corner}") for kind in ("lead", "plain")]
-    results = spice.run_all(decks, workers, root=root / "runs", fallback=True)
+    Rows of (corner, figure, model, model with wiring, extracted): the
+    untrimmed rows at the nominal code, then the code each corner's search
+    finds, the figures there, and the code found at 27 C held at the corner."""
+    from lepsizer import coupling
+    try:
+        untrimmed = biquad.signed_off(values)
+        trimmed = biquad.signed_off(values, TRIMMED_ROWS)
+        found = coupling.read(extracted)
+    except (biquad.PassiveError, coupling.CouplingError) as error:
+        raise TrimError(str(error)) from None
+    sizing.responses = biquad.simulate_responses(sizing, [], root, workers=workers, extracted=extracted,
+                                                 code=NOMINAL_CODE)
+    models = []
+    for couplings in ({}, biquad.wiring(found)):
+        sizing.couplings = couplings
+        nominal = {corner: analyse(sizing, trim, NOMINAL_CODE, corner, sizing.responses[corner], gates[corner])
+                   for corner in CORNERS}
+        models.append((nominal, predict(sizing, trim, sizing.responses, gates, sweep=False)))
+    sizing.couplings = {}
     rows = []
-    for index, corner in enumerate(corners):
-        # every deck asks for CODE_FIGURES, so spice.run has read them
-        figures = [results[3 * index + k].measures for k in range(3)]
-        gains = [found["bp_gain_error_pct"] for found in figures]
-        rows.append((corner, prediction.corners[corner]["code"], *gains, figures[1]["f0_error_pct"]))
+    for corner in CORNERS:
+        for figure in biquad.SIGNED_OFF.values():
+            rows.append((corner, figure, *(nominal[corner][figure] for nominal, _ in models),
+                         untrimmed[corner][figure]))
+        rows.append((corner, "code", *(prediction.corners[corner]["code"] for _, prediction in models), None))
+        for figure in ("f0_error_pct", "q", "bp_gain_error_pct"):
+            rows.append((corner, f"trimmed {figure}", *(prediction.corners[corner][figure] for _, prediction in models),
+                         trimmed[corner][figure]))
+        rows.append((corner, "held code", *(prediction.held[corner]["code"] for _, prediction in models), None))
+        held = [prediction.held[corner]["f0_error_pct"] for _, prediction in models]
+        rows.append((corner, "held f0_error_pct", *held, trimmed[corner]["f0_held_error_pct"]))
     return rows
 
 
@@ -764,8 +762,63 @@ def emulate(sizing, trim, gates, netlist_path, root=RUNS, workers=2, corners=EXT
 EIGHT_CODES = (0, 18, 36, 54, 72, 90, 108, 127)
 
 
+def number_of(device, key):
+    try:
+        return device.value(key)
+    except (KeyError, TypeError, ValueError):
+        raise TrimError(f"{device.name} has no {key}") from None
+
+
+def from_netlist(path, goal):
+    """The biquad's sizing and the trim cell of a netlist with two trim instances.
+
+    R8 and R9 of the sizing stand for their fixed part and Rz1 and Rz2 for the
+    lead alone, as the model draws them; ron_width is left unknown."""
+    from lepsizer import netlist
+    try:
+        circuit = netlist.read(path, "trim")
+        top = netlist.read(path, "biquad")
+    except netlist.NetlistError as error:
+        raise TrimError(str(error)) from None
+    placed = sorted(tuple(device.nets[2:5]) for device in top.devices if device.model == "trim")
+    wanted = sorted((source, ground, cap) for _, source, ground, cap in INSTANCES)
+    if placed != wanted:
+        raise TrimError(f"{path}: the biquad places trim cells on {placed}, not {wanted}")
+    found = {device.name.upper(): device for device in circuit.devices}
+
+    def units(name):
+        chain = [device for key, device in found.items() if key == f"X{name}" or key.startswith(f"X{name}[")]
+        if not chain:
+            raise TrimError(f"{path}: the trim cell has no {name}")
+        sizes = {(number_of(device, "w"), number_of(device, "l")) for device in chain}
+        if len(sizes) != 1:
+            raise TrimError(f"{path}: the units of {name} differ in size")
+        return (len(chain), *sizes.pop())
+
+    def gate(name):
+        if f"X{name}" not in found:
+            raise TrimError(f"{path}: the trim cell has no {name}")
+        return number_of(found[f"X{name}"], "w")
+
+    fixed, unit_width, unit_length = units("R")
+    segments = [Segment(bit, *units(f"S{bit}"), gate(f"MN{bit}")) for bit in range(BITS)]
+    _, lead_width, lead_length = units("RZ")
+    branches = [Segment(bit, *units(f"RB{bit}"), gate(f"MZN{bit}")) for bit in range(BITS)]
+    design = Trim(fixed, unit_width, unit_length, segments, lead_width, lead_length, branches, math.nan)
+    try:
+        sizing = biquad.from_netlist(path, goal, trimmed=TRIMMED)
+    except biquad.PassiveError as error:
+        raise TrimError(str(error)) from None
+    for name, (resistor, _, lead, _, _) in zip(("HP", "BP"), INTEGRATORS):
+        _, source, ground, cap = next(entry for entry in INSTANCES if entry[1] == name)
+        sizing.resistors[resistor] = biquad.Resistor(resistor, "integrator", fixed, unit_width, unit_length, source,
+                                                     ground)
+        sizing.resistors[lead] = biquad.Resistor(lead, "lead", 1, lead_width, lead_length, ground, cap)
+    return sizing, design
+
+
 def load(sizing_path, netlist_path, goal_path):
-    """The untrimmed sizing with its op-amp responses, and the trim, from build/sizing.json."""
+    """The sizing and the trim of the netlist, the op-amp responses and gate figures from build/sizing.json."""
     path = Path(sizing_path)
     if not path.is_file():
         raise TrimError(f"{path} not found; run lepsizer size first")
@@ -775,40 +828,41 @@ def load(sizing_path, netlist_path, goal_path):
         entry = found["biquad"]["trim"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise TrimError(f"{path} holds no biquad responses or trim entry ({error})") from None
-    sizing = biquad.from_netlist(netlist_path, target.load(goal_path))
+    sized, gates = from_record(entry)
+    sizing, drawn = from_netlist(netlist_path, target.load(goal_path))
     sizing.responses = responses
-    trim, gates = from_record(entry)
-    return sizing, trim, gates
+    drawn.ron_width = sized.ron_width
+    differences = same_cell(netlist_path, sized)
+    if differences:
+        raise TrimError(f"the drawn trim cell and the sized one differ: {'; '.join(differences[:5])}")
+    return sizing, drawn, gates
+
+
+def same_cell(path, trim):
+    """Devices of the netlist's trim cell that differ from the trim's own, by name."""
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        generated = Path(folder) / "trim.spice"
+        generated.write_text("\n".join(cell_lines(trim)) + "\n")
+        return same_devices(path, generated, "trim")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lepsizer trim", description="The f0 trim: design, predictions and "
-                                     "design-time benches")
+                                     "benches on the biquad's netlist")
     parser.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
     parser.add_argument("--netlist", default=str(ROOT / "build" / "netlist" / "biquad.spice"))
     parser.add_argument("--target", default=str(ROOT / "targets" / "bandpass_10k_q5.toml"))
-    parser.add_argument("--output", default=str(ROOT / "build" / "trim" / "biquad_trim.spice"))
     parser.add_argument("--codes", action="store_true", help="the model at every code at tt and the range and "
                         "steps at every corner")
     parser.add_argument("--sweep", action="store_true", help="every code at every corner in ngspice, and the model "
                         "against it at eight codes at tt")
-    parser.add_argument("--emulate", action="store_true", help="finding 12 at the four extreme corners in ngspice")
     parser.add_argument("--search", action="store_true", help="benches/biquad_trim.sp at the five corners")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
         sizing, trim, gates = load(arguments.sizing, arguments.netlist, arguments.target)
-        output = Path(arguments.output)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        # the benches run the drawn copy, and the generated netlist checks it
-        generated = output.with_name("biquad_trim_generated.spice")
-        generated.write_text(design_netlist(Path(arguments.netlist).read_text(), trim))
-        drawn = draw_schematic(json.loads(Path(arguments.sizing).read_text()), trim, output.parent)
-        differences = same_devices(drawn, generated)
-        if differences:
-            raise TrimError(f"the drawn and the generated trim differ: {'; '.join(differences[:5])}")
-        if drawn.resolve() != output.resolve():
-            output.write_text(drawn.read_text())
+        output = Path(arguments.netlist)
         print("\n".join(design_report(trim, gates) + [""] + gate_report(trim, gates)))
         prediction = predict(sizing, trim, sizing.responses, gates, sweep=arguments.codes or arguments.sweep)
         print()
@@ -840,15 +894,6 @@ def main(argv=None):
                 print(f"{code:4d} {predicted['f0_error_pct']:+9.3f} {simulated['f0_error_pct']:+10.3f} "
                       f"{predicted['q']:8.4f} {simulated['q']:9.4f} {predicted['bp_gain_error_pct']:+10.3f} "
                       f"{simulated['bp_gain_error_pct']:+12.3f}")
-        if arguments.emulate:
-            print()
-            print(f"{'corner':16s} {'code':>4s} {'untrimmed':>9s} {'branches':>9s} {'alone':>9s} {'moved':>7s} "
-                  f"{'alone':>7s} {'f0 (%)':>7s}")
-            for corner, code, untrimmed, lead, alone, f0 in emulate(sizing, trim, gates, arguments.netlist,
-                                                                     workers=arguments.workers,
-                                                                     prediction=prediction):
-                print(f"{corner:16s} {code:4d} {untrimmed:+9.3f} {lead:+9.3f} {alone:+9.3f} "
-                      f"{lead - untrimmed:+7.3f} {alone - untrimmed:+7.3f} {f0:+7.3f}")
         if arguments.search:
             import time
             start = time.monotonic()

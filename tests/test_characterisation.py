@@ -26,9 +26,13 @@ def runs(schematic, tmp_path_factory):
     assert text.count(".param points=128\n") == 1
     finer = root / "biquad_swing_finer.sp"
     finer.write_text(text.replace(".param points=128\n", ".param points=512\n"))
-    decks = [bench.deck("swing", BENCHES / "biquad_swing.sp", schematic, ("noise_bp_uv", "noise_lp_uv")),
-             bench.deck("swing_finer", finer, schematic, ("noise_bp_uv",)),
-             bench.deck("psrr", BENCHES / "biquad_psrr.sp", schematic, ("psrr_bp_db", "psrr_lp_db", "lp_gain_error_pct"))]
+    # sign-off's tolerance; the default one stops the transient of the trimmed biquad on a timestep too small
+    options = "reltol=1e-5"
+    decks = [bench.deck("swing", BENCHES / "biquad_swing.sp", schematic, ("noise_bp_uv", "noise_lp_uv"),
+                        options=options),
+             bench.deck("swing_finer", finer, schematic, ("noise_bp_uv",), options=options),
+             bench.deck("psrr", BENCHES / "biquad_psrr.sp", schematic, ("psrr_bp_db", "psrr_lp_db", "lp_gain_error_pct"),
+                        options=options)]
     results = spice.run_all(decks, WORKERS, root, fallback=True)
     return {deck.name: result for deck, result in zip(decks, results)}
 

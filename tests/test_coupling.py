@@ -153,3 +153,21 @@ def test_weights_have_the_sign_of_the_model():
         moved = model.analyse(dict(values, **{element: 1e-15})).bp_gain_error - nominal
         assert abs(moved) > 0.01, f"{element} moves the centre gain by only {moved:+.4f} %"
         assert (moved > 0) == (weight > 0), f"{name} has weight {weight:+d}, {element} moves {moved:+.4f} % per fF"
+
+
+# Trim cells
+
+def test_segment_nodes_of_a_trim_cell():
+    found = figures("trimmed")
+    taps = {bit: found[f"wiring_r8_tap{bit}_ff"] for bit in range(7)}
+    assert taps == pytest.approx({0: 2.0, 1: 0.0, 2: 0.0, 3: 0.5, 4: 0.0, 5: 0.0, 6: 1.0})
+    assert found["wiring_r8_ff"] == pytest.approx(0.9)
+    assert not any(name.startswith("wiring_r9_tap") for name in found)
+
+
+def test_chain_with_some_segment_nodes_fails(tmp_path):
+    text = (CASES / "coupling_trimmed.spice").read_text().replace("xt1_tap2", "xt1_mid")
+    path = tmp_path / "biquad.spice"
+    path.write_text(text)
+    with pytest.raises(CouplingError, match="only some of its trim cell's segment nodes"):
+        coupling.read(path)

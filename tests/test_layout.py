@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from lepsizer import kit
+from lepsizer.layout.tech import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
 STAND_IN = ROOT / "tests" / "cases" / "layout_opamp.spice"
@@ -161,3 +162,74 @@ def test_bias_refusals_write_no_gds(tmp_path, old, new, says):
     assert run.returncode == 1
     assert says in run.stderr
     assert not gds.exists()
+
+
+# trim: arrangement of the row and rounding of fingers
+
+def test_nested_cluster():
+    from lepsizer.layout.trim import nested
+    assert nested([4, 2, 1]) == [0, 0, 1, 2, 1, 0, 0]
+    assert nested([1]) == [0]
+
+
+def trim_chain(fixed=13, segments=(4, 2, 1)):
+    """A chain of equal units: the fixed part from IN to F, then the segments, as the trim's row holds them."""
+    from lepsizer.layout.passives import Chain
+    from lepsizer.netlist import Device
+    ends = ["F", "tap5", "tap4", "tap3"]
+    entries, leads = ["IN"] + [f"r_{k}" for k in range(1, fixed)], ["IN"]
+    for end, count in zip(ends, segments):
+        entries += [end] + [f"{end}_{k}" for k in range(1, count)]
+        leads.append(end)
+    leads.append(ends[len(segments)])
+    nets = entries + [leads[-1]]
+    units = [Device(f"XU{k}", (nets[k], nets[k + 1], "VSS"), "rppd", {}) for k in range(len(entries))]
+    return Chain(units, entries, [], leads)
+
+
+def test_trim_row_nests_segments_between_fixed_units():
+    from lepsizer.layout.trim import row_slots
+    chain = trim_chain()
+    slots = [unit for _, unit in row_slots(chain)]
+    assert sorted(slots) == list(range(20))
+    segment = [position for position, unit in enumerate(slots) if unit >= 13]
+    assert segment == list(range(6, 13))
+    assert abs(sum(segment) / len(segment) - 9.5) <= 1
+    # F, tap5 and tap4 join heads side by side
+    place = {unit: position for position, unit in enumerate(slots)}
+    for before in (12, 16, 18):
+        assert abs(place[before] - place[before + 1]) == 1
+
+
+def test_trim_row_arranged_from_either_end():
+    from lepsizer.layout.passives import Chain
+    from lepsizer.layout.trim import row_slots
+    chain = trim_chain()
+    nets = [*chain.entries, "tap3"][::-1]
+    units = chain.units[::-1]
+    reverse = Chain(units, nets[:-1], [], chain.leads)
+    forward = [chain.units[unit].name for _, unit in row_slots(chain)]
+    backward = [reverse.units[unit].name for _, unit in row_slots(reverse)]
+    assert forward == backward
+
+
+def test_trim_row_refuses_fixed_part_inside():
+    from lepsizer.layout.trim import row_slots
+    chain = trim_chain()
+    chain.leads = ["IN", "r_2", "F", "tap5", "tap4", "tap3"]
+    with pytest.raises(LayoutError, match="lies inside the chain"):
+        row_slots(chain)
+
+
+@pytest.mark.parametrize("width, fingers, drawn", [(29.75e-6, 6, 4960), (7.47e-6, 2, 3740), (2e-6, 1, 2000)])
+def test_finger_rounded_onto_grid(width, fingers, drawn):
+    from lepsizer.layout.rows import finger_width
+    from lepsizer.netlist import Device
+    assert finger_width(Device("XM1", ("d", "g", "s", "b"), "sg13_hv_nmos", {"w": width, "ng": fingers})) == drawn
+
+
+def test_finger_far_off_grid_refused():
+    from lepsizer.layout.rows import finger_width
+    from lepsizer.netlist import Device
+    with pytest.raises(LayoutError, match="no multiple of 10 nm"):
+        finger_width(Device("XM1", ("d", "g", "s", "b"), "sg13_hv_nmos", {"w": 0.465e-6, "ng": 1}))

@@ -5,11 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from lepsizer import biquad, netlist, schematic, target
+from lepsizer import biquad, netlist, schematic, target, trim
 from lepsizer.schematic import SchematicError
 
 ROOT = Path(__file__).parent.parent
-CELLS = ("opamp.sym", "opamp.sch", "bias.sym", "bias.sch", "biquad.sym")
+CELLS = ("opamp.sym", "opamp.sch", "bias.sym", "bias.sch", "biquad.sym", "trim.sym")
+RON_WIDTH = 2.777e-3
 
 
 @pytest.fixture(scope="module")
@@ -50,9 +51,36 @@ def test_element_without_length_fails(sizing):
 
 # netlist of the generated drawing
 
-def test_generated_schematic_netlists_as_subcircuit(tmp_path, sizing):
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    """The committed schematics netlisted, with the sizing and the trim read back from them."""
+    root = tmp_path_factory.mktemp("committed")
+    path = netlist.build(ROOT / "xschem" / "biquad.sch", root / "biquad.spice")
+    sizing, design = trim.from_netlist(path, target.load(ROOT / "targets" / "bandpass_10k_q5.toml"))
+    return path, sizing, design
+
+
+def test_generated_schematic_netlists_as_the_committed_one(tmp_path, committed):
+    path, sizing, design = committed
     for name in CELLS:
         shutil.copy(ROOT / "xschem" / name, tmp_path / name)
+    (tmp_path / "biquad.sch").write_text(schematic.draw(sizing_record(sizing), trim=design))
+    (tmp_path / "trim.sch").write_text(schematic.draw_cell(design))
+    built = netlist.build(tmp_path / "biquad.sch", tmp_path / "biquad.spice")
+
+    found = netlist.read(built, "biquad")
+    assert found.ports == biquad.PORTS + trim.PINS
+    assert trim.same_devices(built, path, "biquad") == []
+    assert trim.same_devices(built, path, "trim") == []
+    assert trim.same_cell(built, design) == []
+
+
+def test_untrimmed_schematic_netlists_as_the_generated_subcircuit(tmp_path, sizing):
+    for name in CELLS:
+        shutil.copy(ROOT / "xschem" / name, tmp_path / name)
+    # the untrimmed drawing has the six ports of the first release
+    (tmp_path / "biquad.sym").write_text(re.sub(r"^B 5 .*name=T\d.*\n", "", (ROOT / "xschem" / "biquad.sym").read_text(),
+                                                flags=re.MULTILINE))
     (tmp_path / "biquad.sch").write_text(schematic.draw(sizing_record(sizing)))
     built = netlist.build(tmp_path / "biquad.sch", tmp_path / "biquad.spice")
 
@@ -65,7 +93,10 @@ def test_generated_schematic_netlists_as_subcircuit(tmp_path, sizing):
 
 # committed drawing
 
-def test_committed_schematic_names_every_instance(sizing):
-    text = (ROOT / "xschem" / "biquad.sch").read_text()
-    names = set(re.findall(r"^C \{.*?\{name=([^\s}]+)", text, re.MULTILINE))
-    assert set(biquad.instances(sizing)) <= names
+def test_committed_schematics_name_every_instance(sizing):
+    design = trim.size_trim(sizing, RON_WIDTH)
+    for cell, instances in (("biquad", trim.biquad_instances(biquad.instances(sizing))),
+                            ("trim", trim.instances(design))):
+        text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+        names = set(re.findall(r"^C \{.*?\{name=([^\s}]+)", text, re.MULTILINE))
+        assert set(instances) <= names, cell

@@ -78,7 +78,7 @@ def test_arguments_are_refused(tmp_path, arguments, message):
 
 def test_bench_without_size_line(tmp_path, monkeypatch):
     bench = tmp_path / "trim_switch.sp"
-    bench.write_text(switch.BENCH.read_text().replace(".param wn=1u wp=2u l=0.45u\n", ""))
+    bench.write_text(switch.BENCH.read_text().replace(".param wn=1u wp=2u l=0.45u ngn=1 ngp=1\n", ""))
     monkeypatch.setattr(switch, "BENCH", bench)
     with pytest.raises(switch.SwitchError, match="holds 0 lines"):
         switch.deck(1, "tt")

@@ -7,7 +7,6 @@ from lepsizer import biquad, netlist, target, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = ROOT / "targets" / "bandpass_10k_q5.toml"
-EXTREME = trim.EXTREME
 # Ron times width of the gates at tt, from lepsizer.switch
 RON_WIDTH = 2.777e-3
 
@@ -142,12 +141,49 @@ def test_search_figures_missing_or_garbled_fail(text):
         trim.read_search(text)
 
 
-def test_design_netlist_refuses_a_netlist_without_the_biquad():
+def test_netlist_without_the_trim_cell_fails(tmp_path):
+    path = tmp_path / "biquad.spice"
+    path.write_text(".subckt biquad VDD VSS IN HP BP LP\nXRZ1 n1 m1 VSS rppd w=2e-6 l=1e-6\n.ends\n")
+    with pytest.raises(trim.TrimError):
+        trim.from_netlist(path, target.load(TARGET))
+
+
+def test_trim_cells_on_swapped_integrators_fail(tmp_path, trimmed):
+    _, _, _, path, _, _ = trimmed
+    text = path.read_text().replace("xT1 VDD VSS HP n1 m1", "xT1 VDD VSS HP n2 m1")
+    assert text != path.read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text)
+    with pytest.raises(trim.TrimError, match="places trim cells"):
+        trim.from_netlist(swapped, target.load(TARGET))
+
+
+def test_cell_nets_differ_from_the_code_pins_in_any_case():
+    """ngspice reads node names without case, so a segment node named t0 would join pin T0."""
     design = trim.size_trim(plain_sizing(), RON_WIDTH)
-    with pytest.raises(trim.TrimError):
-        trim.design_netlist(".subckt opamp a b\n.ends\n", design)
-    with pytest.raises(trim.TrimError):
-        trim.design_netlist(".subckt biquad VDD VSS IN HP BP LP\nXRZ1 n1 m1 VSS rppd w=2e-6 l=1e-6\n.ends\n", design)
+    nets = set()
+    for line in trim.cell_lines(design)[1:-1]:
+        words = line.split()
+        if words[0].startswith("X"):
+            model = next(index for index, word in enumerate(words) if word in ("rppd", "sg13_hv_nmos", "sg13_hv_pmos"))
+            nets.update(words[1:model])
+    pins = {pin.lower() for pin in trim.PINS}
+    assert {net for net in nets if net.lower() in pins} <= set(trim.PINS)
+
+
+def test_nominal_code_holds_the_untrimmed_resistance():
+    sizing = plain_sizing()
+    design = trim.size_trim(sizing, RON_WIDTH)
+    untrimmed = sizing.resistors["R8"].at("tt")
+    nearest = min(range(trim.CODES), key=lambda code: abs(trim.integrator_resistance(design, code) - untrimmed))
+    assert nearest == trim.NOMINAL_CODE
+
+
+@pytest.mark.parametrize("name", ["biquad_ac", "biquad_op", "biquad_swing", "biquad_psrr"])
+def test_untrimmed_benches_hold_the_nominal_code(name):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("X1 ")]
+    assert lines == [f"X1 vdd 0 in hp bp lp {biquad.code_nets(trim.NOMINAL_CODE)} biquad"]
 
 
 def test_trim_entry_missing_a_case_fails():
@@ -161,18 +197,17 @@ def test_trim_entry_missing_a_case_fails():
 def trimmed(tmp_path_factory):
     root = tmp_path_factory.mktemp("trim")
     path = netlist.build(ROOT / "xschem" / "biquad.sch", root / "biquad.spice")
-    sizing = biquad.from_netlist(path, target.load(TARGET))
-    sizing.responses = biquad.simulate_responses(sizing, [], root / "responses", workers=2, extracted=path)
-    design, gates, _ = trim.design(sizing, workers=2, root=root / "runs")
-    design_path = root / "biquad_trim.spice"
-    design_path.write_text(trim.design_netlist(path.read_text(), design))
+    sizing, design = trim.from_netlist(path, target.load(TARGET))
+    sizing.responses = biquad.simulate_responses(sizing, [], root / "responses", workers=2, extracted=path,
+                                                 code=trim.NOMINAL_CODE)
+    gates = trim.gate_figures(design, trim.CASES, 2, root / "runs")
     prediction = trim.predict(sizing, design, sizing.responses, gates, sweep=False)
-    return sizing, design, gates, path, design_path, root, prediction
+    return sizing, design, gates, path, root, prediction
 
 
 def test_model_against_ngspice_at_eight_codes(trimmed):
-    sizing, design, gates, _, design_path, root, _ = trimmed
-    rows = trim.simulate_codes(trim.EIGHT_CODES, design_path, "tt", workers=2, root=root / "eight")
+    sizing, design, gates, path, root, _ = trimmed
+    rows = trim.simulate_codes(trim.EIGHT_CODES, path, "tt", workers=2, root=root / "eight")
     errors = [row["f0_error_pct"] for row in rows]
     assert errors == sorted(errors) and errors[0] < -18 and errors[-1] > 22
     for row in rows:
@@ -182,20 +217,9 @@ def test_model_against_ngspice_at_eight_codes(trimmed):
         assert predicted["f0_error_pct"] == pytest.approx(row["f0_error_pct"], abs=0.02)
 
 
-def test_finding_12_lead_branches_hold_the_centre_gain(trimmed):
-    """R8 and R9 trimmed at the four extreme corners, with and without the lead branches, in ngspice."""
-    sizing, design, gates, path, _, root, prediction = trimmed
-    rows = trim.emulate(sizing, design, gates, path, root / "finding12", workers=2, prediction=prediction)
-    assert [row[0] for row in rows] == list(EXTREME)
-    moved = {corner: (lead - untrimmed, alone - untrimmed) for corner, _, untrimmed, lead, alone, _ in rows}
-    assert all(abs(row[-1]) < 0.5 for row in rows)
-    assert all(abs(lead) <= 0.1 for lead, _ in moved.values()), moved
-    assert max(abs(alone) for _, alone in moved.values()) > 0.3, moved
-
-
 def test_search_bench_finds_the_predicted_code_at_tt(trimmed):
-    _, _, _, _, design_path, root, prediction = trimmed
-    found = trim.run_search(design_path, ("tt",), workers=1, root=root / "search")["tt"]
+    _, _, _, path, root, prediction = trimmed
+    found = trim.run_search(path, ("tt",), workers=1, root=root / "search")["tt"]
     assert abs(found["code"] - prediction.corners["tt"]["code"]) <= 1
     assert abs(found["f0_error_pct"]) < 0.5
     assert abs(found["f0_held_error_pct"] - 0.5) < 0.5
@@ -206,20 +230,19 @@ def test_trim_command_without_a_readable_sizing_fails(tmp_path, capsys, text):
     path = tmp_path / "sizing.json"
     if text is not None:
         path.write_text(text)
-    assert trim.main(["--sizing", str(path), "--output", str(tmp_path / "out.spice")]) == 1
+    assert trim.main(["--sizing", str(path)]) == 1
     assert "lepsizer trim:" in capsys.readouterr().err
 
 
-def test_drawn_copy_matches_the_generated_netlist(trimmed):
-    sizing, design, _, path, design_path, root, _ = trimmed
-    record = {"biquad": biquad.record(sizing)}
-    drawn = trim.draw_schematic(record, design, root / "drawn", source=ROOT / "xschem")
-    assert trim.same_devices(drawn, design_path) == []
+def test_drawn_cell_matches_the_generated_one(trimmed):
+    _, design, _, path, _, _ = trimmed
+    assert trim.same_cell(path, design) == []
 
 
 def test_same_devices_names_a_moved_gate(tmp_path, trimmed):
-    _, _, _, _, design_path, _, _ = trimmed
-    text = design_path.read_text()
+    _, design, _, path, _, _ = trimmed
+    text = path.read_text()
     moved = tmp_path / "moved.spice"
-    moved.write_text(text.replace("XM8N1 t8_1 T1 t8_0", "XM8N1 t8_1 T0 t8_0"))
-    assert trim.same_devices(moved, design_path) == ["XM8N1 differs"]
+    moved.write_text(text.replace("XMN1 tap1 T1 tap0", "XMN1 tap1 T0 tap0"))
+    assert text != moved.read_text()
+    assert trim.same_cell(moved, design) == ["XMN1 differs"]

@@ -6,7 +6,7 @@ from .. import kit
 from ..netlist import NetlistError
 from .tech import LayoutError
 
-CELLS = {"opamp": "opamp", "bias": "bias", "biquad": "biquad"}  # cell, floorplan module
+CELLS = {"opamp": "opamp", "bias": "bias", "trim": "trim", "biquad": "biquad"}  # cell, floorplan module
 
 
 def main(cell, netlist, gds):

@@ -46,8 +46,10 @@ def interleave(counts):
 
 @dataclasses.dataclass
 class ResistorArray:
+    """Chains of equal units in one row. slots, if given, names the (chain, unit) of each slot left to right."""
     chains: list
     dummies: list
+    slots: list = None
     order: list = dataclasses.field(default_factory=list)
     ring: object = None
     centres: dict = dataclasses.field(default_factory=dict)  # x of each chain's units, nm
@@ -99,12 +101,16 @@ def resistor_row(cell, array, x0, y0):
     y = tech.snap(up(y0 + margin + zone - box[0][1], cell.p2))
 
     counts = [len(chain.units) for chain in array.chains]
-    pattern = interleave(counts)
-    taken = [0] * len(array.chains)
-    array.order = []
-    for index in pattern:
-        array.order.append((index, taken[index]))
-        taken[index] += 1
+    if array.slots:
+        if sorted(array.slots) != [(index, k) for index, count in enumerate(counts) for k in range(count)]:
+            raise LayoutError(f"the slots of the row {array.name} do not hold each unit once")
+        array.order = list(array.slots)
+    else:
+        taken = [0] * len(array.chains)
+        array.order = []
+        for index in interleave(counts):
+            array.order.append((index, taken[index]))
+            taken[index] += 1
     position = {(index, k): slot + 1 for slot, (index, k) in enumerate(array.order)}
     sequence = [array.dummies[0]] + [array.chains[index].units[k] for index, k in array.order] + [array.dummies[1]]
     instances = [cell.place("rppd", params, x + slot * pitch, y, device.name) for slot, device in enumerate(sequence)]

@@ -89,7 +89,7 @@ class Cell:
         for ring in regions:
             if ring and ring.net in self.circuit.ports and ring.net not in self.channel.straps:
                 raise LayoutError(f"the ring net {ring.net} reaches no strap")
-        self.channel.trunks([net for net in nets if net in self.channel.straps])
+        self.channel.trunks([net for net in nets if net is None or net in self.channel.straps])
         layout, top = draw.layout_of(self.design, self.name)
         wells.add(self, top, *regions, rows)
         return layout, top

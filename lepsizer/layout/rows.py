@@ -12,9 +12,12 @@ from .cell import MOS, kind_of
 from .tech import LayoutError, down, nm, rule, up
 
 GAP = 500  # Activ to Activ between the PCells of a row
+UNDER = 400  # Activ to the first track under a narrow row
 DUMMY_FINGERS = 1
 MAX_ROW = 40000
 CENTROID_FINGERS = 8  # of one PCell in a common-centroid row
+# a finger width off the 10 nm grid is drawn rounded onto it while w moves by no more than this share
+WIDTH_TOLERANCE = 0.002
 
 
 @dataclasses.dataclass
@@ -34,6 +37,7 @@ class Row:
     owners: list = dataclasses.field(default_factory=list)
     columns: list = dataclasses.field(default_factory=list)
     segments: list = dataclasses.field(default_factory=list)
+    under_tracks: dict = dataclasses.field(default_factory=dict)
     x: int = 0
     y: int = 0
     instances: list = dataclasses.field(default_factory=list)
@@ -58,11 +62,13 @@ def fingers(device):
 
 
 def finger_width(device):
-    width = nm(device.value("w") * 1e6 / int(device.value("ng", 1)))
+    exact = device.value("w") * 1e9 / int(device.value("ng", 1))
+    width = tech.snap(exact, 10)
     if width < rule("Act.a") * 2:
         raise LayoutError(f"{device.name}: finger width {width} nm is below the 0.3 um this generator routes")
-    if width % 10:
-        raise LayoutError(f"{device.name}: finger width {width} nm is no multiple of 10 nm")
+    if abs(width - exact) > WIDTH_TOLERANCE * exact:
+        raise LayoutError(f"{device.name}: finger width {exact:.1f} nm is no multiple of 10 nm, and rounding it "
+                          f"would move w by more than {WIDTH_TOLERANCE:.1%}")
     return width
 
 
@@ -251,18 +257,29 @@ def tracks_of(cell, row, y):
     bottom_gate = down(y - clear, p2)
     nets = list(dict.fromkeys(row.columns))
     inside = list(range(up(y + 105, p2), down(y + row.finger - 105, p2) + 1, p2))
-    if len(inside) < len(nets):
-        raise LayoutError(f"row {row.name}: a finger of {row.finger} nm holds {len(inside)} Metal2 straps, "
-                          f"{len(nets)} nets need one each")
+    # under a narrow finger with one gate net, the nets of the left columns take tracks below the Activ;
+    # so do they where the cell keeps two of the row's nets a track apart and the finger has no room for that
+    room = len(inside)
+    if len(row.gate_nets) == 1 and sum(net in cell.channel.apart for net in nets) > 1:
+        room = (len(inside) + 1) // 2
+    under = []
+    if room < len(nets):
+        if len(row.gate_nets) > 1 or not inside:
+            raise LayoutError(f"row {row.name}: a finger of {row.finger} nm holds {len(inside)} Metal2 straps, "
+                              f"{len(nets)} nets need one each")
+        under, nets = nets[:len(nets) - room], nets[len(nets) - room:]
     spread = [inside[round(k * (len(inside) - 1) / max(len(nets) - 1, 1))] for k in range(len(nets))]
     if len(nets) == 1:
         spread = [inside[len(inside) // 2]]
     row.strap_tracks = dict(zip(nets, spread))
+    row.under_tracks = {net: down(y - UNDER, p2) - k * p2 for k, net in enumerate(under)}
     row.gate_tracks = {row.gate_nets[0]: top_gate}
     if len(row.gate_nets) > 1:
         row.gate_tracks[row.gate_nets[1]] = bottom_gate
     row.top = top_gate + 150
     row.bottom = (bottom_gate - 150) if len(row.gate_nets) > 1 else y - rule("Gat.c") - 400
+    if under:
+        row.bottom = min(row.under_tracks.values()) - 150
 
 
 def draw(cell, row, ring):
@@ -292,6 +309,15 @@ def draw(cell, row, ring):
         for k in picks:
             grid, m = column_vias[k]
             cell.design.append(grid.via(mn=[m, n]))
+        cell.channel.strap(net, y, centre[picks[0]], -1)
+        if net == ring.net:
+            cell.via("Metal1", "Metal2", ring.right_centre, y)
+    for net, y in row.under_tracks.items():
+        picks = [k for k, column in enumerate(row.columns) if column == net]
+        for k in picks:
+            x0, y0, x1, _ = row.column_pins[k].xy.ravel()
+            cell.rect("Metal1", (x0, y, x1, y0 + 100))
+            cell.via("Metal1", "Metal2", centre[k], y)
         cell.channel.strap(net, y, centre[picks[0]], -1)
         if net == ring.net:
             cell.via("Metal1", "Metal2", ring.right_centre, y)
