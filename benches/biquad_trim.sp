@@ -1,16 +1,16 @@
 * biquad_trim: f0 trim search on T0 to T6, and the code found at 27 C held at the corner
 * Both searches follow lepsizer.trim.search. Q, centre gain and f0 at the trimmed code are measured as in biquad_ac.
 .param vcm={vdd/2}
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+.csparam high={vdd}
 Vdd vdd 0 {vdd}
 Vin in 0 dc {vcm} ac 1
-Vt0 t0 0 {vdd*b0}
-Vt1 t1 0 {vdd*b1}
-Vt2 t2 0 {vdd*b2}
-Vt3 t3 0 {vdd*b3}
-Vt4 t4 0 {vdd*b4}
-Vt5 t5 0 {vdd*b5}
-Vt6 t6 0 {vdd*b6}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 0
+Vt6 t6 0 0
 X1 vdd 0 in hp bp lp t0 t1 t2 t3 t4 t5 t6 biquad
 * outputs and virtual grounds start at VCM; without this some mismatch draws find no operating point
 .nodeset v(hp)={vcm} v(bp)={vcm} v(lp)={vcm} v(x1.p0)={vcm} v(x1.n0)={vcm} v(x1.n1)={vcm} v(x1.n2)={vcm} v(x1.vcm)={vcm}
@@ -20,7 +20,8 @@ set num_threads=1
 * drawn -R2/R1, 18 units over 2
 let drawn = -9
 * The header's .temp also sets the variable temp. option temp moves the analyses to another
-* temperature until the next reset, which brings back the header's. set temp would change nothing.
+* temperature; set temp would change nothing. The code sources are altered in place, with no reset,
+* which would reload the netlist for every trial.
 let own = $temp
 * Vectors made before the first analysis live in the constants plot, which destroy all keeps.
 let known = vector(128)*0
@@ -55,10 +56,10 @@ while pass < 2
         let bit = 0
         while bit < 7
           let level = floor(trial/2^bit) - 2*floor(trial/2^(bit + 1))
-          alterparam b$&bit=$&level
+          let volts = high*level
+          alter vt$&bit dc = $&volts
           let bit = bit + 1
         end
-        reset
         option temp=$&temperature
         * log steps of 1.2 % over every code at every corner; the zero crossing is interpolated
         ac dec 200 6.3k 16k
@@ -88,10 +89,10 @@ while pass < 2
   let bit = 0
   while bit < 7
     let level = floor(code/2^bit) - 2*floor(code/2^(bit + 1))
-    alterparam b$&bit=$&level
+    let volts = high*level
+    alter vt$&bit dc = $&volts
     let bit = bit + 1
   end
-  reset
   option temp=$&own
   * 10 Hz steps around 10 kHz, where every trimmed and held centre lies
   ac lin 451 8k 12.5k

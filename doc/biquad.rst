@@ -246,9 +246,9 @@ Over the corners the cancellation leaves a residue that follows the spread of wt
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic``, which runs the sign-off benches on the schematic netlist, in the clean clone named at the end of this page. The predicted columns are the sizing's, with each op-amp's 1/A as simulated in the sized circuit.
+The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic`` on the commit that put the trim into the biquad, which runs the sign-off benches on the schematic netlist at code 71. The predicted columns are the model's at code 71 (doc/trim.rst), with each op-amp's 1/A as simulated in the sized circuit.
 
-.. list-table:: Corners
+.. list-table:: Corners, code 71
    :header-rows: 1
 
    * - Corner
@@ -259,127 +259,166 @@ The figures below come from ``signoff sim signoff/biquad.toml biquad_ac biquad_o
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9943
-     - 4.9949
-     - -0.032
-     - -0.019
-     - -0.08
+     - 4.9969
+     - 4.9976
+     - +0.021
+     - +0.037
+     - -0.00
      - 139.4
    * - ss_cold
-     - 4.9884
-     - 4.9891
-     - -0.157
+     - 4.9890
+     - 4.9897
      - -0.144
-     - -16.56
+     - -0.129
+     - -16.39
      - 103.7
    * - ff_hot
-     - 5.0033
-     - 5.0038
-     - +0.156
-     - +0.168
-     - +20.77
+     - 5.0084
+     - 5.0090
+     - +0.260
+     - +0.275
+     - +20.64
      - 197.4
    * - ss_hot_fast_rc
-     - 5.0069
-     - 5.0074
-     - +0.230
-     - +0.243
-     - +20.76
+     - 5.0122
+     - 5.0128
+     - +0.338
+     - +0.353
+     - +20.21
      - 199.5
    * - ff_cold_slow_rc
-     - 4.9849
-     - 4.9855
-     - -0.230
-     - -0.217
-     - -16.56
+     - 4.9853
+     - 4.9861
+     - -0.220
+     - -0.205
+     - -16.23
      - 102.9
 
-Over 30 mismatch samples at tt, Q runs from 4.9821 (sample 17) to 5.0027 with a sigma of 0.0053, and the centre-gain error from -0.210% to +0.228% (sample 18) with a sigma of 0.112%. All five biquad rows of the specification are met on the schematic.
+Over 30 mismatch samples at tt, Q runs from 4.9852 (sample 7) to 5.0120 with a sigma of 0.0059, and the centre-gain error from -0.159% to +0.291% (sample 18) with a sigma of 0.113%. All five biquad rows of the specification are met on the schematic.
 
-The untrimmed f0 misses its stretch row at four corners, by -16.6% at the slow RC corners and +20.8% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. This is why the f0 trim of the next release exists. Its design, sized and proven on a design-time copy of the schematic, is in doc/trim.rst.
+At a fixed code the f0 misses its stretch row at four corners, by -16.4% at the slow RC corners and +20.6% at the fast ones. Both rppd and cap_cmim move 10% at their wcs and bcs corners, and the rppd body moves with temperature as well, so f0 follows 1/(R C) across about -17% to +21%. The trim takes this out (doc/trim.rst), and its rows are met after extraction below.
 
 The highest supply current is 199.5 uA at ss_hot_fast_rc, under the 300 uA limit. test_biquad_supply_with_each_bias_branch_counted_once in tests/test_biquad_benches.py holds the tt figure within 5% of the bias cell's own current from bias_dc plus seven times each branch current, the op-amps' tail and output stage (137.9 uA against 139.4 uA).
 
 Results after extraction
 ------------------------
 
-The layout is described in doc/layout.rst. The biquad is 780.33 um x 335.07 um (0.261 mm^2) with 7089 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, and all five are met. The columns below come from the sign-off run named at the end of this page. The model columns come from ``lepsizer compare biquad``, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
+The layout is described in doc/layout.rst. The biquad is 778.36 um x 335.07 um (0.261 mm^2) with 10621 fF of extracted wiring capacitance. Sign-off simulates every biquad row on the extracted netlist, the untrimmed rows at code 71 and the trimmed rows through benches/biquad_trim.sp, and all twelve are met. The figures on this section come from the sign-off run of .ci/run on a clean clone of 2eefa79 (named at the end of this page). The model columns come from ``lepsizer compare biquad`` on that run, which simulates each op-amp's 1/A at f0 in the extracted biquad and predicts with the model, once with the drawn elements alone and once with the extracted wiring added.
 
-.. list-table:: Corners, extracted
+.. list-table:: Corners at code 71, extracted
    :header-rows: 1
 
    * - Corner
      - Q model
-     - Q model with wiring
      - Q
-     - Pole Q model with wiring
      - Gain error model (%)
-     - Gain error model with wiring (%)
      - Gain error (%)
      - f0 error model with wiring (%)
      - f0 error (%)
      - Supply (uA)
    * - tt
-     - 4.9937
-     - 4.9960
-     - 4.9963
-     - 4.9971
-     - -0.046
-     - +0.080
-     - +0.085
-     - -0.526
-     - -0.530
+     - 4.9962
+     - 4.9944
+     - +0.006
+     - -0.011
+     - -0.488
+     - -0.487
      - 139.4
    * - ss_cold
-     - 4.9884
-     - 4.9905
-     - 4.9904
-     - 4.9915
-     - -0.158
-     - -0.043
-     - -0.047
-     - -16.898
-     - -16.902
+     - 4.9890
+     - 4.9869
+     - -0.146
+     - -0.169
+     - -16.755
+     - -16.755
      - 103.7
    * - ff_hot
-     - 5.0021
-     - 5.0046
-     - 5.0053
-     - 5.0059
-     - +0.130
-     - +0.269
-     - +0.283
-     - +20.172
-     - +20.167
+     - 5.0071
+     - 5.0052
+     - +0.232
+     - +0.220
+     - +19.985
+     - +19.987
      - 197.4
    * - ss_hot_fast_rc
-     - 5.0058
-     - 5.0084
-     - 5.0090
-     - 5.0096
-     - +0.206
-     - +0.345
-     - +0.359
-     - +20.167
-     - +20.163
+     - 5.0110
+     - 5.0092
+     - +0.312
+     - +0.302
+     - +19.558
+     - +19.560
      - 199.5
    * - ff_cold_slow_rc
-     - 4.9848
-     - 4.9869
-     - 4.9868
-     - 4.9878
-     - -0.232
-     - -0.118
-     - -0.122
-     - -16.895
-     - -16.898
+     - 4.9852
+     - 4.9831
+     - -0.222
+     - -0.248
+     - -16.599
+     - -16.598
      - 102.9
 
-Over the 30 mismatch samples at tt, Q runs from 4.9837 (sample 16) to 5.0044 (sample 4), and the centre-gain error from -0.166% (sample 16) to +0.295% (sample 4) with a sigma of 0.104%. The widest centre-gain error over corners and samples is +0.359%, at ss_hot_fast_rc. The Monte Carlo study (doc/study.rst) takes the samples to every corner.
+Over the 30 mismatch samples at tt, Q runs from 4.9863 (sample 5) to 5.0028 (sample 19), and the centre-gain error from -0.166% (sample 27) to +0.157% (sample 16) with a sigma of 0.085%. The untrimmed f0 stretch row stays missed at four corners, as it must at a fixed code.
 
-Against the schematic, extraction moves the centre gain by +0.09 to +0.11 points and f0 by -0.3 to -0.6 points. The model with the extracted wiring follows Q within 0.014%, the centre gain within 0.014 points and f0 within 0.005 points at every corner. Without the wiring its Q is 0.03% to 0.06% low and its centre gain up to 0.15 points off. The pole Q of the dominant pair lies 0.02% above the band Q that biquad_ac measures. The three couplings that bypass R8 and R9 enter the model as Chn1, Cbn2 and Cln1. HP to n0, across R, is Chn0, HP to A2- is Chn2, and n0 to A1- and A2- are Cn0n1 and Cn0n2. The wiring of BP to n1 and m1 adds to C1, of LP to n2 and m2 to C2, and of LP to n0 to Cx. The wiring of the inner nodes of R8 and R9 adds to their body capacitance, and what is left of each virtual ground's wiring counts as capacitance to ground. doc/model.rst tells which of these elements closed the earlier gap in Q.
+Trimmed
+^^^^^^^
 
-The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own body capacitance. This term alone moves the model's centre gain by +0.1 points at tt and accounts for most of the shift. Rz1 and Rz2 were sized for the body capacitance of the schematic, so this wiring is left uncancelled.
+benches/biquad_trim.sp searches the code at each corner and sample within one run, as doc/trim.rst describes, measures Q, the centre gain and f0 there as biquad_ac does, and then holds the code that the same search finds at 27 C (aimed at +0.5%) at the corner's temperature. The model column gives the code and figures that the model with the extracted wiring predicts for the same search.
+
+.. list-table:: The trim after extraction at the five corners
+   :header-rows: 1
+
+   * - Corner
+     - Code (model)
+     - f0 error (%)
+     - Q
+     - Gain error (%)
+     - Gain error model with wiring (%)
+     - Code found at 27 C (model)
+     - f0 error at that code (%)
+   * - tt
+     - 72 (72)
+     - -0.122
+     - 4.9939
+     - -0.021
+     - +0.359
+     - 74 (74)
+     - +0.614
+   * - ss_cold
+     - 117 (117)
+     - +0.154
+     - 4.9793
+     - -0.308
+     - +0.034
+     - 121 (121)
+     - +1.953
+   * - ff_hot
+     - 16 (16)
+     - +0.123
+     - 4.9979
+     - +0.054
+     - +0.477
+     - 10 (10)
+     - -1.654
+   * - ss_hot_fast_rc
+     - 16 (16)
+     - +0.058
+     - 5.0013
+     - +0.121
+     - +0.543
+     - 10 (11)
+     - -1.695
+   * - ff_cold_slow_rc
+     - 116 (116)
+     - +0.063
+     - 4.9749
+     - -0.398
+     - -0.046
+     - 120 (120)
+     - +1.872
+
+Over the 30 mismatch samples at tt the search finds codes 72 and 73, f0 from -0.173% (sample 12) to +0.178% (sample 28), Q from 4.9865 (sample 5) to 5.0022 (sample 19) and the centre gain from -0.166% (sample 8) to +0.146% (sample 16). The widest figures against their rows are f0 at +0.178% of the 1% window, the held f0 at +1.953% of 2.5% (ss_cold), Q at 4.9749 and the centre gain at -0.398% (ff_cold_slow_rc). The held f0 is the thinnest margin, 0.55 points, as the design predicted.
+
+Against the schematic (doc/trim.rst), extraction lowers f0 by about 0.49%, which the search takes up with one or two more codes (72 against 71 at tt, 16 against 14 at the hot corners). The model with the wiring predicts every trimmed code and the f0 there within 0.002 points, and four of the five held codes; at ss_hot_fast_rc it takes code 11 where the bench finds 10, one step apart. It does not follow the centre gain: with the wiring it lies 0.34 to 0.42 points above the extracted figure at every trimmed code, while without the wiring it lies 0.03 to 0.10 points above. The wiring of the trim cells' segment nodes (the segment table below) is what the model adds, and the extracted biquad does not show that rise. We take it that the extracted gates carry less junction capacitance than the schematic's gates that lepsizer.switch characterises, since their fingers share drain and source areas, which offsets the wiring; this is not yet verified. The model's code and f0 are what the trim needs, so the trim rests on them, and the centre gain after extraction is held by sign-off's own rows, which have 0.60 points of margin.
 
 .. list-table:: Wiring read by ``python -m lepsizer.coupling`` from the extracted netlist
    :header-rows: 1
@@ -387,40 +426,42 @@ The inner nodes of R8 and R9 carry 12.4 fF and 10.9 fF, 8% of the chains' own bo
    * - Figure
      - fF
    * - HP to A1- (n1 and m1)
-     - 0.712
+     - 0.716
    * - BP to A2- (n2 and m2)
-     - 2.901
+     - 1.590
    * - LP to A1-
-     - 0.917
+     - 0.963
    * - net, C(LP, A1-) - C(HP, A1-) - C(BP, A2-)
-     - -2.697
+     - -1.343
    * - BP to A1-, in parallel with C1
-     - 93.0
+     - 93.1
    * - LP to A2-, in parallel with C2
-     - 92.8
+     - 96.5
    * - HP to n0, across R
-     - 19.7
+     - 20.0
    * - HP to A2- (n2 and m2)
-     - 13.6
+     - 0.10
    * - n0 to A1-, n0 to A2-
-     - 2.6, 16.6
+     - 0.50, 2.09
    * - LP to n0, in parallel with Cx
-     - 4.9
+     - 4.6
    * - n0, p0, A1- and A2- to everything
-     - 157.9, 148.1, 326.2, 365.5
-   * - inner nodes of R8 and of R9
-     - 12.4, 10.9
+     - 143.4, 149.3, 420.8, 440.2
+   * - inner nodes of the fixed part of R8 and of R9
+     - 7.7, 7.7
+   * - segment nodes F, tap5, tap4, tap3, tap2, tap1, tap0 of each trim cell
+     - 6.5, 7.2, 10.8, 21.1, 13.3, 14.5, 27.0
 
-In the capacitor array, BP to m2 and LP to m1 are 0.873 fF and 0.871 fF, the two couplings of neighbouring columns, so the array itself adds almost nothing to the net. The largest part, 2.0 fF from BP to n2, comes from straps and trunks. The net moves the centre gain by about +0.07 points, within the sign-off goal of 4 fF. The p0 node's 148 fF with R1 parallel R2 puts its pole at 12 MHz, above the 5 MHz that the budget asks.
-
-Rz1 and Rz2 were not re-sized after extraction. The residue runs from -0.122% to +0.359% over the corners and from -0.166% to +0.295% in the samples at tt, so the widest error leaves 0.641 points of the 1% window. A new Rz that centred the corners would gain about 0.1 points of margin and change the layout, which the margin does not need.
+The coupling tool counts a capacitance between two nodes of the same chain nowhere, since it lies across part of the chain, and gives each segment node of a trim cell on its own, which the model adds to that node's capacitance. The net coupling moves the centre gain by about -0.03 points, within the sign-off goal of 4 fF. HP to A2- fell from 13.6 fF to 0.10 fF and n0 to A2- from 16.6 fF to 2.1 fF with the new floorplan, while the virtual grounds' wiring rose to 421 fF and 440 fF with the trim cells' straps and trunks (doc/layout.rst).
 
 Characterisation
 ----------------
 
-Two benches of our own give the datasheet's figures beyond the specification's rows, as stretch rows of signoff/biquad.toml that gate nothing. benches/biquad_swing.sp integrates the output noise of BP and LP from 10 Hz to 100 kHz with the input at mid-supply, finds the centre as biquad_ac does, and drives the centre with four input amplitudes from 0.17 V to 0.215 V. Its post script, ``lepsizer.swing``, takes the THD of BP over four periods after 1.2 ms of settling, interpolates the BP amplitude at which it reaches 1%, and gives the dynamic range as that amplitude's rms over the BP noise. benches/biquad_psrr.sp gives the rejection from VDD to BP at the centre and to LP at 10 Hz, with the input held at a fixed mid-supply, and the low-pass gain at 10 Hz against the drawn 1.8.
+Two benches of our own give the datasheet's figures beyond the specification's rows, as stretch rows of signoff/biquad.toml that gate nothing. benches/biquad_swing.sp integrates the output noise of BP and LP from 10 Hz to 100 kHz with the input at mid-supply, finds the centre as biquad_ac does, and drives the centre with two input amplitudes, 0.19 V and 0.205 V, which bracket the 1% point at every corner of the five-corner run below. Its post script, ``lepsizer.swing``, takes the THD of BP over four periods after 1.2 ms of settling, interpolates the BP amplitude at which it reaches 1%, and gives the dynamic range as that amplitude's rms over the BP noise. benches/biquad_psrr.sp gives the rejection from VDD to BP at the centre and to LP at 10 Hz, with the input held at a fixed mid-supply, and the low-pass gain at 10 Hz against the drawn 1.8. All of them run at code 71.
 
-.. list-table:: Characterisation on the extracted biquad, from ``signoff sim signoff/biquad.toml biquad_swing biquad_psrr``
+The transient of the trimmed, extracted biquad takes about ten minutes a corner on one core, so sign-off runs the swing bench at tt and ss_hot_fast_rc only, the corner of the most noise and the least dynamic range. A five-corner run of the same bench on the same layout (``signoff sim signoff/biquad.toml biquad_swing`` on the commit that put the trim into the biquad) gave BP noise from 63.9 uV (ff_cold_slow_rc) to 91.7 uV (ss_hot_fast_rc), the 1% amplitude from 1.681 V to 1.683 V and the dynamic range from 82.3 dB to 85.4 dB.
+
+.. list-table:: Characterisation on the extracted biquad, from the sign-off run
    :header-rows: 1
 
    * - Corner
@@ -432,49 +473,49 @@ Two benches of our own give the datasheet's figures beyond the specification's r
      - VDD to LP at 10 Hz (dB)
      - LP gain error (%)
    * - tt
-     - 74.9
-     - 75.3
-     - 1.681
-     - 84.0
-     - -14.05
+     - 75.6
+     - 75.9
+     - 1.683
+     - 83.9
+     - -14.09
      - 7.96
      - +0.004
    * - ss_cold
-     - 63.9
-     - 64.3
-     - 1.681
-     - 85.4
-     - -14.03
+     - not run
+     - not run
+     - not run
+     - not run
+     - -14.06
      - 7.96
      - +0.004
    * - ff_hot
-     - 89.8
-     - 90.1
-     - 1.681
-     - 82.4
-     - -14.07
+     - not run
+     - not run
+     - not run
+     - not run
+     - -14.12
      - 7.96
      - +0.004
    * - ss_hot_fast_rc
-     - 90.6
-     - 91.2
-     - 1.680
-     - 82.4
-     - -14.08
+     - 91.7
+     - 92.2
+     - 1.681
+     - 82.3
+     - -14.12
      - 7.96
      - +0.004
    * - ff_cold_slow_rc
-     - 63.2
-     - 63.5
-     - 1.681
-     - 85.5
-     - -14.03
+     - not run
+     - not run
+     - not run
+     - not run
+     - -14.06
      - 7.96
      - +0.005
 
-The supply reaches BP amplified and LP barely attenuated, and this is the circuit, not a fault. VCM comes from the bias cell's divider, half of VDD, while the bench holds the input at a fixed mid-supply. Each output then moves by (1 - H)/2 of VDD, with H the transfer from IN: -9 at the centre gives 5 times, -14.0 dB, and 1.8 at DC gives 0.4 times, 8.0 dB. An input taken from the block's own VCM, or a VCM from a reference, would remove it. The noise rises with the absolute temperature and with f0, which widens the band over which the resistors and the divider reach the outputs. The table comes from that command on the sign-off build of the clean clone of c03d696, with the benches of the commit that added them and a fifth amplitude of 0.23 V, which the bench has since dropped since the 1% point lay below 0.2 V at every corner.
+The supply reaches BP amplified and LP barely attenuated, and this is the circuit, not a fault. VCM comes from the bias cell's divider, half of VDD, while the bench holds the input at a fixed mid-supply. Each output then moves by (1 - H)/2 of VDD, with H the transfer from IN: -9 at the centre gives 5 times, -14.0 dB, and 1.8 at DC gives 0.4 times, 8.0 dB. An input taken from the block's own VCM, or a VCM from a reference, would remove it. The noise rises with the absolute temperature and with f0, which widens the band over which the resistors and the divider reach the outputs.
 
-doc/datasheet.rst gathers these figures with every row of the specification, its worst corner and margin, and Bode plots of BP and LP at the five corners. ``lepsizer datasheet`` wrote it from the sign-off run of the two-core clean-clone CI of 41448cb, 1782 s in all, and its characterisation matches the table above to the digits shown.
+doc/datasheet.rst gathers these figures with every row of the specification, its worst corner and margin, and Bode plots of BP and LP at the five corners. ``lepsizer datasheet`` wrote it from the sign-off run of the two-core clean-clone CI of 2eefa79, and its characterisation matches the table above to the digits shown.
 
 Three checks of these figures run in tests/test_characterisation.py on the schematic at tt. The noise lies 8% above a hand calculation of 69.3 uV at BP and 11% above 67.9 uV at LP, within the 25% asked: the kT/C of the integrators and the 4kTR of the summer and input resistors of the sizing (56.0 uV at BP), and the VCM divider's 250 kOhm, filtered by its decoupling capacitor, through 1 - H (40.8 uV at BP). The op-amps' own noise, left out of the hand calculation, makes up the rest. The 1% THD amplitude with four times as many points a period agrees within 0.01%, against the 10% asked. The PSRR of both outputs agrees with the divider's (1 - H)/2 within 0.1 dB.
 
@@ -507,4 +548,4 @@ Checks of the sizing
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The sizing, schematic and sign-off figures on this page come from .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores, which passed with 501 s for tests, build and sign-off, 524 tests passed and two listed misses. Its ``signoff run`` ended SIGNOFF OPEN with only the seven rows of the f0 trim open, all of which belong to the next release. The sizing tables are the output of its ``lepsizer size``. The schematic results come from ``signoff sim signoff/biquad.toml biquad_ac biquad_op --schematic``, the model columns after extraction from ``lepsizer compare biquad`` and the wiring from ``python -m lepsizer.coupling``, all run in that clone after .ci/run. The checks of the sizing come from the tests they name, the finer sweep and the supply check from runs of their decks at 09ad02c. The 1 kHz column of the MIM table comes from the run named beside it, and doc/opamp.rst, doc/bias.rst and doc/layout.rst name the runs of their figures.
+The sizing tables, the noise and MIM tables and the budget on this page come from .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores and its ``lepsizer size``; the sizing of the passives has not changed since. The results after extraction and the characterisation come from .ci/run on a clean clone of 2eefa79 with an empty HOME on two cores (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``), which passed in 3028 s for tests, build and sign-off, 670 tests passed with three listed misses, and ended SIGNOFF PASS with only the third-order cascade on signoff/pending; the model columns come from ``lepsizer compare biquad`` and the wiring from ``python -m lepsizer.coupling``, both run in that clone after .ci/run. The results on the schematic come from ``signoff sim`` in the work tree of 2eefa79. The checks of the sizing come from the tests they name, the finer sweep and the supply check from runs of their decks at 09ad02c. The 1 kHz column of the MIM table comes from the run named beside it, and doc/opamp.rst, doc/bias.rst and doc/layout.rst name the runs of their figures.

@@ -1,9 +1,9 @@
 Biquad datasheet
 ================
 
-Written by ``lepsizer datasheet`` from the sign-off run of commit 41448cb (signoff 1.6c, verdict OPEN) and its build/signoff/biquad/report.json and spec/values.csv; not edited by hand.
+Written by ``lepsizer datasheet`` from the sign-off run of commit 2eefa79 (signoff 1.6c, verdict PASS) and its build/signoff/biquad/report.json and spec/values.csv; not edited by hand.
 
-A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass outputs, sized for f0 = 10000 Hz, Q = 5, a band-pass centre gain of -9 and a low-pass DC gain of 1.8. It takes 3.3 V and 261465 um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout.
+A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass outputs, sized for f0 = 10000 Hz, Q = 5, a band-pass centre gain of -9 and a low-pass DC gain of 1.8. It takes 3.3 V and 260805 um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,6 +29,9 @@ A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-
    * - LP
      - output
      - low-pass output
+   * - T0 to T6
+     - input
+     - f0 trim code, T0 the least significant bit, 0 V or VDD; a higher code raises f0
 
 Specification
 -------------
@@ -46,27 +49,27 @@ Each row with its limit, the figure nearest that limit over the corners and samp
      - Sign-off
    * - q
      - at least 4.75 and at most 5.25
-     - 4.987
+     - 4.983
      - ff_cold_slow_rc
-     - 0.2368
+     - 0.2331
      - pass
    * - q_mismatch
      - at least 4.75 and at most 5.25
-     - 4.984
-     - tt sample 16
-     - 0.2337
+     - 4.986
+     - tt sample 5
+     - 0.2363
      - pass
    * - bp_gain
      - at least -1 % and at most 1 %
-     - 0.3594 %
+     - 0.3019 %
      - ss_hot_fast_rc
-     - 0.6406
+     - 0.6981
      - pass
    * - bp_gain_mismatch
      - at least -1 % and at most 1 %
-     - 0.2947 %
-     - tt sample 4
-     - 0.7053
+     - -0.1656 %
+     - tt sample 27
+     - 0.8344
      - pass
    * - supply_current
      - at most 300 uA
@@ -112,46 +115,46 @@ Each row with its limit, the figure nearest that limit over the corners and samp
      - pass
    * - f0_trimmed
      - at least -1 % and at most 1 %
-     - 
-     - 
-     - 
-     - pending
+     - 0.1536 %
+     - ss_cold
+     - 0.8464
+     - pass
    * - f0_trimmed_mismatch
      - at least -1 % and at most 1 %
-     - 
-     - 
-     - 
-     - pending
+     - 0.1782 %
+     - tt sample 28
+     - 0.8218
+     - pass
    * - f0_trim_held
      - at least -2.5 % and at most 2.5 %
-     - 
-     - 
-     - 
-     - pending
+     - 1.953 %
+     - ss_cold
+     - 0.5467
+     - pass
    * - q_trimmed
      - at least 4.75 and at most 5.25
-     - 
-     - 
-     - 
-     - pending
+     - 4.975
+     - ff_cold_slow_rc
+     - 0.2249
+     - pass
    * - q_trimmed_mismatch
      - at least 4.75 and at most 5.25
-     - 
-     - 
-     - 
-     - pending
+     - 4.986
+     - tt sample 5
+     - 0.2364
+     - pass
    * - bp_gain_trimmed
      - at least -1 % and at most 1 %
-     - 
-     - 
-     - 
-     - pending
+     - -0.3985 %
+     - ff_cold_slow_rc
+     - 0.6015
+     - pass
    * - bp_gain_trimmed_mismatch
      - at least -1 % and at most 1 %
-     - 
-     - 
-     - 
-     - pending
+     - -0.1661 %
+     - tt sample 8
+     - 0.8339
+     - pass
 
 .. list-table:: Stretch rows, which gate nothing
    :header-rows: 1
@@ -164,45 +167,45 @@ Each row with its limit, the figure nearest that limit over the corners and samp
      - Sign-off
    * - f0_untrimmed
      - at least -5 % and at most 5 %
-     - 20.17 %
+     - 19.99 %
      - ff_hot
-     - -15.17
+     - -14.99
      - 
    * - bypass_net
      - at least -4 fF and at most 4 fF
-     - -2.697 fF
+     - -1.343 fF
      - ff_cold_slow_rc
-     - 1.303
+     - 2.657
      - 
    * - noise_bp
      - at most 100 uV
-     - 90.61 uV
+     - 91.69 uV
      - ss_hot_fast_rc
-     - 9.387
+     - 8.312
      - 
    * - noise_lp
      - at most 100 uV
-     - 91.22 uV
+     - 92.15 uV
      - ss_hot_fast_rc
-     - 8.784
+     - 7.849
      - 
    * - bp_swing
      - at least 1.2 V
-     - 1.68 V
+     - 1.681 V
      - ss_hot_fast_rc
-     - 0.48
+     - 0.481
      - 
    * - dynamic_range
      - at least 80 dB
-     - 82.35 dB
+     - 82.25 dB
      - ss_hot_fast_rc
-     - 2.352
+     - 2.255
      - 
    * - psrr_bp
      - at least 0 dB
-     - -14.08 dB
+     - -14.12 dB
      - ss_hot_fast_rc
-     - -14.08
+     - -14.12
      - 
    * - psrr_lp
      - at least 6 dB
@@ -212,7 +215,7 @@ Each row with its limit, the figure nearest that limit over the corners and samp
      - 
    * - lp_gain
      - at least -1 % and at most 1 %
-     - 0.004574 %
+     - 0.004569 %
      - ff_cold_slow_rc
      - 0.9954
      - 
@@ -230,47 +233,49 @@ Characterisation
      - ss_hot_fast_rc
      - ff_cold_slow_rc
    * - noise_bp (uV)
-     - 74.89
-     - 63.88
-     - 89.76
-     - 90.61
-     - 63.25
+     - 75.61
+     - not run
+     - not run
+     - 91.69
+     - not run
    * - noise_lp (uV)
-     - 75.26
-     - 64.33
-     - 90.05
-     - 91.22
-     - 63.46
+     - 75.87
+     - not run
+     - not run
+     - 92.15
+     - not run
    * - bp_swing (V)
+     - 1.683
+     - not run
+     - not run
      - 1.681
-     - 1.681
-     - 1.681
-     - 1.68
-     - 1.681
+     - not run
    * - dynamic_range (dB)
-     - 84.01
-     - 85.39
-     - 82.44
-     - 82.35
-     - 85.48
+     - 83.94
+     - not run
+     - not run
+     - 82.25
+     - not run
    * - psrr_bp (dB)
-     - -14.05
-     - -14.03
-     - -14.07
-     - -14.08
-     - -14.03
+     - -14.09
+     - -14.06
+     - -14.12
+     - -14.12
+     - -14.06
    * - psrr_lp (dB)
      - 7.958
      - 7.958
-     - 7.958
-     - 7.958
+     - 7.963
+     - 7.962
      - 7.958
    * - lp_gain (%)
      - 0.004211
-     - 0.004337
-     - 0.0042
-     - 0.003887
-     - 0.004574
+     - 0.004336
+     - 0.004202
+     - 0.00389
+     - 0.004569
+
+A row runs only at the corners that the configuration names for it, with its reason there.
 
 Response
 --------

@@ -283,7 +283,7 @@ Kit traps that the generator guards
 Sign-off
 --------
 
-The table comes from ``make rules`` and the ``signoff run signoff/biquad.toml`` of the lead engineer's working tree at the commit that added the trim. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps, bias and trims.
+The table comes from ``make rules`` and the ``signoff run signoff/biquad.toml`` of .ci/run on a clean clone of 2eefa79 with an empty HOME on two cores. No cell has a space within 2 um beyond M2.e, M3.e or M4.e beside a wide line, none has a line wider than 10 um with a space within 2 um of M1.f or Mn.f, and only the biquad draws TopMetal2, none of it wider than 5 um. LVS counts the rppd dummies among the devices of the bias and the biquad, and the biquad's count holds its placed op-amps, bias and trims.
 
 .. list-table::
    :header-rows: 1

@@ -499,7 +499,7 @@ Only the lead branches keep the move within 0.1 point, so the design takes them.
 The search
 ~~~~~~~~~~
 
-benches/biquad_trim.sp searches the code within one ngspice run, as sign-off runs it at each corner and mismatch sample. From T6 down it sets each bit in turn through alterparam, which keeps the sample's mismatch, and runs a logarithmic AC sweep of 1.2% steps from 6.3 kHz to 16 kHz. f0 is where the imaginary part of BP crosses zero, interpolated between the points. The bench keeps the bit while f0 stays at or below the aim. It then takes the nearer of the code found and the one above it, a tie keeping the lower, as lepsizer.trim.search does. At that code a linear sweep of 5 Hz steps from 8 kHz to 12.5 kHz, where every trimmed and held centre lies, gives code, q, bp_gain_error_pct and f0_error_pct, measured as in biquad_ac. A second search at 27 C, aimed at 0.5% above 10 kHz, gives the code that is then held at the corner's temperature for f0_held_error_pct. The header's .temp line also sets the variable temp, which the bench reads first. ``option temp`` moves every later analysis to 27 C until the next reset, and the bench sets it after every reset. ``set temp`` would change nothing. The bench's first sweeps, logarithmic steps of 0.23% for the trials and 5 Hz steps from 6 kHz to 16 kHz at the code, were cut to these to shorten its run on the extracted netlist.
+benches/biquad_trim.sp searches the code within one ngspice run, as sign-off runs it at each corner and mismatch sample. From T6 down it sets each bit in turn by altering the DC value of that bit's source, and runs a logarithmic AC sweep of 1.2% steps from 6.3 kHz to 16 kHz. f0 is where the imaginary part of BP crosses zero, interpolated between the points. The bench keeps the bit while f0 stays at or below the aim. It then takes the nearer of the code found and the one above it, a tie keeping the lower, as lepsizer.trim.search does. At that code a linear sweep of 10 Hz steps from 8 kHz to 12.5 kHz, where every trimmed and held centre lies, gives code, q, bp_gain_error_pct and f0_error_pct, measured as in biquad_ac. A second search at 27 C, aimed at 0.5% above 10 kHz, gives the code that is then held at the corner's temperature for f0_held_error_pct. The header's .temp line also sets the variable temp, which the bench reads first, and ``option temp`` moves every later analysis to another temperature. ``set temp`` would change nothing. The bench's first version set the bits through alterparam and a reset for every trial, with logarithmic steps of 0.23% for the trials and 5 Hz steps from 6 kHz to 16 kHz at the code. A reset reloads the netlist. With the sweeps above, alterparam and a reset for every trial took 31 s for mismatch sample 1 at tt and 54 s for the ss_cold corner on the extracted biquad of 2eefa79, on one core, against 20 s and 36 s with the sources altered in place, and both gave the same code and figures to the last digit printed, so the sample's mismatch holds through either.
 
 .. list-table:: The search on the schematic with the bench's first sweeps, one run a corner, ngspice
    :header-rows: 1

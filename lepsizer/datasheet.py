@@ -231,16 +231,20 @@ def page(report, values, rows, goal, revision, study):
     lines.append(table("Stretch rows, which gate nothing", header, stretch))
     lines += ["Characterisation", "----------------", ""]
     characterised = []
+    named = {row["name"]: row.get("corners", CORNERS) for row in rows}
     for name in CHARACTERISATION:
         if name not in values:
             raise DatasheetError(f"values.csv has no characterisation row {name}")
         by_corner = {where: value for where, value, _ in values[name]}
-        missing = [corner for corner in CORNERS if corner not in by_corner]
+        missing = [corner for corner in named.get(name, CORNERS) if corner not in by_corner]
         if missing:
             raise DatasheetError(f"values.csv lacks {name} at {', '.join(missing)}")
         unit = values[name][0][2]
-        characterised.append([f"{name} ({unit})" if unit else name, *(number(by_corner[corner]) for corner in CORNERS)])
+        characterised.append([f"{name} ({unit})" if unit else name,
+                              *(number(by_corner[corner]) if corner in by_corner else "not run" for corner in CORNERS)])
     lines.append(table("Characterisation at the five corners", ["Row", *CORNERS], characterised))
+    if any(set(corners) != set(CORNERS) for name, corners in named.items() if name in CHARACTERISATION):
+        lines += ["A row runs only at the corners that the configuration names for it, with its reason there.", ""]
     lines += ["Response", "--------", "",
               "BP and LP over IN of the extracted biquad at the five corners, from an AC sweep that ``lepsizer "
               "datasheet`` runs; the plots are written by it.", "",

@@ -89,3 +89,13 @@ def test_pending_row_is_open_and_a_failed_row_fails(tmp_path):
     text, _ = written(tmp_path, report=json.dumps(report))
     assert "   * - f0_trimmed\n     - at least -1 % and at most 1 %\n     - \n     - \n     - \n     - pending\n" in text
     assert "   * - q_trimmed\n     - at least 4.75 and at most 5.25\n     - \n     - \n     - \n     - fail\n" in text
+
+
+def test_row_named_at_fewer_corners_shows_the_others_not_run(tmp_path):
+    values = "".join(line for line in (CASES / "datasheet_values.csv").read_text().splitlines(keepends=True)
+                     if not line.startswith("noise_bp,ff_hot"))
+    rows = datasheet.read_rows(ROOT / "signoff" / "biquad.toml")
+    assert [row.get("corners") for row in rows if row["name"] == "noise_bp"] == [["tt", "ss_hot_fast_rc"]]
+    written(tmp_path, values=values)
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    assert "not run" in text
