@@ -548,4 +548,4 @@ Checks of the sizing
 
 The model's own agreement with the transistor-level biquad, at the corners, in its sensitivities and without the lead elements, is in doc/model.rst.
 
-The sizing tables, the noise and MIM tables and the budget on this page come from .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores and its ``lepsizer size``; the sizing of the passives has not changed since. The results after extraction and the characterisation come from .ci/run on a clean clone of 2eefa79 with an empty HOME on two cores (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``), which passed in 3028 s for tests, build and sign-off, 670 tests passed with three listed misses, and ended SIGNOFF PASS with only the third-order cascade on signoff/pending; the model columns come from ``lepsizer compare biquad`` and the wiring from ``python -m lepsizer.coupling``, both run in that clone after .ci/run. The results on the schematic come from ``signoff sim`` in the work tree of 2eefa79. The checks of the sizing come from the tests they name, the finer sweep and the supply check from runs of their decks at 09ad02c. The 1 kHz column of the MIM table comes from the run named beside it, and doc/opamp.rst, doc/bias.rst and doc/layout.rst name the runs of their figures.
+The sizing tables, the noise and MIM tables and the budget on this page come from .ci/run on a clean clone of 09ad02c with an empty HOME on 8 cores and its ``lepsizer size``; the sizing of the passives has not changed since. The results after extraction and the characterisation come from .ci/run on a clean clone of 2eefa79 with an empty HOME on two cores (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``), which passed in 3028 s for tests, build and sign-off, 670 tests passed with three listed misses, and ended SIGNOFF PASS with only the third-order cascade on signoff/pending. The same run on a clean clone of dcec337, whose trim bench sets its bits by altering the code sources, passed in 3055 s with the same spec/values.csv to the last digit; the model columns come from ``lepsizer compare biquad`` and the wiring from ``python -m lepsizer.coupling``, both run in that clone after .ci/run. The results on the schematic come from ``signoff sim`` in the work tree of 2eefa79. The checks of the sizing come from the tests they name, the finer sweep and the supply check from runs of their decks at 09ad02c. The 1 kHz column of the MIM table comes from the run named beside it, and doc/opamp.rst, doc/bias.rst and doc/layout.rst name the runs of their figures.

@@ -16,7 +16,7 @@ The rest of an extracted layout's wiring enters through eight more optional inpu
 
 R8 and R9 are chains of equal rppd units (16 by default, about 50 kOhm each), each unit with half of its body capacitance at either end. The kit's rppd is an r3_cmc device with its area and perimeter capacitance lumped at its two terminals. In ngspice, one 796 kOhm rppd at 1 MHz shows a transfer-admittance phase of -6.5e-5 rad, and a chain of 16 units -0.122 rad, close to the -0.123 rad of a distributed line (tests/test_devices.py), so a single device carries no R Cp / 6 delay in simulation. A chain of N units carries (N^2 - 1)/N^2 of it. ``rppd_body_capacitance`` sums the kit's own coefficients (cax, cpx, lhead of the rppd subcircuit) over the units, 150.2 fF for R8 at 0.5 um in 16 units at typ. R1, R2, R3 and R are drawn the same way, each with its own count of units, where their body capacitance Cp1, Cp2, Cp3 and CpR is given; ``biquad.model_values`` gives it for the sized biquad. test_summer_bodies_against_ngspice adds 55, 490, 38 and 38 fF in chains of four units to the plan: Q moves by -0.0488% and w0 by +0.0515% in the model and in ngspice alike.
 
-The f0 trim (doc/trim.rst) adds optional inputs of its own. Where Rt8_0 to Rt8_6 are given, R8 is its fixed part and ends at seven segments on their way to A1-, the largest first, each with its closed gate in parallel where its bit is set. Ct8_0 to Ct8_6 put capacitance at each segment's HP end, and Rt9 and Ct9 do the same for R9. Cm1 and Cm2 load the node between Rz and C. Rz now sits on the virtual ground's side of C, as drawn, which changes nothing without Cm. lepsizer.trim fills these inputs at a code and corner, and test_model_against_ngspice_at_eight_codes in tests/test_trim.py holds the result against the trimmed biquad in ngspice.
+The f0 trim (doc/trim.rst) adds optional inputs of its own. Where Rt8_0 to Rt8_6 are given, R8 is its fixed part and ends at seven segments on their way to A1-, the largest first, each with its closed gate in parallel where its bit is set. Ct8_0 to Ct8_6 put capacitance at each segment's HP end, and Rt9 and Ct9 do the same for R9. Cm1 and Cm2 load the node between Rz and C. Rz now sits on the virtual ground's side of C, as drawn, which changes nothing without Cm. lepsizer.trim fills these inputs at a code and corner, and test_model_against_ngspice_at_eight_codes in tests/test_trim.py holds the result against the trimmed biquad in ngspice. After extraction, lepsizer.coupling gives the wiring of each segment node of a trim cell, which adds to Ct8_k and Ct9_k, and the wiring of the fixed part's inner nodes, which adds to Cp8 and Cp9. doc/biquad.rst gives the gap in the centre gain that the model with this wiring leaves after extraction.
 
 The chain length matters to the design. With Rz = 2 kOhm sized for 1/wt + R8 Cp/6, the centre-gain error at K = 4000 and wt = 2 pi 8 MHz is -1.49% with R8 and R9 as one device each, -0.35% with 4 units and -0.27% with 16 units.
 

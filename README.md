@@ -1,6 +1,6 @@
 # lepsizer
 
-lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) and carries each cell through an xschem schematic, a generated layout, extraction and sign-off. The first design is a band-pass and low-pass biquad at f0 = 10 kHz and Q = 5. The specification is signoff/biquad.limits.toml, and signoff/pending lists every row, cell and fault that is not met or not built yet.
+lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) and carries each cell through an xschem schematic, a generated layout, extraction and sign-off. The first design is a band-pass and low-pass biquad at f0 = 10 kHz and Q = 5, with a 7-bit f0 trim on the pins T0 to T6 (doc/trim.rst). The specification is signoff/biquad.limits.toml, and signoff/pending lists every row, cell and fault that is not met or not built yet.
 
 ## Commands
 
@@ -13,7 +13,7 @@ lepsizer sizes a three-op-amp state-variable biquad and its bias on the IHP SG13
 | `make crossings` | runs the sign-off, then each block's shortest benches at the crossings of doc/crossings.rst into build/crossings/, outside CI |
 | `make study` | runs the sign-off, then the Monte Carlo study of doc/study.rst on its extracted netlists into build/study/, outside CI, for about half an hour on 8 cores |
 
-A change of unit counts in the biquad's sizing needs a new drawing: `python3 -m lepsizer.schematic build/sizing.json xschem/biquad.sch`, then `make schematics`.
+A change of unit counts in the biquad's sizing or its trim needs a new drawing: `python3 -m lepsizer.schematic build/sizing.json xschem`, which writes xschem/biquad.sch and xschem/trim.sch, then `make schematics`.
 
 All four work on a fresh clone. After `make test`, the package's own commands run from .venv/bin/lepsizer:
 
