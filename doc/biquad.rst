@@ -418,7 +418,7 @@ benches/biquad_trim.sp searches the code at each corner and sample within one ru
 
 Over the 30 mismatch samples at tt the search finds codes 72 and 73, f0 from -0.173% (sample 12) to +0.178% (sample 28), Q from 4.9865 (sample 5) to 5.0022 (sample 19) and the centre gain from -0.166% (sample 8) to +0.146% (sample 16). The widest figures against their rows are f0 at +0.178% of the 1% window, the held f0 at +1.953% of 2.5% (ss_cold), Q at 4.9749 and the centre gain at -0.398% (ff_cold_slow_rc). The held f0 is the thinnest margin, 0.55 points, as the design predicted.
 
-Against the schematic (doc/trim.rst), extraction lowers f0 by about 0.49%, which the search takes up with one or two more codes (72 against 71 at tt, 16 against 14 at the hot corners). The model with the wiring predicts every trimmed code and the f0 there within 0.002 points, and four of the five held codes; at ss_hot_fast_rc it takes code 11 where the bench finds 10, one step apart. It does not follow the centre gain: with the wiring it lies 0.34 to 0.42 points above the extracted figure at every trimmed code, while without the wiring it lies 0.03 to 0.10 points above. The wiring of the trim cells' segment nodes (the segment table below) is what the model adds, and the extracted biquad does not show that rise. We take it that the extracted gates carry less junction capacitance than the schematic's gates that lepsizer.switch characterises, since their fingers share drain and source areas, which offsets the wiring; this is not yet verified. The model's code and f0 are what the trim needs, so the trim rests on them, and the centre gain after extraction is held by sign-off's own rows, which have 0.60 points of margin.
+Against the schematic at code 71 (Results on the schematic), extraction lowers f0 by 0.37 points at ss_cold to 0.65 points at ff_hot (0.49 at tt), which the search takes up with one or two more codes than on the schematic (doc/trim.rst): 72 against 71 at tt, 16 against 14 at the hot corners and one more at the cold ones. The model with the wiring predicts every trimmed code and the f0 there within 0.002 points, and four of the five held codes; at ss_hot_fast_rc it takes code 11 where the bench finds 10, one step apart. It does not follow the centre gain: with the wiring it lies 0.34 to 0.42 points above the extracted figure at every trimmed code, while without the wiring it lies 0.03 to 0.10 points above. The wiring of the trim cells' segment nodes (the segment table below) is what the model adds, and the extracted biquad does not show that rise. We take it that the extracted gates carry less junction capacitance than the schematic's gates that lepsizer.switch characterises, since their fingers share drain and source areas, which offsets the wiring; this is not yet verified. The model's code and f0 are what the trim needs, so the trim rests on them, and the centre gain after extraction is held by sign-off's own rows, which have 0.60 points of margin.
 
 .. list-table:: Wiring read by ``python -m lepsizer.coupling`` from the extracted netlist
    :header-rows: 1

@@ -421,11 +421,10 @@ def steps(codes):
     return [100 * (frequencies[k + 1] / frequencies[k] - 1) for k in range(len(frequencies) - 1)]
 
 
-# Design-time netlist
+# The trim cell
 
 PINS = tuple(f"T{bit}" for bit in range(BITS))
 INVERTER_WIDTH = 0.5e-6
-BIQUAD_REMOVED = re.compile(r"^(R8|R9|RD8|RDZ)\[|^(RZ1|RZ2)$")
 # the trim cell's ports: R8's driven end, the virtual ground, C's plate beyond Rz, the code
 CELL_PORTS = ("VDD", "VSS", "IN", "VG", "CAP", *PINS)
 # each integrator's trim instance and its nets
@@ -527,7 +526,9 @@ def instances(trim):
 
 def biquad_instances(found):
     """The biquad's instances without R8, R9, Rz1, Rz2 and their dummies, which the trim cells hold."""
-    return {name: value for name, value in found.items() if not BIQUAD_REMOVED.match(name)}
+    held = {name.upper() for name in TRIMMED}
+    held |= {dummy for dummy, copied in biquad.DUMMIES.items() if copied in TRIMMED}
+    return {name: value for name, value in found.items() if name.split("[")[0].upper() not in held}
 
 
 # Benches on the trimmed netlist
@@ -611,8 +612,8 @@ def corner_steps(sizing, trim, responses, gates, corner):
             for code in range(CODES)]
 
 
-def same_devices(first, second, cell="biquad_trim"):
-    """Devices of two netlists of the trimmed biquad that differ in nets, model, w or l, by name."""
+def same_devices(first, second, cell):
+    """Devices of one subcircuit of two netlists that differ in nets, model, w or l, by name."""
     from lepsizer import netlist
     found = []
     devices = [{device.name.upper(): device for device in netlist.read(path, cell).devices} for path in (first, second)]
@@ -809,8 +810,7 @@ def from_netlist(path, goal):
         sizing = biquad.from_netlist(path, goal, trimmed=TRIMMED)
     except biquad.PassiveError as error:
         raise TrimError(str(error)) from None
-    for name, (resistor, _, lead, _, _) in zip(("HP", "BP"), INTEGRATORS):
-        _, source, ground, cap = next(entry for entry in INSTANCES if entry[1] == name)
+    for (resistor, _, lead, _, _), (_, source, ground, cap) in zip(INTEGRATORS, INSTANCES):
         sizing.resistors[resistor] = biquad.Resistor(resistor, "integrator", fixed, unit_width, unit_length, source,
                                                      ground)
         sizing.resistors[lead] = biquad.Resistor(lead, "lead", 1, lead_width, lead_length, ground, cap)

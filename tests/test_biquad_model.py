@@ -18,7 +18,8 @@ BIQUAD_AC = ("q", "bp_gain_error_pct", "f0_error_pct")
 
 def untrimmed(text, design):
     """The trimmed biquad's netlist with each trim cell given way to R8 or R9 as 16 of its units and Rz1 or Rz2
-    as one resistor of the lead's value at the nominal code; the code pins stay and reach nothing."""
+    as one resistor of the lead's value at the nominal code; the ports T0 to T6 stay on the subcircuit and
+    connect to no device inside it."""
     # each branch's gate takes its share of the branch
     share = design.targets.lead_share
     conductance = 1 / devices.rppd_chain(design.lead_width, design.lead_length, 1)
