@@ -268,6 +268,8 @@ What klayout.db draws, and why
 
 laygo2 cannot evaluate a PCell, so draw.py turns each laygo2 instance into a variant of the kit's own PCell from the SG13_dev library, with the parameters that the template was measured with. Rectangles and pins are written as boxes and texts on the kit's layers.
 
+Each process loads the SG13_dev library in a temporary folder of its own, which tech.private_tempdir removes afterwards. The library writes each preprocessed PCell module to a fixed name in the temporary folder, imports it and deletes it, so two builds that load it at once in a shared folder delete each other's modules and one stops with FileNotFoundError. Sign-off builds its faults in parallel, and so does `make -j`. tests/test_pcell_library.py starts four loads at once in one shared TMPDIR, three rounds.
+
 Neighbouring PCells each draw their own NWell, pSD and ThickGateOx, and the gaps between them would break the spacing and notch rules. klayout.db therefore adds one NWell over the ntap1 ring, enclosing it by NW.e1, one ThickGateOx over both regions, and one pSD over each PMOS row with its dummies. It also writes the GDS without PCell context, names the subcells CELL_PCELL_N, and writes to a temporary name that is renamed only when the whole cell is written.
 
 Kit traps that the generator guards

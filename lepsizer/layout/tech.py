@@ -10,6 +10,7 @@ import functools
 import json
 import os
 import re
+import shutil
 import sys
 import tempfile
 
@@ -112,13 +113,30 @@ def _quiet():
                     print(line, file=sys.stderr)
 
 
+@contextlib.contextmanager
+def private_tempdir():
+    """A temporary folder of this process's own for tempfile, removed on leaving.
+
+    The kit's PCell library writes each preprocessed module to a fixed name in
+    tempfile's folder and removes it after the import, so two processes that
+    load it at once in a shared folder remove each other's files."""
+    saved = tempfile.tempdir
+    folder = tempfile.mkdtemp(prefix="lepsizer-pcell-")
+    tempfile.tempdir = folder
+    try:
+        yield folder
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(folder)
+
+
 @functools.cache
 def library():
     for path in map(str, kit.klayout_python()):
         if path not in sys.path:
             sys.path.insert(0, path)
     import klayout.db as db
-    with _quiet():
+    with private_tempdir(), _quiet():
         import sg13g2_pycell_lib  # noqa: F401  registers the library
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
