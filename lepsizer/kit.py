@@ -55,6 +55,17 @@ def klayout_python(kit=KIT):
     return paths
 
 
+def installed(*tools, kit=KIT):
+    """Whether the kit's PCell folders and the named tools are here."""
+    try:
+        klayout_python(kit)
+        for name in tools:
+            tool(name)
+    except KitError:
+        return False
+    return True
+
+
 def tool(name):
     path = shutil.which(name)
     if path is None:

@@ -49,6 +49,19 @@ def test_missing_pcell_folder(tmp_path, monkeypatch):
         kit.klayout_python()
 
 
+def test_installed(tmp_path, monkeypatch):
+    assert kit.installed("xschem")
+    monkeypatch.setenv("PATH", path_without(tmp_path, "xschem"))
+    assert kit.installed()
+    assert not kit.installed("xschem")
+
+
+def test_installed_without_pcell_folder(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "python").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert not kit.installed()
+
+
 def test_environment_names_kit():
     environment = kit.environment()
     assert environment["PDK"] == "ihp-sg13g2"

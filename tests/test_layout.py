@@ -14,12 +14,7 @@ PORTS = {"VDD", "VSS", "INP", "INN", "OUT", "IBIAS"}
 BIAS = ROOT / "tests" / "cases" / "layout_bias.spice"
 BIAS_PORTS = {"VDD", "VSS", "IB1", "IB2", "IB3", "VCM"}
 
-try:
-    kit.klayout_python()
-    HAVE_KIT = True
-except kit.KitError:
-    HAVE_KIT = False
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit is not installed")
+needs_kit = pytest.mark.skipif(not kit.installed(), reason="the SG13G2 kit is not installed")
 
 
 def generate(netlist, gds, cell="opamp", **environment):

@@ -13,13 +13,7 @@ CODE = {f"T{bit}" for bit in range(7)}
 PORTS = {"VDD", "VSS", "IN", "HP", "BP", "LP", *CODE}
 TRIM_PORTS = {"VDD", "VSS", "IN", "VG", "CAP", *CODE}
 
-try:
-    kit.klayout_python()
-    kit.tool("xschem")
-    HAVE_KIT = True
-except kit.KitError:
-    HAVE_KIT = False
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit or xschem is not installed")
+needs_kit = pytest.mark.skipif(not kit.installed("xschem"), reason="the SG13G2 kit or xschem is not installed")
 
 
 # patterns

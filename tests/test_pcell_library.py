@@ -28,12 +28,7 @@ tech.library()
 print(json.dumps({"removed": removed, "before": before, "after": tempfile.tempdir}))
 """
 
-try:
-    kit.klayout_python()
-    HAVE_KIT = True
-except kit.KitError:
-    HAVE_KIT = False
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit is not installed")
+needs_kit = pytest.mark.skipif(not kit.installed(), reason="the SG13G2 kit is not installed")
 
 
 def environment(folder):

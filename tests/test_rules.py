@@ -12,12 +12,7 @@ from lepsizer import kit
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-try:
-    kit.klayout_python()
-    HAVE_KIT = True
-except kit.KitError:
-    HAVE_KIT = False
-pytestmark = pytest.mark.skipif(not HAVE_KIT, reason="the SG13G2 kit is not installed")
+pytestmark = pytest.mark.skipif(not kit.installed(), reason="the SG13G2 kit is not installed")
 
 TIE = 1000
 OPENING = (0, 0, 20000, 10000)
