@@ -17,19 +17,21 @@ The biquad is the three-op-amp state-variable circuit of Fig. 6 of State-Variabl
      - ground and substrate
    * - IN
      - input
-     - signal input, biased at mid-supply
+     - signal input, biased at mid-supply, driven from an ideal source in every bench
    * - HP
      - output
-     - summer output
+     - summer output inside the loop, for no added resistance and at most 2 pF. R and R8 already make up the op-amp's design load, and A0 has little phase margin, so more capacitance makes the filter ring, and 20 pF oscillates at ff_hot.
    * - BP
      - output
-     - band-pass output, centre gain -R2/R1
+     - band-pass output, centre gain -R2/R1, for a load that with R1 + R2 and R9 stays within the op-amp's design load
    * - LP
      - output
-     - low-pass output
+     - low-pass output, for a load that with R3 stays within the op-amp's design load
    * - T0 to T6
      - input
      - f0 trim code, 0 V or VDD, T0 the least significant bit; a higher code raises f0
+
+Every figure on this page is taken with the outputs unloaded. The outputs are for the next on-chip stage. The op-amp is designed for a load of 160 kOhm in parallel with 2 pF (doc/opamp.rst), and at tt the biquad's own resistors load HP with 161 kOhm, BP with 452 kOhm and LP with 200 kOhm. A0's feedback runs from HP through R into n0, which R3 and Cx tie to LP, an AC ground near A0's crossover of about 3 MHz. R and R3 in parallel, 100 kOhm, with A0's input capacitance and Cx put a pole near that crossover, so a capacitance on HP soon takes the rest of A0's phase margin. The oscillation in HP's row is that of a 10 mV input step on the extracted biquad at ff_hot and code 71, with 5 pF on BP and on LP. No bench loads an output or measures a loop inside the biquad, and the Q and centre gain of an AC sweep can look normal while the loaded biquad oscillates.
 
 Circuit
 -------

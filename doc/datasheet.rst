@@ -3,7 +3,7 @@ Biquad datasheet
 
 Written by ``lepsizer datasheet`` from the sign-off run of commit 2eefa79 (signoff 1.6c, verdict PASS) and its build/signoff/biquad/report.json and spec/values.csv; not edited by hand.
 
-A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass outputs, sized for f0 = 10000 Hz, Q = 5, a band-pass centre gain of -9 and a low-pass DC gain of 1.8. It takes 3.3 V and 260805 um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout.
+A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass outputs, sized for f0 = 10000 Hz, Q = 5, a band-pass centre gain of -9 and a low-pass DC gain of 1.8. It takes 3.3 V and 260805 um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout, with IN driven from an ideal source at mid-supply and the outputs unloaded. The outputs are for the next on-chip stage, with the whole load of each, the biquad's own resistors included, no heavier than the op-amp's design load of 160 kOhm in parallel with 2 pF. At tt those resistors load HP with 161 kOhm, BP with 452 kOhm and LP with 200 kOhm.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -19,16 +19,16 @@ A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-
      - ground and substrate
    * - IN
      - input
-     - signal input, biased at mid-supply
+     - signal input, biased at mid-supply, driven from an ideal source in every figure
    * - HP
      - output
-     - high-pass output of the summer
+     - high-pass output of the summer, inside the loop, for no added resistance and at most 2 pF. A0 has little phase margin, so more capacitance makes the filter ring, and 20 pF oscillates at ff_hot.
    * - BP
      - output
-     - band-pass output
+     - band-pass output, for the next on-chip stage within the design load
    * - LP
      - output
-     - low-pass output
+     - low-pass output, for the next on-chip stage within the design load
    * - T0 to T6
      - input
      - f0 trim code, T0 the least significant bit, 0 V or VDD; a higher code raises f0

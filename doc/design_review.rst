@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps one row for each finding of the design review that preceded the project and for each case of the second review, which came as an issue. Each row gives the failing case, how the project handles it, and the test or run that covers it. Where that test or run does not exist yet, the row says so.
+This page keeps one row for each finding of the design review that preceded the project and for each case of the second review, which came as an issue, and one for each defect found later. Each row gives the failing case, how the project handles it, and the test or run that covers it. Where that test or run does not exist yet, the row says so.
 
 First review
 ------------
@@ -162,3 +162,21 @@ Review of the studies and the f0 trim
      - low
      - benches/bias_tran.sp takes the ramp as the parameter ramp, 10 us unless sign-off's ``--at ramp=`` sets it, and reads the current 200 us after the ramp ends. lepsizer/crossings.py runs the sf and fs cases through lepsizer.spice on sign-off's own decks of a typical run, with the MOS and passive sections, the temperature and the supply swapped.
      - tests/test_crossings.py holds the cases, the swapped decks and the verdicts. The crossings run of doc/crossings.rst ran bias_tran with ramps of 1 us, 10 us and 1 ms at every case.
+
+Defects found later
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Defect
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - HP load
+     - 20 pF on HP oscillates at ff_hot, since A0 has little phase margin.
+     - medium
+     - None in the circuit. The port tables name the load the outputs are for.
+     - None, since no bench loads an output.

@@ -27,9 +27,19 @@ CORNERS = tuple(bench.CORNERS)
 CHARACTERISATION = ("noise_bp", "noise_lp", "bp_swing", "dynamic_range", "psrr_bp", "psrr_lp", "lp_gain")
 
 PORTS = (("VDD", "supply", "3.3 V"), ("VSS", "supply", "ground and substrate"),
-         ("IN", "input", "signal input, biased at mid-supply"), ("HP", "output", "high-pass output of the summer"),
-         ("BP", "output", "band-pass output"), ("LP", "output", "low-pass output"),
+         ("IN", "input", "signal input, biased at mid-supply, driven from an ideal source in every figure"),
+         ("HP", "output", "high-pass output of the summer, inside the loop, for no added resistance and at most 2 pF. "
+                          "A0 has little phase margin, so more capacitance makes the filter ring, and 20 pF "
+                          "oscillates at ff_hot."),
+         ("BP", "output", "band-pass output, for the next on-chip stage within the design load"),
+         ("LP", "output", "low-pass output, for the next on-chip stage within the design load"),
          ("T0 to T6", "input", "f0 trim code, T0 the least significant bit, 0 V or VDD; a higher code raises f0"))
+
+# conditions of every figure and the load the outputs are for
+CONDITIONS = ("Every figure below is of the extracted layout, with IN driven from an ideal source at mid-supply and the "
+              "outputs unloaded. The outputs are for the next on-chip stage, with the whole load of each, the "
+              "biquad's own resistors included, no heavier than the op-amp's design load of 160 kOhm in parallel "
+              "with 2 pF. At tt those resistors load HP with 161 kOhm, BP with 452 kOhm and LP with 200 kOhm.")
 
 BODE = """* bode: BP and LP over IN of the extracted biquad at trim code 71
 .param vcm={vdd/2}
@@ -208,7 +218,7 @@ def page(report, values, rows, goal, revision, study):
              f"A three-op-amp state-variable biquad on the IHP SG13G2 3.3 V devices, with band-pass and low-pass "
              f"outputs, sized for f0 = {goal.f0:g} Hz, Q = {goal.q:g}, a band-pass centre gain of {goal.bandpass:g} "
              f"and a low-pass DC gain of {goal.lowpass:g}. It takes 3.3 V and {report['figures']['biquad.area_um2']:.0f} "
-             "um^2 of layout, bias cell and VCM included. Every figure below is of the extracted layout.", ""]
+             f"um^2 of layout, bias cell and VCM included. {CONDITIONS}", ""]
     lines.append(table("Ports", ["Port", "Direction", "Function"], [list(port) for port in PORTS]))
     specified, stretch = [], []
     for row in rows:

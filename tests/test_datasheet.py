@@ -99,3 +99,16 @@ def test_row_named_at_fewer_corners_shows_the_others_not_run(tmp_path):
     written(tmp_path, values=values)
     text = (tmp_path / "doc" / "datasheet.rst").read_text()
     assert "not run" in text
+
+
+def test_committed_page_has_the_ports_and_conditions_of_the_generator():
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    assert datasheet.table("Ports", ["Port", "Direction", "Function"], [list(port) for port in datasheet.PORTS]) in text
+    assert f"bias cell and VCM included. {datasheet.CONDITIONS}\n" in text
+
+
+def test_written_page_names_the_load_and_the_conditions(tmp_path):
+    text, _ = written(tmp_path)
+    assert "with IN driven from an ideal source at mid-supply and the outputs unloaded" in text
+    assert "no heavier than the op-amp's design load of 160 kOhm in parallel with 2 pF" in text
+    assert "20 pF oscillates at ff_hot" in text
