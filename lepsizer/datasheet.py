@@ -160,6 +160,10 @@ def table(title, header, rows):
     return "\n".join(lines) + "\n"
 
 
+def ports_table():
+    return table("Ports", ["Port", "Direction", "Function"], [list(port) for port in PORTS])
+
+
 # Bode plots
 
 def bode(run, folder, workers=2):
@@ -219,7 +223,7 @@ def page(report, values, rows, goal, revision, study):
              f"outputs, sized for f0 = {goal.f0:g} Hz, Q = {goal.q:g}, a band-pass centre gain of {goal.bandpass:g} "
              f"and a low-pass DC gain of {goal.lowpass:g}. It takes 3.3 V and {report['figures']['biquad.area_um2']:.0f} "
              f"um^2 of layout, bias cell and VCM included. {CONDITIONS}", ""]
-    lines.append(table("Ports", ["Port", "Direction", "Function"], [list(port) for port in PORTS]))
+    lines.append(ports_table())
     specified, stretch = [], []
     for row in rows:
         name = row["name"]

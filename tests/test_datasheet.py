@@ -103,7 +103,7 @@ def test_row_named_at_fewer_corners_shows_the_others_not_run(tmp_path):
 
 def test_committed_page_has_the_ports_and_conditions_of_the_generator():
     text = (ROOT / "doc" / "datasheet.rst").read_text()
-    assert datasheet.table("Ports", ["Port", "Direction", "Function"], [list(port) for port in datasheet.PORTS]) in text
+    assert datasheet.ports_table() in text
     assert f"bias cell and VCM included. {datasheet.CONDITIONS}\n" in text
 
 
